@@ -1,0 +1,122 @@
+* LIAS error amplifier
+
+.subckt lias_amplifier VIN VSS EN IB INP INN GATE VOUT
+
+* Take the bias current
+* 1 uA from the reference; L = 4 um sets the mirror accuracy for every branch below.
+XNB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Mirror the branch sinks
+* Tail of 1 uA keeps the pair near 13 uS, under the 15 uS that the light-load output pole allows.
+XNT TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1 uA into the folding pfet diode
+XNP PB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1 uA into the cascode bias stack
+XNC PC IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Input pair
+* nfet_01v8_lvt, W L = 32 um2 for 1.4 mV sigma of difference, weak inversion (gm/ID near 25).
+* INN takes the left branch, so a rising FB lifts the gate and turns the pass device off.
+XM1 FL INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2 FR INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Folding sources
+* 1.5 uA each, 1 uA left for each output branch. W/L = 2.25 keeps the overdrive near 0.15 V
+* at typical and under 0.25 V at the dose corner; W L = 36 um2 holds their offset line.
+XPB PB PB VIN VIN sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPF1 FL PB VIN VIN sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XPF2 FR PB VIN VIN sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
+
+* Bias the pfet cascodes
+* Four short pfets in series act as one weak diode of W/L = 0.58 with the threshold of
+* L = 0.18 um. Its extra overdrive, about 0.2 V, is what the folding sources get as drain voltage.
+XPC1 PC1 PC VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPC2 PC2 PC PC1 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPC3 PC3 PC PC2 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPC4 PC PC PC3 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Fold into the output branches
+* Short pfet cascodes of L = 0.18 um, so their threshold matches the bias stack.
+XCS1 ML PC FL VIN sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCS2 GATE PC FR VIN sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Load mirror
+* Long nfets without cascode. Their output resistance alone gives about 65 dB, and the gate can
+* swing down to 0.2 V, which the pass device needs at the dose corner and 2 mA.
+XMN1 ML ML VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN2 GATE ML VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* Compensate onto the gate
+* Four MIM units, 9.9 pF in all. The bottom plate goes to VOUT, the low-impedance side.
+XCC1 GATE VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCC2 GATE VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCC3 GATE VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCC4 GATE VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+
+* Compare the left branch with two thresholds
+* The boost watches the branch that the loop balances, so it sees the loop's own balance
+* point and the static output error does not move its thresholds. Each replica sinks the
+* left branch current against a pfet source. The folding sources give 1.39 uA at their low
+* drain voltage, so the branch rests at 0.9 uA and the thresholds sit 0.25 uA either side.
+XRD BD ML VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XTD BD PB VIN VIN sky130_fd_pr__pfet_01v8 w=7.25 l=4 ad=2.10 as=2.10 pd=15.08 ps=15.08
+XRU BU ML VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XTU BU PB VIN VIN sky130_fd_pr__pfet_01v8 w=3.5 l=4 ad=1.02 as=1.02 pd=7.58 ps=7.58
+
+* Sink the gate while the left branch exceeds 1.15 uA
+* That is FB about 40 mV below VREF. The excess reaches 0.25 uA with the pair fully switched.
+* Mirrors of 10 and 26 make it about 50 uA while keeping each mirror node small and fast.
+* Unit devices of equal width set the ratios, since narrow pfets have a lower threshold.
+XDD1 BD BD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD1 SD BD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDD2 SD SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD2 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=26 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Steer the boost by VOUT itself
+* The detector above is slow, so a pair in strong inversion (overdrive near 0.2 V) shares the
+* boost between the gate and VIN by comparing VOUT with VREF. The boost tapers from full at
+* VOUT = 0.6 V to nothing near 1.18 V, so the wake-up ramp slows before the loop takes over.
+XSG GATE INP STEER VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XSV VIN VOUT STEER VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
+
+* Lift the gate while the left branch is under 0.65 uA
+* That is FB about 40 mV above VREF. The lift is kept near 7 uA, five times the amplifier's own
+* slew current, because a lift that slams the gate to VIN sets up a relaxation oscillation at
+* light load with the slow boost detector.
+XDU1 BU BU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU1 SU BU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDU2 SU SU VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU2 GATE SU VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Detect that the bias is present
+* Two pfets of L = 20 um in series pull READY high with no bias, with well under 0.5 uA at
+* the fast corner. Once the mirror sinks 1 uA, READY falls.
+XWK1 WEAK VSS VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XWK2 READY VSS WEAK VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRY READY IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIP HOLDB READY VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIN HOLDB READY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Hold the gate at VIN
+* While EN is low or the bias is absent, so a supply ramp cannot turn the pass device on.
+XHE GATE EN VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHB GATE HOLDB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Estimate wiring
+CWNB IB VSS 5f
+CWTAIL TAIL VSS 3f
+CWPB PB VSS 5f
+CWPC PC VSS 3f
+CWFL FL VSS 3f
+CWFR FR VSS 3f
+CWML ML VSS 3f
+CWBD BD VSS 3f
+CWBU BU VSS 3f
+CWSD SD VSS 3f
+CWST STEER VSS 3f
+CWSU SU VSS 3f
+CWRD READY VSS 2f
+CWHB HOLDB VSS 2f
+CWGATE GATE VSS 20f
+
+.ends lias_amplifier

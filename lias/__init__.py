@@ -1,0 +1,1 @@
+"""LIAS regulator design scripts."""

@@ -1,0 +1,151 @@
+"""Output error budget"""
+
+import argparse
+import copy
+import math
+import sys
+
+# Amplifier and divider sizes in um, gm over the input pair's
+SIZES = {
+    "input_pair": {"device": "nfet_01v8_lvt", "w": 4.0, "l": 2.0, "gm_ratio": 1.0},
+    "folding_pfets": {"device": "pfet_01v8", "w": 4.0, "l": 4.0, "gm_ratio": 0.6},
+    "nfet_mirror": {"device": "nfet_01v8", "w": 4.0, "l": 4.0, "gm_ratio": 0.4},
+    "divider": {"units": 20, "tap": 15, "w": 1.0, "l": 35.7},
+}
+
+# Output window and loop figures
+VOUT = 1200.0
+WINDOW = 50.0
+OUTPUT_GAIN = 1 / 0.75
+SIGMAS = 3.0
+
+# Kit threshold mismatch of one device in mV um
+MISMATCH = {"nfet_01v8_lvt": 5.456, "pfet_01v8": 5.856, "nfet_01v8": 3.356}
+
+# res_high_po at typical, from the kit's model card
+BODY_SHEET = 325.0
+BODY_LENGTH_EXTRA = 0.247
+BODY_WIDTH_LOSS = 0.001
+HEAD_SHEET = 345.8312
+HEAD_WIDTH_EXTRA = 0.1558
+BODY_MISMATCH = 2.06e-2
+HEAD_MISMATCH = 6.3e-2
+
+# Planned lines in mV at the output
+PLAN = {
+    "input pair offset": 6.0,
+    "folding pfet offset": 6.0,
+    "nfet mirror offset": 3.0,
+    "divider ratio mismatch": 3.0,
+    "systematic offset": 5.0,
+    "load regulation": 8.0,
+    "line regulation": 5.0,
+}
+RANDOM = {"input pair": "input_pair", "folding pfet": "folding_pfets", "nfet mirror": "nfet_mirror"}
+FIXED = {"systematic offset": 5.0, "load regulation": 8.0, "line regulation": 5.0}
+
+
+def pair_offset(group):
+    """Return one sigma of a matched pair's offset in mV at the amplifier input.
+
+    The kit draws each device on its own with sigma A / sqrt(W L), so the
+    pair's difference has sqrt(2) times that.
+    """
+    sigma = MISMATCH[group["device"]] / math.sqrt(group["w"] * group["l"])
+    return math.sqrt(2) * sigma * group["gm_ratio"]
+
+
+def unit_resistance(w, l):
+    """Return the head and body resistance in ohms of one res_high_po unit."""
+    width = w - BODY_WIDTH_LOSS
+    return HEAD_SHEET / (width + HEAD_WIDTH_EXTRA), BODY_SHEET * (l + BODY_LENGTH_EXTRA) / width
+
+
+def divider_error(divider):
+    """Return one sigma of the divider's ratio error, relative, from independent unit errors."""
+    head, body = unit_resistance(divider["w"], divider["l"])
+    unit = head + body
+    sigma = math.hypot(head * HEAD_MISMATCH / math.sqrt(divider["w"]),
+                       body * BODY_MISMATCH / math.sqrt(divider["w"] * divider["l"]))
+    total = divider["units"] * unit
+    low = divider["tap"] * unit
+    ratio = low / total
+
+    # Propagate each unit's error into the ratio
+    below = (total - low) / total ** 2
+    above = low / total ** 2
+    variance = divider["tap"] * (below * sigma) ** 2 + (divider["units"] - divider["tap"]) * (above * sigma) ** 2
+    return math.sqrt(variance) / ratio
+
+
+def lines(sizes=SIZES):
+    """Return the budget lines as (name, kind, value in mV at the output)."""
+    found = []
+    for name, key in RANDOM.items():
+        found.append((f"{name} offset", "random", SIGMAS * pair_offset(sizes[key]) * OUTPUT_GAIN))
+    found.append(("divider ratio mismatch", "random", SIGMAS * divider_error(sizes["divider"]) * VOUT))
+    found += [(name, "fixed", value) for name, value in FIXED.items()]
+    return found
+
+
+def total(found):
+    """Return the random lines in quadrature, the fixed lines added, and their sum."""
+    random = math.sqrt(sum(value ** 2 for _, kind, value in found if kind == "random"))
+    fixed = sum(value for _, kind, value in found if kind == "fixed")
+    return random, fixed, random + fixed
+
+
+def edited(settings):
+    """Return a copy of the sizes with NAME.KEY=VALUE settings applied."""
+    sizes = copy.deepcopy(SIZES)
+    for setting in settings:
+        path, _, value = setting.partition("=")
+        group, _, key = path.partition(".")
+        if group not in sizes or key not in sizes[group]:
+            raise SystemExit(f"budget: no size {path}")
+        old = sizes[group][key]
+        sizes[group][key] = type(old)(value) if not isinstance(old, str) else value
+    return sizes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lias.budget", description="Split the output window into the error budget's lines.")
+    parser.add_argument("--set", action="append", default=[], metavar="GROUP.KEY=VALUE",
+                        help="override a size, for example input_pair.w=8")
+    arguments = parser.parse_args(argv)
+    sizes = edited(arguments.set)
+
+    # Describe the sizes
+    for name, group in sizes.items():
+        print(f"{name}: " + ", ".join(f"{key} {value}" for key, value in group.items()))
+    head, body = unit_resistance(sizes["divider"]["w"], sizes["divider"]["l"])
+    print(f"divider unit {head + body:.0f} ohm (head {head:.0f}, body {body:.0f}), "
+          f"{sizes['divider']['units'] * (head + body) / 1e3:.0f} kOhm in all")
+
+    # Print the lines against the plan
+    found = lines(sizes)
+    random, fixed, whole = total(found)
+    print(f"{'error at the output':34} {'plan mV':>8} {'mV':>8}")
+    for name, kind, value in found:
+        plan = PLAN[name]
+        note = "  over its line" if value > plan + 1e-9 else ""
+        label = f"{name}, 3 sigma" if kind == "random" else name
+        print(f"{label:34} {plan:8.2f} {value:8.2f}{note}")
+    plan_random = math.sqrt(sum(PLAN[name] ** 2 for name, kind, _ in found if kind == "random"))
+    plan_fixed = sum(PLAN[name] for name, kind, _ in found if kind == "fixed")
+    print(f"{'random lines in quadrature':34} {plan_random:8.2f} {random:8.2f}")
+    print(f"{'fixed lines added':34} {plan_fixed:8.2f} {fixed:8.2f}")
+    print(f"{'sum':34} {plan_random + plan_fixed:8.2f} {whole:8.2f}")
+    print(f"{'margin to ' + format(WINDOW, 'g') + ' mV':34} {WINDOW - plan_random - plan_fixed:8.2f} {WINDOW - whole:8.2f}")
+    print(f"budget_sum_mv = {whole:.3f}")
+    print(f"budget_margin_mv = {WINDOW - whole:.3f}")
+
+    # Fail when the window is exceeded
+    if whole > WINDOW:
+        print(f"budget: the sum of {whole:.1f} mV exceeds the {WINDOW:g} mV window", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

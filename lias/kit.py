@@ -1,0 +1,98 @@
+"""SKY130 model headers and ngspice runs"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+# Corners as the locked corner file names them
+CORNERS = {
+    "tt": {"process": "tt", "vdd": 1.8, "temp": 27, "res": "typ", "dose_dvth": 0.0, "dose_mu": 1.0},
+    "slow": {"process": "ss", "vdd": 1.7, "temp": -40, "res": "high", "dose_dvth": 0.0, "dose_mu": 1.0},
+    "fast": {"process": "ff", "vdd": 1.95, "temp": 85, "res": "low", "dose_dvth": 0.0, "dose_mu": 1.0},
+    "dose": {"process": "ss", "vdd": 1.7, "temp": 27, "res": "high", "dose_dvth": 0.175, "dose_mu": 0.75},
+}
+
+
+def _section(path, name):
+    """Yield the cards of one library section with its calls written out."""
+    text = path.read_text()
+    body = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
+    if body is None:
+        raise RuntimeError(f"section {name} is missing from {path}")
+    for line in body[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from _section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {path.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
+
+
+def header(process="tt", res="typ", mismatch=False):
+    """Return the model cards for a process, with the passive corner swapped in.
+
+    The kit's .lib call takes about 12 s in ngspice, so the section is
+    expanded into plain includes, which load in well under a second.
+    """
+    lines = "\n".join(_section(LIBRARY, process + ("_mm" if mismatch else "")))
+    if res != "typ":
+        lines = lines.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{res}")
+        lines = lines.replace("res_typical__cap_typical", f"res_{res}__cap_{res}")
+    return lines + "\n"
+
+
+def corner_header(corner, mismatch=False, seed=1):
+    """Return models, temperature and parameters for a named corner."""
+    values = CORNERS[corner]
+    lines = [header(values["process"], values["res"], mismatch)]
+    lines.append(f".option seed={seed}")
+    lines.append(f".temp {values['temp']}")
+    return "\n".join(lines) + "\n"
+
+
+def corner_parameters(corner):
+    """Return the .param line of a named corner, to follow a deck's own defaults."""
+    values = CORNERS[corner]
+    return f".param vdd={values['vdd']} dose_dvth={values['dose_dvth']} dose_mu={values['dose_mu']}\n"
+
+
+def spiceinit(folder):
+    """Write the start-up file that every run uses."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n")
+    return folder
+
+
+def run(deck_text, folder, name="run", timeout=600):
+    """Run a deck in batch mode in its own folder and return the log text.
+
+    A non-zero exit or an error line in the log raises RuntimeError.
+    """
+    folder = spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=timeout)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.split("\n")
+           if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
+    if done.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice failed in {folder}/{name}: " + (bad[0] if bad else f"exit {done.returncode}"))
+    return log
+
+
+def values(log):
+    """Return the name = number lines of a log as a dict of floats."""
+    found = {}
+    for match in re.finditer(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", log):
+        found[match[1].lower()] = float(match[2])
+    return found

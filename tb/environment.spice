@@ -1,0 +1,30 @@
+* LIAS bench environment
+
+* Cells
+.include ../cells/lias_reference.spice
+.include ../cells/lias_amplifier.spice
+.include ../cells/lias_pass.spice
+.include ../cells/lias_divider.spice
+.include ../cells/lias_power_good.spice
+.include ../cells/lias.spice
+
+* Supply, reference and enable
+* EN rises at ten with 10 ns edges through 1 kOhm, VREF is 0.9 V through 10 kOhm.
+.param ten=1u
+VIN VIN 0 {vdd}
+VREFSOURCE VREFSOURCE 0 0.9
+RREF VREFSOURCE VREF 10k
+VENSOURCE ENSOURCE 0 PWL(0 0 {ten} 0 {ten+10n} {vdd})
+REN ENSOURCE EN 1k
+
+* Regulator
+Xdut VIN 0 EN VREF VOUT PG lias
+
+* Load
+* 1 nF of decoupling and a sink that follows v(ILOAD) in amperes and collapses below 0.2 V,
+* so shutdown never drags VOUT negative. VLOAD measures the load current.
+CL VOUT 0 1n
+VLOAD VOUT SINK 0
+BLOAD SINK 0 I=v(ILOAD)*min(1, max(v(SINK), 0)/0.2)
+CPG PG 0 50f
+RPG PG 0 1meg

@@ -1,0 +1,146 @@
+Power-good block bench
+.include ../cells/lias_power_good.spice
+
+* Set defaults
+* Run the slow and dose corners with --param ib=0.35u to see the reference's low current.
+.param vdd=1.8 ib=0.5u dose_dvth=0 dose_mu=1
+.option method=gear
+
+* Drive supply, enable, bias and reference
+VSUPPLY vin 0 {vdd}
+VENABLE enable_source 0 PWL(0 0 2u 0 2.01u {vdd} 216u {vdd} 216.01u 0)
+RENABLE enable_source en 1k
+IBIAS vin ib PWL(0 0 3u 0 3.01u {ib})
+VREFERENCE reference_source 0 0.9
+RREFERENCE reference_source vref 10k
+
+* Drive sense input
+* Dip for 2 us, step down for the deglitch, ramp up and down at 0.25 mV/us, then step up.
+VSENSE pgs 0 PWL(0 0.96 10u 0.96 10.01u 0.84 12u 0.84 12.01u 0.96 16u 0.96 16.01u 0.84
++ 23u 0.84 23.01u 0.892 87u 0.908 89u 0.908 89.01u 0.89 209u 0.86 212u 0.86 212.01u 0.96)
+
+* Load cell
+XDUT vin 0 en ib vref pgs pg lias_power_good
+CLOAD pg 0 50f
+RLOAD pg 0 1meg
+
+* Carry dose shift into control
+* The runner sets dose_dvth and dose_mu per corner, and these sources make them readable after an op.
+VDOSESHIFT dose_shift 0 {dose_dvth}
+VDOSEMOBILITY dose_mobility 0 {dose_mu}
+
+.save v(vin) v(dose_shift) v(dose_mobility) v(pg) v(pgs) v(vref) v(en) i(vsupply)
+
+.control
+echo "power_good_block: reading corner"
+op
+let dose_shift = v(dose_shift)
+let dose_mobility = v(dose_mobility)
+
+* Shift every pfet
+* At corners other than dose the shift is 0 and the mobility factor 1, so these lines change nothing.
+echo "power_good_block: shifting pfets by $&dose_shift V"
+let d = @m.xdut.xdisablep.msky130_fd_pr__pfet_01v8[delvto]
+alter @m.xdut.xdisablep.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
+alter @m.xdut.xdisablep.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
+let d = @m.xdut.xload.msky130_fd_pr__pfet_01v8[delvto]
+alter @m.xdut.xload.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
+alter @m.xdut.xload.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
+let d = @m.xdut.xloadout.msky130_fd_pr__pfet_01v8[delvto]
+alter @m.xdut.xloadout.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
+alter @m.xdut.xloadout.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
+let d = @m.xdut.xgain.msky130_fd_pr__pfet_01v8[delvto]
+alter @m.xdut.xgain.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
+alter @m.xdut.xgain.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
+let d = @m.xdut.xbadp.msky130_fd_pr__pfet_01v8[delvto]
+alter @m.xdut.xbadp.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
+alter @m.xdut.xbadp.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
+let d = @m.xdut.xfirstoff.msky130_fd_pr__pfet_01v8[delvto]
+alter @m.xdut.xfirstoff.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
+alter @m.xdut.xfirstoff.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
+let d = @m.xdut.xunbiasedswitch.msky130_fd_pr__pfet_01v8[delvto]
+alter @m.xdut.xunbiasedswitch.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
+alter @m.xdut.xunbiasedswitch.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
+let d = @m.xdut.xunbiasedpullup1.msky130_fd_pr__pfet_01v8[delvto]
+alter @m.xdut.xunbiasedpullup1.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
+alter @m.xdut.xunbiasedpullup1.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
+let d = @m.xdut.xunbiasedpullup2.msky130_fd_pr__pfet_01v8[delvto]
+alter @m.xdut.xunbiasedpullup2.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
+alter @m.xdut.xunbiasedpullup2.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
+let d = @m.xdut.xunbiasedpullup3.msky130_fd_pr__pfet_01v8[delvto]
+alter @m.xdut.xunbiasedpullup3.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
+alter @m.xdut.xunbiasedpullup3.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
+let d = @m.xdut.xunbiasedpullup4.msky130_fd_pr__pfet_01v8[delvto]
+alter @m.xdut.xunbiasedpullup4.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
+alter @m.xdut.xunbiasedpullup4.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
+let d = @m.xdut.xchargediode.msky130_fd_pr__pfet_01v8[delvto]
+alter @m.xdut.xchargediode.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
+alter @m.xdut.xchargediode.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
+let d = @m.xdut.xchargeoff.msky130_fd_pr__pfet_01v8[delvto]
+alter @m.xdut.xchargeoff.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
+alter @m.xdut.xchargeoff.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
+let d = @m.xdut.xchargeswitch.msky130_fd_pr__pfet_01v8[delvto]
+alter @m.xdut.xchargeswitch.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
+alter @m.xdut.xchargeswitch.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
+let d = @m.xdut.xcharge.msky130_fd_pr__pfet_01v8[delvto]
+alter @m.xdut.xcharge.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
+alter @m.xdut.xcharge.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
+let d = @m.xdut.xtimerp.msky130_fd_pr__pfet_01v8[delvto]
+alter @m.xdut.xtimerp.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
+alter @m.xdut.xtimerp.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
+let d = @m.xdut.xoutputp1.msky130_fd_pr__pfet_01v8[delvto]
+alter @m.xdut.xoutputp1.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
+alter @m.xdut.xoutputp1.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
+let d = @m.xdut.xoutputp2.msky130_fd_pr__pfet_01v8[delvto]
+alter @m.xdut.xoutputp2.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
+alter @m.xdut.xoutputp2.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
+let pfets_altered = 18
+let charge_delvto = @m.xdut.xcharge.msky130_fd_pr__pfet_01v8[delvto]
+let charge_mulu0 = @m.xdut.xcharge.msky130_fd_pr__pfet_01v8[mulu0]
+print pfets_altered charge_delvto charge_mulu0
+
+echo "power_good_block: running transient"
+tran 10n 218u 0 50n
+let half = v(vin)[0] / 2
+
+* Measure shutdown and idle currents
+* Subtract the resistive load from the supply current, because it is not the cell's own.
+let supply = -i(vsupply) - v(pg) / 1meg
+meas tran ishdn avg supply from=1u to=2u
+meas tran iq avg supply from=8u to=10u
+let ishdn_na = ishdn * 1e9
+let iq_ua = iq * 1e6
+
+* Measure wake-up hold
+meas tran pg_early_max max v(pg) from=2u to=3u
+meas tran t_on when v(pg)=$&half rise=1 td=3u
+let t_on_us = (t_on - 3u) * 1e6
+
+* Measure short dip and deglitch
+meas tran pg_dip_min min v(pg) from=10u to=14u
+meas tran t_fall when v(pg)=$&half fall=1 td=16u
+let t_deglitch_us = (t_fall - 16.005u) * 1e6
+
+* Measure thresholds on slow ramps
+* The falling reading lags the comparator by the deglitch times 0.25 mV/us, about 1.3 mV.
+meas tran t_rise when v(pg)=$&half rise=1 td=23u
+meas tran pgs_rise find v(pgs) at=$&t_rise
+meas tran vref_rise find v(vref) at=$&t_rise
+let vth_rise_mv = (pgs_rise - vref_rise) * 1e3
+meas tran t_fall_ramp when v(pg)=$&half fall=1 td=89u
+meas tran pgs_fall find v(pgs) at=$&t_fall_ramp
+meas tran vref_fall find v(vref) at=$&t_fall_ramp
+let vth_fall_mv = (pgs_fall - vref_fall) * 1e3
+
+* Measure rise delay and enable release
+meas tran t_rise_step when v(pg)=$&half rise=1 td=212u
+let t_rise_us = (t_rise_step - 212.005u) * 1e6
+meas tran t_enable_fall when v(en)=$&half fall=1 td=214u
+meas tran t_pg_off when v(pg)=$&half fall=1 td=214u
+let t_off_ns = (t_pg_off - t_enable_fall) * 1e9
+
+echo "power_good_block: results"
+print vth_rise_mv vth_fall_mv t_deglitch_us pg_dip_min pg_early_max t_on_us t_rise_us t_off_ns iq_ua ishdn_na
+.endc
+
+.end

@@ -1,0 +1,89 @@
+LIAS reference block bench
+
+.include ../cells/lias_reference.spice
+
+.param vdd=1.8 dose_dvth=0 dose_mu=1
+.csparam supply={vdd}
+.csparam shift={dose_dvth}
+.csparam mobility={dose_mu}
+
+* Integrate with gear, because trapezoidal steps ring by 5 % in the idle copy while the other ramps
+.option method=gear
+
+* Step the enable at a steady supply
+VIN VIN 0 {vdd}
+VEN ENS 0 PULSE(0 {vdd} 2u 10n 10n 20u 40u)
+REN ENS EN 1k
+XDUT VIN 0 EN AMP PG lias_reference
+
+* Load the outputs as their users do
+VAMP AMP AMPD 0
+XLA AMPD AMPD 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+VPG PG PGD 0
+XLP PGD PGD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Ramp the supply with the enable tied high
+VRAMP VR 0 PWL(0 0 10u {vdd})
+RENR VR ENR 1k
+XRAMP VR 0 ENR AMPR PGR lias_reference
+VAMPR AMPR AMPRD 0
+XLAR AMPRD AMPRD 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+VPGR PGR PGRD 0
+XLPR PGRD PGRD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.control
+save v(EN) v(VR) i(VIN) i(VAMP) i(VPG) i(VAMPR)
+
+* Degrade every pfet at the dose corner
+if mobility < 1
+  echo "bench: altering the pfets for the dose corner"
+  let altered = 0
+  let before_xp2 = @m.xdut.xp2a.msky130_fd_pr__pfet_01v8[delvto]
+  foreach cell xdut xramp
+    foreach device xin1 xin3 xp1a xp1b xp2a xp2b xpa1 xpa2 xpb xps1 xps2 xk1 xk2 xcp
+      let old = @m.{$cell}.{$device}.msky130_fd_pr__pfet_01v8[delvto]
+      alter @m.{$cell}.{$device}.msky130_fd_pr__pfet_01v8[delvto] = $&old - $&shift
+      alter @m.{$cell}.{$device}.msky130_fd_pr__pfet_01v8[mulu0] = $&mobility
+      let altered = altered + 1
+    end
+  end
+  let delvto_xp2 = @m.xdut.xp2a.msky130_fd_pr__pfet_01v8[delvto]
+  let mulu0_xp2 = @m.xdut.xp2a.msky130_fd_pr__pfet_01v8[mulu0]
+  print altered before_xp2 delvto_xp2 mulu0_xp2
+end
+
+* Run the enable step and the supply ramp together
+echo "bench: transient, enable step at 2 us, supply ramp over 10 us"
+tran 5n 14u 0 20n
+
+* Read shutdown and settled currents
+meas tran shutdown avg i(VIN) from=1.5u to=1.9u
+meas tran amp avg i(VAMP) from=13u to=14u
+meas tran pg avg i(VPG) from=13u to=14u
+let own = -i(VIN) - i(VAMP) - i(VPG)
+meas tran idd avg own from=13u to=14u
+meas tran ampramp avg i(VAMPR) from=13u to=14u
+
+* Time the start from the enable
+let half = supply / 2
+meas tran enable when v(EN)=$&half rise=1
+let error = abs(i(VAMP) / amp - 1)
+meas tran settled when error=0.05 cross=last
+
+* Time the start from the supply ramp
+let near = 0.95 * supply
+meas tran rampup when v(VR)=$&near rise=1
+let errorramp = abs(i(VAMPR) / ampramp - 1)
+meas tran settledramp when errorramp=0.05 cross=last
+
+* Report the figures
+let iamp_ua = amp * 1e6
+let ipg_ua = pg * 1e6
+let t_start_us = (settled - enable) * 1e6
+let t_ramp_us = (settledramp - rampup) * 1e6
+let idd_ua = idd * 1e6
+let ishdn_na = -shutdown * 1e9
+print iamp_ua ipg_ua t_start_us t_ramp_us idd_ua ishdn_na
+.endc
+
+.end
