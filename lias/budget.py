@@ -6,11 +6,13 @@ import math
 import sys
 
 # Amplifier and divider sizes in um, gm over the input pair's
+# The gm ratios are from the amplifier bench's operating point at typical (pair 11.1 uS,
+# folding pfets 17.1 uS, nfet mirror 9.8 uS), schematic.
 SIZES = {
-    "input_pair": {"device": "nfet_01v8_lvt", "w": 4.0, "l": 2.0, "gm_ratio": 1.0},
-    "folding_pfets": {"device": "pfet_01v8", "w": 4.0, "l": 4.0, "gm_ratio": 0.6},
-    "nfet_mirror": {"device": "nfet_01v8", "w": 4.0, "l": 4.0, "gm_ratio": 0.4},
-    "divider": {"units": 20, "tap": 15, "w": 1.0, "l": 35.7},
+    "input_pair": {"device": "nfet_01v8_lvt", "w": 8.0, "l": 4.0, "gm_ratio": 1.0},
+    "folding_pfets": {"device": "pfet_01v8", "w": 9.0, "l": 4.0, "gm_ratio": 1.54},
+    "nfet_mirror": {"device": "nfet_01v8", "w": 3.0, "l": 12.0, "gm_ratio": 0.885},
+    "divider": {"units": 20, "tap": 15, "w": 1.0, "l": 36.0},
 }
 
 # Output window and loop figures

@@ -8,6 +8,30 @@ from pathlib import Path
 from . import kit
 
 
+def compose(deck, corner, seed=None, vdd=None, temp=None, parameters=()):
+    """Return a deck's text with the models of a corner, as signoff would build it."""
+    lines = Path(deck).read_text().split("\n")
+    body = "\n".join(line for line in lines[1:] if not re.match(r"(?i)\s*\.(lib|end)\b\s*$", line))
+    body = re.sub(r"(?m)^\.include\s+(\S+)", lambda match: f".include {(Path(deck).parent / match[1]).resolve()}", body)
+    header = kit.corner_header(corner, seed is not None, seed or 1)
+    if temp is not None:
+        header = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", header)
+
+    # Corner parameters last, since the last .param wins over the deck's defaults
+    overrides = [kit.corner_parameters(corner).strip()]
+    if vdd is not None:
+        overrides.append(f".param vdd={vdd}")
+    overrides += [f".param {item}" for item in parameters]
+    return f"{lines[0]}\n{header}{body}\n" + "\n".join(overrides) + "\n.end\n"
+
+
+def run(deck, corner="tt", seed=None, vdd=None, temp=None, parameters=()):
+    """Run a plain deck at a corner in build/hand and return its log."""
+    deck = Path(deck).resolve()
+    folder = kit.BUILD / "hand" / (f"{deck.stem}.{corner}" + (f".{seed}" if seed else ""))
+    return kit.run(compose(deck, corner, seed, vdd, temp, parameters), folder, deck.stem), folder
+
+
 def main():
     parser = argparse.ArgumentParser(description="Run a plain deck from tb/ at one corner, outside signoff.")
     parser.add_argument("deck")
@@ -18,27 +42,12 @@ def main():
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE")
     arguments = parser.parse_args()
 
-    # Build the deck as signoff would: models, then cells, then the bench
-    deck = Path(arguments.deck).resolve()
-    text = deck.read_text()
-    lines = text.split("\n")
-    body = "\n".join(line for line in lines[1:] if not re.match(r"(?i)\s*\.(lib|end)\b\s*", line))
-    header = kit.corner_header(arguments.corner, arguments.seed is not None, arguments.seed or 1)
-    overrides = [kit.corner_parameters(arguments.corner).strip()]
-    if arguments.vdd is not None:
-        overrides.append(f".param vdd={arguments.vdd}")
-    if arguments.temp is not None:
-        header = re.sub(r"(?m)^\.temp .*$", f".temp {arguments.temp}", header)
-    overrides += [f".param {item}" for item in arguments.param]
-    body = re.sub(r"(?m)^\.include\s+(\S+)", lambda match: f".include {(deck.parent / match[1]).resolve()}", body)
-    full = f"{lines[0]}\n{header}{body}\n" + "\n".join(overrides) + "\n.end\n"
-
-    # Run in a folder of its own
-    folder = kit.BUILD / "hand" / (f"{deck.stem}.{arguments.corner}" + (f".{arguments.seed}" if arguments.seed else ""))
-    log = kit.run(full, folder, deck.stem)
-    for name, value in kit.values(log).items():
-        print(f"{name} = {value:.6g}")
-    print(f"log: {folder}/{deck.stem}.log", file=sys.stderr)
+    # Run and print the figures
+    log, folder = run(arguments.deck, arguments.corner, arguments.seed, arguments.vdd, arguments.temp, arguments.param)
+    for name, values in kit.all_values(log).items():
+        for value in values:
+            print(f"{name} = {value:.6g}")
+    print(f"log: {folder}/{Path(arguments.deck).stem}.log", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -90,9 +90,17 @@ def run(deck_text, folder, name="run", timeout=600):
     return log
 
 
-def values(log):
-    """Return the name = number lines of a log as a dict of floats."""
+NUMBER_LINE = r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)"
+
+
+def all_values(log):
+    """Return every name = number line of a log as a dict of lists, in order."""
     found = {}
-    for match in re.finditer(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", log):
-        found[match[1].lower()] = float(match[2])
+    for match in re.finditer(NUMBER_LINE, log):
+        found.setdefault(match[1].lower(), []).append(float(match[2]))
     return found
+
+
+def values(log):
+    """Return the name = number lines of a log as a dict of floats, the last value of each."""
+    return {name: numbers[-1] for name, numbers in all_values(log).items()}

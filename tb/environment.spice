@@ -1,12 +1,6 @@
 * LIAS bench environment
 
-* Cells
-.include ../cells/lias_reference.spice
-.include ../cells/lias_amplifier.spice
-.include ../cells/lias_pass.spice
-.include ../cells/lias_divider.spice
-.include ../cells/lias_power_good.spice
-.include ../cells/lias.spice
+.include cells.spice
 
 * Supply, reference and enable
 * EN rises at ten with 10 ns edges through 1 kOhm, VREF is 0.9 V through 10 kOhm.

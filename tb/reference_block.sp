@@ -33,8 +33,12 @@ XLPR PGRD PGRD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.
 
 .control
 save v(EN) v(VR) i(VIN) i(VAMP) i(VPG) i(VAMPR)
+save @m.xdut.xni.msky130_fd_pr__nfet_01v8[id] @m.xdut.xnb0.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xps1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xps2.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xk1.msky130_fd_pr__pfet_01v8[id]
 
 * Degrade every pfet at the dose corner
+* The list names every pfet of the cell, so altered must print twice that count (28).
 if mobility < 1
   echo "bench: altering the pfets for the dose corner"
   let altered = 0
@@ -63,14 +67,26 @@ meas tran pg avg i(VPG) from=13u to=14u
 let own = -i(VIN) - i(VAMP) - i(VPG)
 meas tran idd avg own from=13u to=14u
 meas tran ampramp avg i(VAMPR) from=13u to=14u
+meas tran amppeak max i(VAMP) from=2u to=14u
+
+* Sum the start-up branch once settled
+let kick = abs(@m.xdut.xni.msky130_fd_pr__nfet_01v8[id])
+let hold = abs(@m.xdut.xnb0.msky130_fd_pr__nfet_01v8[id])
+let sense = abs(@m.xdut.xps1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xps2.msky130_fd_pr__pfet_01v8[id])
+let gate = abs(@m.xdut.xk1.msky130_fd_pr__pfet_01v8[id])
+let startup = kick + hold + sense + gate
+meas tran istart avg startup from=13u to=14u
 
 * Time the start from the enable
+* Settled means IBAMP stays within 5 % of its final value from then on.
+echo "bench: measuring"
 let half = supply / 2
 meas tran enable when v(EN)=$&half rise=1
 let error = abs(i(VAMP) / amp - 1)
 meas tran settled when error=0.05 cross=last
 
 * Time the start from the supply ramp
+* Count from VIN reaching 95 % of vdd. The figure is negative when IBAMP has settled before.
 let near = 0.95 * supply
 meas tran rampup when v(VR)=$&near rise=1
 let errorramp = abs(i(VAMPR) / ampramp - 1)
@@ -78,12 +94,34 @@ meas tran settledramp when errorramp=0.05 cross=last
 
 * Report the figures
 let iamp_ua = amp * 1e6
+let iamp_ramp_ua = ampramp * 1e6
 let ipg_ua = pg * 1e6
 let t_start_us = (settled - enable) * 1e6
 let t_ramp_us = (settledramp - rampup) * 1e6
+
+* Flag a copy that never started
+* A copy stuck at zero current still shows a band crossing in its own noise, so report 999.
+if amp < 0.1e-6
+  echo "bench: the enable copy did not start"
+  let t_start_us = 999
+end
+let ramplow = 0
+if ampramp < 0.1e-6
+  let ramplow = 1
+end
+if ampramp < 0.5 * amp
+  let ramplow = 1
+end
+if ramplow > 0
+  echo "bench: the ramp copy did not start"
+  let t_ramp_us = 999
+end
+
 let idd_ua = idd * 1e6
+let istart_na = istart * 1e9
+let iamp_peak_ua = amppeak * 1e6
 let ishdn_na = -shutdown * 1e9
-print iamp_ua ipg_ua t_start_us t_ramp_us idd_ua ishdn_na
+print iamp_ua iamp_ramp_ua iamp_peak_ua ipg_ua t_start_us t_ramp_us idd_ua istart_na ishdn_na
 .endc
 
 .end

@@ -1,0 +1,58 @@
+* LIAS amplifier block bench
+.include cells.spice
+.param vdd=1.8
+
+* Supply and enable, each amplifier biased by its own reference
+VIN VIN 0 {vdd}
+REN VIN EN 1k
+VINP INP 0 0.9
+VOUT VOUT 0 1.2
+
+* Open loop, held at a gate of 0.85 V by a slow servo on INN
+* The servo integrates the gate error on CSERVO for the operating point and is shorted for ac.
+Xreference_open VIN 0 EN IBOPEN IBPGOPEN lias_reference
+Xopen VIN 0 EN IBOPEN INP INNOPEN GATEOPEN VOUT lias_amplifier
+Xpass_open VIN GATEOPEN VOUT lias_pass
+GSERVO SERVO 0 GATEOPEN TARGET 1m
+VTARGET TARGET 0 0.85
+CSERVO SERVO 0 1
+RSERVO SERVO 0 1T
+BINN INNOPEN 0 V=0.9+v(SERVO)+v(TEST)
+VTEST TEST 0 dc 0 ac 1
+RPGOPEN IBPGOPEN 0 100k
+
+* Boost, pair switched low and VOUT low so the steering passes it all
+Xreference_boost VIN 0 EN IBBOOST IBPGBOOST lias_reference
+Xboost VIN 0 EN IBBOOST INP INNBOOST GATEBOOST VOUTBOOST lias_amplifier
+VINNBOOST INNBOOST 0 0.7
+VGATEBOOST GATEBOOST 0 1.0
+VOUTBOOST VOUTBOOST 0 0.5
+RPGBOOST IBPGBOOST 0 100k
+
+* Lift, pair switched high
+Xreference_lift VIN 0 EN IBLIFT IBPGLIFT lias_reference
+Xlift VIN 0 EN IBLIFT INP INNLIFT GATELIFT VOUT lias_amplifier
+VINNLIFT INNLIFT 0 1.1
+VGATELIFT GATELIFT 0 1.0
+RPGLIFT IBPGLIFT 0 100k
+
+.control
+op
+let offset_mv = (v(innopen) - 0.9)*1000
+let tail_v = v(xopen.tail)
+let boost_ua = -i(vgateboost)*1e6
+let lift_ua = i(vgatelift)*1e6
+print offset_mv tail_v boost_ua lift_ua
+
+* Gain and poles of the open amplifier into its compensation and pass gate
+ac dec 20 1 1g
+let gain = v(gateopen)/v(test)
+let gain_db = db(gain)
+let phase = 180/pi*cph(gain)
+meas ac a0_db find gain_db at=1
+let corner_db = a0_db - 3
+meas ac p1_hz when gain_db=corner_db fall=1
+meas ac p2_hz when phase=-135 fall=1
+meas ac fu_hz when gain_db=0 fall=1
+.endc
+.end

@@ -1,0 +1,34 @@
+* LIAS wake-up bench
+.include environment.spice
+.param vdd=1.8
+
+* Load of 1 mA on the first regulator
+VPROFILE ILOAD 0 1m
+
+* Second regulator at 0.1 mA for the light-load overshoot
+* It shares the supply and the enable source, with its own VREF resistor and load.
+RREFLIGHT VREFSOURCE VREFLIGHT 10k
+Xlight VIN 0 EN VREFLIGHT VOUTLIGHT PGLIGHT lias
+CLLIGHT VOUTLIGHT 0 1n
+BLIGHT VOUTLIGHT 0 I=0.1m*min(1, max(v(VOUTLIGHT), 0)/0.2)
+CPGLIGHT PGLIGHT 0 50f
+
+.control
+save v(vout) v(voutlight) v(en) v(vin)
+tran 2n 12u
+
+* Time from EN at half of VIN to the last exit from 2% of the final value
+let half = v(vin)[0]/2
+meas tran ten_half when v(en)=$&half rise=1
+meas tran vfinal avg v(vout) from=11u to=12u
+let outside = abs(v(vout) - vfinal) gt 0.02*vfinal
+let last_exit = vecmax(outside*time)
+let t_wake_us = (last_exit - ten_half)*1e6
+print t_wake_us
+wrdata wake_wave.txt v(vout) v(voutlight)
+
+* Highest VOUT after enable
+meas tran vout_peak max v(vout) from=ten_half to=12u
+meas tran vout_peak_light max v(voutlight) from=ten_half to=12u
+.endc
+.end
