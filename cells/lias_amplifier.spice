@@ -7,7 +7,7 @@
 XNB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Mirror the branch sinks
-* Tail of 1 uA keeps the pair near 13 uS, under the 15 uS that the light-load output pole allows.
+* Tail of 1 uA keeps the pair near 11 uS, under the 15 uS that the light-load output pole allows.
 XNT TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 1 uA into the folding pfet diode
 XNP PB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -21,8 +21,9 @@ XM1 FL INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58
 XM2 FR INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Folding sources
-* 1.5 uA each, 1 uA left for each output branch. W/L = 2.25 keeps the overdrive near 0.15 V
-* at typical and under 0.25 V at the dose corner; W L = 36 um2 holds their offset line.
+* 1.5 uA each by ratio, 1.39 uA at their low drain voltage, so 0.9 uA is left for each output
+* branch. W/L = 2.25 keeps the overdrive near 0.15 V at typical and under 0.25 V at the dose
+* corner. W L = 36 um2 puts their offset at 8.5 mV at the output, over its 6 mV line.
 XPB PB PB VIN VIN sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XPF1 FL PB VIN VIN sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XPF2 FR PB VIN VIN sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
@@ -41,7 +42,7 @@ XCS1 ML PC FL VIN sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=
 XCS2 GATE PC FR VIN sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Load mirror
-* Long nfets without cascode. Their output resistance alone gives about 65 dB, and the gate can
+* Long nfets without cascode. The amplifier still gives 51 dB into the gate, and the gate can
 * swing down to 0.2 V, which the pass device needs at the dose corner and 2 mA.
 XMN1 ML ML VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMN2 GATE ML VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -80,7 +81,7 @@ XSG GATE INP STEER VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 p
 XSV VIN VOUT STEER VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
 
 * Lift the gate while the left branch is under 0.65 uA
-* That is FB about 40 mV above VREF. The lift is kept near 7 uA, five times the amplifier's own
+* That is FB about 40 mV above VREF. The lift is kept near 9 uA, nine times the amplifier's own
 * slew current, because a lift that slams the gate to VIN sets up a relaxation oscillation at
 * light load with the slow boost detector.
 XDU1 BU BU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -89,8 +90,8 @@ XDU2 SU SU VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 XMU2 GATE SU VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Detect that the bias is present
-* Two pfets of L = 20 um in series pull READY high with no bias, with well under 0.5 uA at
-* the fast corner. Once the mirror sinks 1 uA, READY falls.
+* Two pfets of L = 20 um in series pull READY high with no bias. They draw 0.2 to 0.4 uA once
+* the mirror sinks its 1 uA and READY falls.
 XWK1 WEAK VSS VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XWK2 READY VSS WEAK VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRY READY IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -103,7 +104,7 @@ XHE GATE EN VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 p
 XHB GATE HOLDB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Estimate wiring
-CWNB IB VSS 5f
+CWIB IB VSS 5f
 CWTAIL TAIL VSS 3f
 CWPB PB VSS 5f
 CWPC PC VSS 3f

@@ -24,7 +24,7 @@ RPGOPEN IBPGOPEN 0 100k
 * Boost, pair switched low and VOUT low so the steering passes it all
 Xreference_boost VIN 0 EN IBBOOST IBPGBOOST lias_reference
 Xboost VIN 0 EN IBBOOST INP INNBOOST GATEBOOST VOUTBOOST lias_amplifier
-VINNBOOST INNBOOST 0 0.7
+VINNBOOST INNBOOST 0 0.4
 VGATEBOOST GATEBOOST 0 1.0
 VOUTBOOST VOUTBOOST 0 0.5
 RPGBOOST IBPGBOOST 0 100k

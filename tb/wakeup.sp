@@ -25,7 +25,6 @@ let outside = abs(v(vout) - vfinal) gt 0.02*vfinal
 let last_exit = vecmax(outside*time)
 let t_wake_us = (last_exit - ten_half)*1e6
 print t_wake_us
-wrdata wake_wave.txt v(vout) v(voutlight)
 
 * Highest VOUT after enable
 meas tran vout_peak max v(vout) from=ten_half to=12u
