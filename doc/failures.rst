@@ -70,3 +70,33 @@ The following were met on the power-good block bench and fixed in ``lias_power_g
   weak inversion. L = 6 um gives 28 to 29 mV at typical.
 - With the bias absent for 2 ms, the first stage drifted and the timer crept up, so PG would
   eventually have risen. A missing-bias detector now holds the timer and second stage low.
+
+Light-load wake-up overshoot (open)
+-----------------------------------
+At 0.1 mA the output overshoots after wake-up, to 1.31 V at typical and 1.42 V at the fast
+corner (wakeup bench), and to 1.37 V at the fast corner on a supply ramp (refstart bench). The
+boost ramps VOUT at about 5 V/us, so the pass device carries about 5 mA, and the gate must then
+rise by about 0.3 V. Only Cc and a 9 uA lift raise it, and the lift's detector needs about
+0.3 us to respond through the amplifier's mirror node. The rows vout_peak_wakeup_light and
+vout_peak_supply_ramp stay pending. Three attempts are recorded here, each run with the wakeup
+bench at tt, fast and slow and, for the last two, with the regulation bench's 360 mismatch
+values.
+
+1. Wider and narrower steering tapers. Five sizes of the steering pair were tried. The best
+   for the peak gave 1.25 V at typical and 1.34 V at the fast corner, but wake-up at the slow
+   corner took 5.2 us. A lift of 23 uA instead of 9 uA did not move the peak, because its
+   detector fires after the peak.
+2. A push-pull steering pair. The FB side of the pair fed a pfet mirror that lifts the gate,
+   so the boost turned into a lift above FB = VREF. The light-load peak fell to 1.26 to 1.28 V
+   at all three corners, and wake-up took 1.3 to 2.4 us. Under mismatch, 35 of 360 values of
+   output_mismatch fell to 1.06 V at 2 mA. The lift mirror's ratio (L = 0.15 um) rose to 6 at
+   a low gate voltage, so the pair's balance moved below the boost detector's threshold and
+   the loop latched with the boost on. A mirror of L = 0.3 um held the ratio near 2, and the
+   latch was gone in a sweep at three corners, but 7 values still failed under mismatch.
+3. The push-pull pair with both detectors feeding it and a wider dead band (boost from 74 mV
+   below VREF). The peak was 1.26 to 1.33 V, but the loop now cycled between boost and lift,
+   and 24 of 360 values of output_mismatch failed, with the nominal slow corner at 1.14 V.
+
+The design keeps the steering of the first signoff run, which meets every binding row. The
+next attempt should take the lift's decision from a faster node than the mirror, so that the
+gate rises before the peak.

@@ -31,7 +31,7 @@ def wakeup():
     axes.plot(time, measure.vector(plot, "en"), color="0.6", label="EN")
     axes.plot(time, measure.vector(plot, "vout"), label="VOUT, 1 mA")
     axes.plot(time, measure.vector(plot, "voutlight"), label="VOUT, 0.1 mA")
-    axes.set(xlabel="time (us)", ylabel="volts", title="Wake-up at typical (schematic, wakeup bench)", xlim=(0.5, 6))
+    axes.set(xlabel="time (us)", ylabel="volts", title="Wake-up at typical (schematic, wakeup bench)", xlim=(0.5, 12))
     axes.grid(alpha=0.3)
     axes.legend(loc="lower right")
     figure.tight_layout()
@@ -39,13 +39,16 @@ def wakeup():
 
 
 def loadstep():
-    plot = waveforms("loadstep", ["v(vout)", "v(iload)"])
+    plot = waveforms("loadstep", ["v(vout)", "v(pg)"])
     time = measure.scale(plot) * 1e6
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), dpi=100, sharex=True, height_ratios=(2, 1))
     top.plot(time, measure.vector(plot, "vout"))
-    top.set(ylabel="VOUT (V)", title="Load step at typical (schematic, loadstep bench)", ylim=(1.0, 1.35))
-    bottom.plot(time, measure.vector(plot, "iload") * 1e3, color="C1")
-    bottom.set(xlabel="time (us)", ylabel="load (mA)", xlim=(10, 46))
+    top.set(ylabel="VOUT (V)", ylim=(1.0, 1.35),
+            title="Load step at typical (schematic, loadstep bench)")
+    for edge in (14, 30):
+        top.axvspan(edge, edge + 2, color="0.9")
+    bottom.plot(time, measure.vector(plot, "pg"), color="C1")
+    bottom.set(xlabel="time (us)", ylabel="PG (V)", xlim=(10, 46), ylim=(-0.1, 2.0))
     for axes in (top, bottom):
         axes.grid(alpha=0.3)
     figure.tight_layout()
