@@ -50,7 +50,8 @@ and until the amplifier's own bias is present.
 ## Results
 
 Every figure below is from the schematic, with estimated wire capacitance, as printed by
-`signoff run signoff/lias.toml` on the commit that added this table. A figure over corners is
+`signoff run signoff/lias.toml` when `.ci/run` ran in a clean clone of the commit that added
+this table. A figure over corners is
 the worst over tt, slow (ss, 1.7 V, -40 C) and fast (ff, 1.95 V, 85 C), and the dose corner
 (ss, 1.7 V, 27 C, pfets degraded) where the row names it. Mismatch rows use 30 fixed-seed
 samples at each corner and supply.
@@ -73,8 +74,8 @@ samples at each corner and supply.
 | Lowest PG through the load step | at least 0.975 V | 1.685 V | slow | met |
 | Highest VOUT on a supply ramp, 0.1 mA | at most 1.3 V | 1.367 V | fast | pending |
 | Highest VOUT after enable, 0.1 mA | at most 1.3 V | 1.416 V | fast | pending |
-| Boost current, typical | at least 40 uA | 47.8 uA | tt | met |
-| Boost current, slow corner | at least 28 uA | 32.9 uA | slow | met |
+| Boost current, typical | at least 40 uA | 48.6 uA | tt | met |
+| Boost current, slow corner | at least 28 uA | 33.1 uA | slow | met |
 | Tail-node voltage, slow corner | at least 0.15 V | 0.352 V | slow | met |
 | Boost current once settled, under mismatch | at most 1 uA | 0.022 uA | fast, 1.7 V | met |
 | Lift current once settled, under mismatch | at most 1 uA | 0.006 uA | fast, 1.95 V | met |
