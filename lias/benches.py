@@ -65,7 +65,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     deck_path = kit.ROOT / "tb" / f"{arguments.bench}.sp"
 
-    # Take the corner from signoff, or run typical by hand
+    # Take the corner from signoff, or from LIAS_CORNER outside it
     if "SIGNOFF_NETLIST" in os.environ:
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         cells = [Path(os.environ["SIGNOFF_NETLIST"]), TOP]

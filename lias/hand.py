@@ -1,4 +1,4 @@
-"""Run one bench at one corner by hand"""
+"""Run one bench at one corner outside signoff"""
 
 import argparse
 import re

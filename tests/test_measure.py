@@ -67,7 +67,7 @@ def test_raw_complex_round_trip(tmp_path, binary):
 
 
 def test_raw_case_file():
-    plot = measure.read_raw(CASES / "ac_three_points.raw")
+    plot = measure.read_raw(CASES / "ac_three_points.ascii")
     assert plot["plotname"] == "AC Analysis"
     assert np.allclose(plot["frequency"], [1e3, 1e4, 1e5])
     assert plot["v(out)"][2] == pytest.approx(0.5 - 0.5j)

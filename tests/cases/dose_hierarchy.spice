@@ -1,4 +1,4 @@
-* LIAS project test case, written by hand: a two-level netlist for the dose step's hierarchy walk
+* LIAS project test case, written for the dose step's tests, a two-level netlist for the dose step's hierarchy walk
 * Five pfets are reached from xdut: two in each mirror instance and one in core.
 
 .subckt mirror in out vdd

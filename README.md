@@ -7,7 +7,7 @@ and regulate at the dose corner, where every pfet's threshold magnitude has rise
 and its mobility has fallen by a quarter. Enable and power good are its only pins besides
 the supplies, VREF and VOUT. It has no logic and no trim.
 
-This is the first cut. Every block is a hand-written transistor-level schematic, simulated
+This is the first cut. Every block is a transistor-level SPICE subcircuit written as text, simulated
 with estimated wire capacitance. Nothing is drawn yet, and the behavioural model is not built.
 
 ## Design
