@@ -15,14 +15,13 @@ TOP = kit.ROOT / "cells" / "lias.spice"
 def compose(deck_path, header_text, cell_files, folder, dvth, mu):
     """Write the runnable deck and its dose step into folder, and return the deck's path.
 
-    The bench's own `.include cells.spice` line is replaced by the given model header and
-    cell files, and the dose step's control block is placed ahead of the bench's own.
+    The bench's own includes of cells are replaced by the given model header and cell files,
+    and the dose step's control block is placed ahead of the bench's own.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     lines = Path(deck_path).read_text().split("\n")
-    body = [line for line in lines[1:]
-            if not re.match(r"(?i)\s*\.include\s+\S*cells\.spice\s*$", line) and not re.match(r"(?i)\s*\.end\s*$", line)]
+    body = [line for line in lines[1:] if not re.match(r"(?i)\s*\.(include\s+\S*cells\S*\.spice|end)\s*$", line)]
     (folder / "header.spice").write_text(header_text)
 
     # Place models and cells first

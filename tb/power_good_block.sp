@@ -2,8 +2,9 @@ Power-good block bench
 .include ../cells/lias_power_good.spice
 
 * Set defaults
-* Run the slow and dose corners with --param ib=0.35u to see the reference's low current.
-.param vdd=1.8 ib=0.5u dose_dvth=0 dose_mu=1
+* Run the slow corner with --param ib=0.35u to see the reference's low current. For the dose
+* corner, run LIAS_CORNER=dose python3 -m lias.benches power_good_block.
+.param vdd=1.8 ib=0.5u
 .option method=gear
 
 * Drive supply, enable, bias and reference
@@ -24,81 +25,9 @@ XDUT vin 0 en ib vref pgs pg lias_power_good
 CLOAD pg 0 50f
 RLOAD pg 0 1meg
 
-* Carry dose shift into control
-* The runner sets dose_dvth and dose_mu per corner, and these sources make them readable after an op.
-VDOSESHIFT dose_shift 0 {dose_dvth}
-VDOSEMOBILITY dose_mobility 0 {dose_mu}
-
-.save v(vin) v(dose_shift) v(dose_mobility) v(pg) v(pgs) v(vref) v(en) i(vsupply)
+.save v(vin) v(pg) v(pgs) v(vref) v(en) i(vsupply)
 
 .control
-echo "power_good_block: reading corner"
-op
-let dose_shift = v(dose_shift)
-let dose_mobility = v(dose_mobility)
-
-* Shift every pfet
-* At corners other than dose the shift is 0 and the mobility factor 1, so these lines change nothing.
-echo "power_good_block: shifting pfets by $&dose_shift V"
-let d = @m.xdut.xdisablep.msky130_fd_pr__pfet_01v8[delvto]
-alter @m.xdut.xdisablep.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
-alter @m.xdut.xdisablep.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
-let d = @m.xdut.xload.msky130_fd_pr__pfet_01v8[delvto]
-alter @m.xdut.xload.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
-alter @m.xdut.xload.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
-let d = @m.xdut.xloadout.msky130_fd_pr__pfet_01v8[delvto]
-alter @m.xdut.xloadout.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
-alter @m.xdut.xloadout.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
-let d = @m.xdut.xgain.msky130_fd_pr__pfet_01v8[delvto]
-alter @m.xdut.xgain.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
-alter @m.xdut.xgain.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
-let d = @m.xdut.xbadp.msky130_fd_pr__pfet_01v8[delvto]
-alter @m.xdut.xbadp.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
-alter @m.xdut.xbadp.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
-let d = @m.xdut.xfirstoff.msky130_fd_pr__pfet_01v8[delvto]
-alter @m.xdut.xfirstoff.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
-alter @m.xdut.xfirstoff.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
-let d = @m.xdut.xunbiasedswitch.msky130_fd_pr__pfet_01v8[delvto]
-alter @m.xdut.xunbiasedswitch.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
-alter @m.xdut.xunbiasedswitch.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
-let d = @m.xdut.xunbiasedpullup1.msky130_fd_pr__pfet_01v8[delvto]
-alter @m.xdut.xunbiasedpullup1.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
-alter @m.xdut.xunbiasedpullup1.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
-let d = @m.xdut.xunbiasedpullup2.msky130_fd_pr__pfet_01v8[delvto]
-alter @m.xdut.xunbiasedpullup2.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
-alter @m.xdut.xunbiasedpullup2.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
-let d = @m.xdut.xunbiasedpullup3.msky130_fd_pr__pfet_01v8[delvto]
-alter @m.xdut.xunbiasedpullup3.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
-alter @m.xdut.xunbiasedpullup3.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
-let d = @m.xdut.xunbiasedpullup4.msky130_fd_pr__pfet_01v8[delvto]
-alter @m.xdut.xunbiasedpullup4.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
-alter @m.xdut.xunbiasedpullup4.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
-let d = @m.xdut.xchargediode.msky130_fd_pr__pfet_01v8[delvto]
-alter @m.xdut.xchargediode.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
-alter @m.xdut.xchargediode.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
-let d = @m.xdut.xchargeoff.msky130_fd_pr__pfet_01v8[delvto]
-alter @m.xdut.xchargeoff.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
-alter @m.xdut.xchargeoff.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
-let d = @m.xdut.xchargeswitch.msky130_fd_pr__pfet_01v8[delvto]
-alter @m.xdut.xchargeswitch.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
-alter @m.xdut.xchargeswitch.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
-let d = @m.xdut.xcharge.msky130_fd_pr__pfet_01v8[delvto]
-alter @m.xdut.xcharge.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
-alter @m.xdut.xcharge.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
-let d = @m.xdut.xtimerp.msky130_fd_pr__pfet_01v8[delvto]
-alter @m.xdut.xtimerp.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
-alter @m.xdut.xtimerp.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
-let d = @m.xdut.xoutputp1.msky130_fd_pr__pfet_01v8[delvto]
-alter @m.xdut.xoutputp1.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
-alter @m.xdut.xoutputp1.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
-let d = @m.xdut.xoutputp2.msky130_fd_pr__pfet_01v8[delvto]
-alter @m.xdut.xoutputp2.msky130_fd_pr__pfet_01v8[delvto] = $&d - $&dose_shift
-alter @m.xdut.xoutputp2.msky130_fd_pr__pfet_01v8[mulu0] = $&dose_mobility
-let pfets_altered = 18
-let charge_delvto = @m.xdut.xcharge.msky130_fd_pr__pfet_01v8[delvto]
-let charge_mulu0 = @m.xdut.xcharge.msky130_fd_pr__pfet_01v8[mulu0]
-print pfets_altered charge_delvto charge_mulu0
-
 echo "power_good_block: running transient"
 tran 10n 218u 0 50n
 let half = v(vin)[0] / 2

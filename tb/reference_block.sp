@@ -2,10 +2,8 @@ LIAS reference block bench
 
 .include ../cells/lias_reference.spice
 
-.param vdd=1.8 dose_dvth=0 dose_mu=1
+.param vdd=1.8
 .csparam supply={vdd}
-.csparam shift={dose_dvth}
-.csparam mobility={dose_mu}
 
 * Integrate with gear, because trapezoidal steps ring by 5 % in the idle copy while the other ramps
 .option method=gear
@@ -36,25 +34,6 @@ save v(EN) v(VR) i(VIN) i(VAMP) i(VPG) i(VAMPR)
 save @m.xdut.xni.msky130_fd_pr__nfet_01v8[id] @m.xdut.xnb0.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xps1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xps2.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut.xk1.msky130_fd_pr__pfet_01v8[id]
-
-* Degrade every pfet at the dose corner
-* The list names every pfet of the cell, so altered must print twice that count (28).
-if mobility < 1
-  echo "bench: altering the pfets for the dose corner"
-  let altered = 0
-  let before_xp2 = @m.xdut.xp2a.msky130_fd_pr__pfet_01v8[delvto]
-  foreach cell xdut xramp
-    foreach device xin1 xin3 xp1a xp1b xp2a xp2b xpa1 xpa2 xpb xps1 xps2 xk1 xk2 xcp
-      let old = @m.{$cell}.{$device}.msky130_fd_pr__pfet_01v8[delvto]
-      alter @m.{$cell}.{$device}.msky130_fd_pr__pfet_01v8[delvto] = $&old - $&shift
-      alter @m.{$cell}.{$device}.msky130_fd_pr__pfet_01v8[mulu0] = $&mobility
-      let altered = altered + 1
-    end
-  end
-  let delvto_xp2 = @m.xdut.xp2a.msky130_fd_pr__pfet_01v8[delvto]
-  let mulu0_xp2 = @m.xdut.xp2a.msky130_fd_pr__pfet_01v8[mulu0]
-  print altered before_xp2 delvto_xp2 mulu0_xp2
-end
 
 * Run the enable step and the supply ramp together
 echo "bench: transient, enable step at 2 us, supply ramp over 10 us"
