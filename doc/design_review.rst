@@ -24,8 +24,8 @@ First review
        slews the gate at about 0.4 V/us, and the steps add to 5.5 to 6.4 us.
      - Blocks wakeup
      - A slew boost of at least 40 uA at typical sinks the gate while FB is well below VREF,
-       and is off in regulation. A steering pair shares it between the gate and a lift, so
-       the ramp slows before the loop takes over.
+       and is off in regulation. A steering pair compares VOUT with VREF and tapers the boost
+       away as VOUT nears 1.18 V, so the ramp slows before the loop takes over.
      - Rows wakeup, boost_current_typical and boost_current_slow (amplifier bench)
    * - 2
      - An adaptive tail from a pass-device replica starves the folding branches above about
@@ -107,6 +107,7 @@ Second review
      - Wake-up at 0.1 mA overshoots to about 1.4 V, because only the small tail can raise the
        gate once the boost releases.
      - Costs margin, with PG already high
-     - The steering pair turns the boost into a push-pull that cancels at FB = VREF, so the
-       gate rises before the loop takes over.
-     - Rows vout_peak_wakeup_light (wakeup bench) and vout_peak_supply_ramp
+     - Still open. The steering taper brings the peak to 1.31 V at typical and 1.22 V at the
+       slow corner, but 1.42 V at the fast corner. Three attempts are recorded in the design
+       failure notes, and the rows stand in the pending list.
+     - Rows vout_peak_wakeup_light (wakeup bench) and vout_peak_supply_ramp, both pending
