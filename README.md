@@ -111,7 +111,8 @@ project's own rows.
 | `make` | Writes the gm/ID and delay tables, prints the error budget, and runs every bench at typical with a table of figures |
 | `make check` | Runs the pytest tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `python3 -m lias.hand tb/wakeup.sp --corner slow` | Runs one plain deck at one corner outside signoff (also `--vdd`, `--temp`, `--seed`) |
-| `LIAS_CORNER=dose python3 -m lias.benches refstart` | Runs a command bench through the dose step at one corner |
+| `LIAS_CORNER=dose python3 -m lias.benches refstart` | Runs a deck from tb/ through the dose step at one corner, as the dose and refstart benches do |
+| `python3 -m lias.hand tb/reference_block.sp` | Runs a block bench (reference_block, power_good_block, amplifier) on its own |
 | `signoff sim signoff/lias.toml loop --corner tt` | Runs one bench at one corner through signoff |
 | `python3 -m lias.plots` | Remakes the two plots in doc/ |
 
