@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -35,17 +34,15 @@ def compose(deck_path, header_text, cell_files, folder, dvth, mu):
 
     # Alter every pfet of the simulated hierarchy
     alters = folder / "dose_step.spice"
-    command = [sys.executable, "-m", "lias.dose", *map(str, cell_files), "--deck", str(deck),
-               "--dvth", f"{dvth}", "--mu", f"{mu}", "--out", str(alters), "--block"]
-    done = subprocess.run(command, capture_output=True, text=True, cwd=kit.ROOT)
-    sys.stdout.write(done.stdout)
-    if done.returncode != 0:
-        raise RuntimeError(f"the dose step failed: {done.stderr.strip()}")
-    counts = kit.values(done.stdout)
+    arguments = [*map(str, cell_files), "--deck", str(deck), "--dvth", f"{dvth}", "--mu", f"{mu}",
+                 "--out", str(alters), "--block"]
+    if dose.main(arguments) != 0:
+        raise RuntimeError("the dose step failed")
+    expected = dose.altered(alters.read_text().split("\n"))
     control = next(index for index, line in enumerate(body) if re.match(r"(?i)\s*\.control\b", line))
     body.insert(control, f'.include "{alters}"')
     deck.write_text("\n".join([lines[0], *includes, *body, ".end", ""]))
-    return deck, int(counts["dose_pfets_altered"])
+    return deck, expected
 
 
 def run(deck, expected):
@@ -74,8 +71,7 @@ def main(argv=None):
     else:
         corner = os.environ.get("LIAS_CORNER", "tt")
         header = kit.corner_header(corner) + kit.corner_parameters(corner)
-        cells = [kit.ROOT / "cells" / f"{name}.spice" for name in
-                 ("lias_reference", "lias_amplifier", "lias_pass", "lias_divider", "lias_power_good", "lias")]
+        cells = [kit.ROOT / "cells" / f"{name}.spice" for name in kit.CELLS] + [TOP]
         folder = kit.BUILD / "bench" / f"{arguments.bench}.{corner}"
         dvth, mu = kit.CORNERS[corner]["dose_dvth"], kit.CORNERS[corner]["dose_mu"]
 
@@ -84,11 +80,11 @@ def main(argv=None):
     try:
         deck, expected = compose(deck_path, header, cells, folder, dvth, mu)
         log = run(deck, expected)
-    except (RuntimeError, OSError, subprocess.SubprocessError) as error:
+    except (RuntimeError, OSError) as error:
         print(f"{arguments.bench}: {error}", file=sys.stderr)
         return 1
     for line in log.split("\n"):
-        if re.match(r"^\s*[a-z_]\w*\s*=\s*[-+0-9.]", line, re.I) and not line.strip().startswith(("dose_old", "half")):
+        if re.match(r"^\s*[a-z_]\w*\s*=\s*[-+0-9.]", line, re.I):
             print(line.strip())
     return 0
 

@@ -9,6 +9,9 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
+# Leaf cells, as signoff/lias.toml lists them
+CELLS = ("lias_reference", "lias_amplifier", "lias_pass", "lias_divider", "lias_power_good")
+
 # Corners as the locked corner file names them
 CORNERS = {
     "tt": {"process": "tt", "vdd": 1.8, "temp": 27, "res": "typ", "dose_dvth": 0.0, "dose_mu": 1.0},
