@@ -52,7 +52,12 @@ XCHARGEOFF CHARGEBIAS EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 
 * Switch the charge mirror at its source, because a pfet switch at the timer passes nothing below its threshold.
 * The timer charges only from the mirrored current, so it cannot rise while IB is absent.
 XCHARGESWITCH CHARGE BAD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide, drops a few mV at 1 uA
-XCHARGE TIMER CHARGEBIAS CHARGE VIN sky130_fd_pr__pfet_01v8 w=1 l=1 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ six diode units, 1.5 uA for a fast rise
+XCHARGE_1 TIMER CHARGEBIAS CHARGE VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ six diode units, 1.5 uA for a fast rise
+XCHARGE_2 TIMER CHARGEBIAS CHARGE VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCHARGE_3 TIMER CHARGEBIAS CHARGE VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCHARGE_4 TIMER CHARGEBIAS CHARGE VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCHARGE_5 TIMER CHARGEBIAS CHARGE VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCHARGE_6 TIMER CHARGEBIAS CHARGE VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDISCHARGE TIMER IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 60 nA, an eighth of IB, sets the deglitch
 XTIMEROFF TIMER DISABLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, empties the timer in 10 ns
 XTIMERCAP TIMER VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.26 pF, 5 us at 60 nA over 1.1 V

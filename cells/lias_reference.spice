@@ -26,15 +26,15 @@ XN1 NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.5
 XN2 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * Degenerate the wide nfet
-* Seven units of 11.6 kOhm, 81 kOhm in all, set 1.0 uA at typical. Units are 1 um wide for
-* matching, and separate instances so that each draws its own mismatch.
-XR1 RS R1 VSS sky130_fd_pr__res_high_po w=1 l=34.5
-XR2 R1 R2 VSS sky130_fd_pr__res_high_po w=1 l=34.5
-XR3 R2 R3 VSS sky130_fd_pr__res_high_po w=1 l=34.5
-XR4 R3 R4 VSS sky130_fd_pr__res_high_po w=1 l=34.5
-XR5 R4 R5 VSS sky130_fd_pr__res_high_po w=1 l=34.5
-XR6 R5 R6 VSS sky130_fd_pr__res_high_po w=1 l=34.5
-XR7 R6 VSS VSS sky130_fd_pr__res_high_po w=1 l=34.5
+* Seven units of 11.6 kOhm, 81 kOhm in all, set 1.0 uA at typical. Units are 1.41 um wide,
+* a width the kit characterises, and separate instances so that each draws its own mismatch.
+XR1 RS R1 VSS sky130_fd_pr__res_high_po w=1.41 l=49.1
+XR2 R1 R2 VSS sky130_fd_pr__res_high_po w=1.41 l=49.1
+XR3 R2 R3 VSS sky130_fd_pr__res_high_po w=1.41 l=49.1
+XR4 R3 R4 VSS sky130_fd_pr__res_high_po w=1.41 l=49.1
+XR5 R4 R5 VSS sky130_fd_pr__res_high_po w=1.41 l=49.1
+XR6 R5 R6 VSS sky130_fd_pr__res_high_po w=1.41 l=49.1
+XR7 R6 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=49.1
 
 * Source the outputs
 * Two units, 1 uA into the amplifier.

@@ -12,7 +12,7 @@ SIZES = {
     "input_pair": {"device": "nfet_01v8_lvt", "w": 8.0, "l": 4.0, "gm_ratio": 1.0},
     "folding_pfets": {"device": "pfet_01v8", "w": 9.0, "l": 4.0, "gm_ratio": 1.54},
     "nfet_mirror": {"device": "nfet_01v8", "w": 3.0, "l": 12.0, "gm_ratio": 0.885},
-    "divider": {"units": 20, "tap": 15, "w": 1.0, "l": 36.0},
+    "divider": {"units": 20, "tap": 15, "w": 1.41, "l": 51.22},
 }
 
 # Output window and loop figures

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -12,13 +13,29 @@ LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/comb
 # Leaf cells, as signoff/lias.toml lists them
 CELLS = ("lias_reference", "lias_amplifier", "lias_pass", "lias_divider", "lias_power_good")
 
-# Corners as the locked corner file names them
-CORNERS = {
-    "tt": {"process": "tt", "vdd": 1.8, "temp": 27, "res": "typ", "dose_dvth": 0.0, "dose_mu": 1.0},
-    "slow": {"process": "ss", "vdd": 1.7, "temp": -40, "res": "high", "dose_dvth": 0.0, "dose_mu": 1.0},
-    "fast": {"process": "ff", "vdd": 1.95, "temp": 85, "res": "low", "dose_dvth": 0.0, "dose_mu": 1.0},
-    "dose": {"process": "ss", "vdd": 1.7, "temp": 27, "res": "high", "dose_dvth": 0.175, "dose_mu": 0.75},
-}
+CORNER_FILE = ROOT / "signoff" / "corners.toml"
+
+
+def read_corners(path=CORNER_FILE):
+    """Return the corners of the locked corner file as a dict by name.
+
+    Each corner gives its process, vdd, temp, res (typ where the file sets no
+    passive corner) and its parameters, such as dose_dvth and dose_mu.
+    """
+    with open(path, "rb") as file:
+        table = tomllib.load(file)
+    corners = {}
+    for entry in table.get("corner", []):
+        if entry.get("res", "typ") != entry.get("cap", entry.get("res", "typ")):
+            raise ValueError(f"{path}: corner {entry['name']} sets res and cap apart")
+        corners[entry["name"]] = {"process": entry["process"], "vdd": entry["vdd"], "temp": entry["temp"],
+                                  "res": entry.get("res", "typ"), **entry.get("params", {})}
+    if not corners:
+        raise ValueError(f"{path}: no corner")
+    return corners
+
+
+CORNERS = read_corners()
 
 
 def _section(path, name):

@@ -8,12 +8,51 @@ VPROFILE ILOAD 0 PWL(0 0.1m 14u 0.1m 16u 2m)
 
 * Boost replicas
 * Copies of the boost and lift output mirrors, driven from the amplifier's mirror nodes,
-* show the boost current that is available while the loop is settled.
+* show the boost current that is available while the loop is settled. Each copy is its own
+* instance, as in the amplifier, because copies made with m share one mismatch draw.
 EBOOST BOOSTGATE 0 VOL=v(xdut.xamplifier.sd)
-XBOOST BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=26 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBOOST_1 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBOOST_2 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBOOST_3 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBOOST_4 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBOOST_5 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBOOST_6 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBOOST_7 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBOOST_8 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBOOST_9 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBOOST_10 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBOOST_11 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBOOST_12 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBOOST_13 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBOOST_14 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBOOST_15 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBOOST_16 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBOOST_17 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBOOST_18 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBOOST_19 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBOOST_20 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBOOST_21 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBOOST_22 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBOOST_23 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBOOST_24 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBOOST_25 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBOOST_26 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 VBOOST BOOSTDRAIN 0 0.8
 ELIFT LIFTGATE 0 VOL=v(xdut.xamplifier.su)
-XLIFT LIFTDRAIN LIFTGATE VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLIFT_1 LIFTDRAIN LIFTGATE VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLIFT_2 LIFTDRAIN LIFTGATE VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLIFT_3 LIFTDRAIN LIFTGATE VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLIFT_4 LIFTDRAIN LIFTGATE VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLIFT_5 LIFTDRAIN LIFTGATE VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLIFT_6 LIFTDRAIN LIFTGATE VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLIFT_7 LIFTDRAIN LIFTGATE VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLIFT_8 LIFTDRAIN LIFTGATE VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLIFT_9 LIFTDRAIN LIFTGATE VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLIFT_10 LIFTDRAIN LIFTGATE VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLIFT_11 LIFTDRAIN LIFTGATE VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLIFT_12 LIFTDRAIN LIFTGATE VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLIFT_13 LIFTDRAIN LIFTGATE VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLIFT_14 LIFTDRAIN LIFTGATE VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 VLIFT LIFTDRAIN 0 0.8
 
 .control
