@@ -5,9 +5,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml) signoff/corners.toml
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all tables budget typical check test signoff pending clean
+BLOCKS := reference amplifier divider
 
-all: tables budget typical
+.PHONY: all tables budget typical layout check test signoff pending clean
+
+all: tables budget layout typical
 
 tables:
 	$(PYTHON) -m lias.tables
@@ -17,6 +19,11 @@ budget:
 
 typical:
 	$(PYTHON) -m lias.typical
+
+layout:
+	@for block in $(BLOCKS); do \
+	  $(PYTHON) -m layout.$$block || exit 1; \
+	done
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -31,7 +38,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: test
+check: test layout
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

@@ -1,0 +1,1 @@
+"""LIAS layout scripts"""
