@@ -12,10 +12,10 @@ XBIASOFF IB DISABLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 
 * Compare PGS with VREF
 XTAIL TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the diode, tail of IB
-XPLUS FIRST PGS TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion for gain, area for offset
-XMINUS MIRROR VREF TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XPLUS
-XLOAD MIRROR MIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long enough to match, leaves pair headroom at dose
-XLOADOUT FIRST MIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XLOAD
+XPLUS FIRST PGS TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion for gain, 16 um2 for a 1.2 mV sigma
+XMINUS MIRROR VREF TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XPLUS
+XLOAD MIRROR MIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 um2 halves the threshold spread, W/L keeps pair headroom at dose
+XLOADOUT FIRST MIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XLOAD
 
 * Add hysteresis in the good state
 * The sink pulls FIRST down only while SECOND is high, so PGS must fall about 28 mV below VREF to undo it.
@@ -23,7 +23,7 @@ XHOLD FIRST SECOND HOLD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 XHOLDSINK HOLD IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.3 of the tail, 28 mV at 27 C
 
 * Amplify to a logic level
-XGAIN SECOND FIRST VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XLOAD, no systematic offset
+XGAIN SECOND FIRST VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XLOAD, no systematic offset
 XGAINLOAD SECOND IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the tail, balances XGAIN
 XBADP BAD SECOND VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static gate
 XBADN BAD SECOND VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static gate
