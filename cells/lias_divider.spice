@@ -27,25 +27,4 @@ XR18 n18 n17 VSS sky130_fd_pr__res_high_po w=1.41 l=51.22
 XR19 n19 n18 VSS sky130_fd_pr__res_high_po w=1.41 l=51.22
 XR20 VOUT n19 VSS sky130_fd_pr__res_high_po w=1.41 l=51.22
 
-* Estimate wiring between units
-Cw1 n1 VSS 2f
-Cw2 n2 VSS 2f
-Cw3 n3 VSS 2f
-Cw4 n4 VSS 2f
-Cw5 n5 VSS 2f
-Cw6 n6 VSS 2f
-Cw7 n7 VSS 2f
-Cw8 n8 VSS 2f
-Cw9 n9 VSS 2f
-Cw10 n10 VSS 2f
-Cw11 n11 VSS 2f
-Cw12 n12 VSS 2f
-Cw13 n13 VSS 2f
-Cw14 n14 VSS 2f
-Cw15 FB VSS 2f
-Cw16 PGS VSS 2f
-Cw17 n17 VSS 2f
-Cw18 n18 VSS 2f
-Cw19 n19 VSS 2f
-
 .ends lias_divider

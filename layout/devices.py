@@ -365,7 +365,11 @@ def tap_ring(cell, kind, x0, y0, x1, y1):
     for index, side in enumerate(sides):
         _box(cell, "tap", *side)
         if index < 2:
-            pins.append(_tap_contacts(cell, *side))
+            metal = _tap_contacts(cell, *side)
+
+            # Run met1 across the corners, since the centred contacts leave it short of the sides
+            corner = DIFF_OVER_CONTACT - MET1_OVER_MCON_SIDE
+            pins.append(_box(cell, "met1", left + corner, metal[1], right - corner, metal[3]))
             continue
 
         # Keep the side contacts clear of the corners, and run li1 and met1 into them

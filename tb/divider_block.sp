@@ -1,0 +1,34 @@
+Divider block bench
+.include ../cells/lias_divider.spice
+
+* Drive the top of the string as the pass device does
+* The pass device's output is a few ohms at 0.1 to 2 mA, so 10 ohms stands in for it.
+VOUTSOURCE vout_source 0 1.2
+ROUTSOURCE vout_source vout 10
+
+* Load the cell
+XDUT vout fb pgs 0 lias_divider
+
+* Load the taps as the top level does
+* FB drives the amplifier's input gate and PGS the power-good comparator's, each with its
+* channel held near the tail voltage that it sees in regulation.
+VTAIL tail 0 0.35
+XFB tail fb tail 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPGS tail pgs tail 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.save v(vout) v(fb) v(pgs) i(voutsource)
+
+.control
+echo "divider_block: operating point"
+op
+
+* Report the tap ratios
+let fb_error_mv = (v(fb) / 0.75 - v(vout)) * 1000
+let pgs_ratio = v(pgs) / v(vout)
+let pgs_error_mv = (v(pgs) / 0.8 - v(vout)) * 1000
+let idiv_ua = -i(voutsource) * 1e6
+echo "divider_block: results"
+print fb_error_mv pgs_ratio pgs_error_mv idiv_ua
+.endc
+
+.end
