@@ -8,12 +8,15 @@ from pathlib import Path
 from . import kit
 
 
-def compose(deck, corner, seed=None, vdd=None, temp=None, parameters=()):
-    """Return a deck's text with the models of a corner, as signoff would build it."""
+def compose(deck, corner, seed=None, vdd=None, temp=None, parameters=(), res=None):
+    """Return a deck's text with the models of a corner, as signoff would build it.
+
+    vdd, temp and res (passives typ, low or high) replace the corner's own values.
+    """
     lines = Path(deck).read_text().split("\n")
     body = "\n".join(line for line in lines[1:] if not re.match(r"(?i)\s*\.(lib|end)\b\s*$", line))
     body = re.sub(r"(?m)^\.include\s+(\S+)", lambda match: f".include {(Path(deck).parent / match[1]).resolve()}", body)
-    header = kit.corner_header(corner, seed is not None, seed or 1)
+    header = kit.corner_header(corner, seed is not None, seed or 1, res)
     if temp is not None:
         header = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", header)
 
@@ -25,11 +28,11 @@ def compose(deck, corner, seed=None, vdd=None, temp=None, parameters=()):
     return f"{lines[0]}\n{header}{body}\n" + "\n".join(overrides) + "\n.end\n"
 
 
-def run(deck, corner="tt", seed=None, vdd=None, temp=None, parameters=()):
-    """Run a plain deck at a corner in build/hand and return its log."""
+def run(deck, corner="tt", seed=None, vdd=None, temp=None, parameters=(), res=None, folder=None):
+    """Run a plain deck at a corner, in build/hand unless a folder is given, and return its log."""
     deck = Path(deck).resolve()
-    folder = kit.BUILD / "hand" / (f"{deck.stem}.{corner}" + (f".{seed}" if seed else ""))
-    return kit.run(compose(deck, corner, seed, vdd, temp, parameters), folder, deck.stem), folder
+    folder = folder or kit.BUILD / "hand" / (f"{deck.stem}.{corner}" + (f".{seed}" if seed else ""))
+    return kit.run(compose(deck, corner, seed, vdd, temp, parameters, res), folder, deck.stem), folder
 
 
 def main():
@@ -38,12 +41,14 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS))
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
+    parser.add_argument("--res", choices=["typ", "low", "high"], help="passives corner, in place of the corner's own")
     parser.add_argument("--seed", type=int, help="draw one mismatch sample")
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE")
     arguments = parser.parse_args()
 
     # Run and print the figures
-    log, folder = run(arguments.deck, arguments.corner, arguments.seed, arguments.vdd, arguments.temp, arguments.param)
+    log, folder = run(arguments.deck, arguments.corner, arguments.seed, arguments.vdd, arguments.temp, arguments.param,
+                      arguments.res)
     for name, values in kit.all_values(log).items():
         for value in values:
             print(f"{name} = {value:.6g}")

@@ -67,10 +67,10 @@ def header(process="tt", res="typ", mismatch=False):
     return lines + "\n"
 
 
-def corner_header(corner, mismatch=False, seed=1):
-    """Return models, temperature and parameters for a named corner."""
+def corner_header(corner, mismatch=False, seed=1, res=None):
+    """Return models, temperature and parameters for a named corner, its passives swapped by res."""
     values = CORNERS[corner]
-    lines = [header(values["process"], values["res"], mismatch)]
+    lines = [header(values["process"], res or values["res"], mismatch)]
     lines.append(f".option seed={seed}")
     lines.append(f".temp {values['temp']}")
     return "\n".join(lines) + "\n"
