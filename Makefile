@@ -7,7 +7,7 @@ RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
 BLOCKS := reference amplifier divider
 
-.PHONY: all tables budget typical layout check test signoff pending clean
+.PHONY: all tables budget typical layout crossings check test signoff pending clean
 
 all: tables budget layout typical
 
@@ -19,6 +19,9 @@ budget:
 
 typical:
 	$(PYTHON) -m lias.typical
+
+crossings:
+	$(PYTHON) -m lias.crossings
 
 layout:
 	@for block in $(BLOCKS); do \

@@ -155,22 +155,4 @@ XIN HOLDB READY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 XHE GATE EN VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XHB GATE HOLDB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Estimate wiring
-CWIB IB VSS 5f
-CWTAIL TAIL VSS 3f
-CWPB PB VSS 5f
-CWPC PC VSS 3f
-CWFL FL VSS 3f
-CWFR FR VSS 3f
-CWML ML VSS 3f
-CWBD BD VSS 3f
-CWBT BOOSTTOP VSS 2f
-CWBU BU VSS 3f
-CWSD SD VSS 3f
-CWST STEER VSS 3f
-CWSU SU VSS 3f
-CWRD READY VSS 2f
-CWHB HOLDB VSS 2f
-CWGATE GATE VSS 20f
-
 .ends lias_amplifier
