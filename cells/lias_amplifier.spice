@@ -66,8 +66,8 @@ XTU BU PB VIN VIN sky130_fd_pr__pfet_01v8 w=3.5 l=4 ad=1.02 as=1.02 pd=7.58 ps=7
 
 * Switch a fixed boost while the left branch exceeds 1.15 uA
 * That is FB about 40 mV below VREF. BD has no diode, so it swings to a rail and only decides.
-* The boost's size comes from the bias, two folding-source units of 1 uA mirrored by 30, about
-* 50 uA at typical. A boost amplified from the branch's small excess spread by 20% under
+* The boost's size comes from the bias, two folding-source units of 1 uA mirrored by 26, about
+* 44 uA at typical. A boost amplified from the branch's small excess spread by 20% under
 * mismatch, and the wake-up time with it.
 XBSRC_1 BOOSTTOP PB VIN VIN sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XBSRC_2 BOOSTTOP PB VIN VIN sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -77,7 +77,7 @@ XBS SD BD BOOSTTOP VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * The switch leaks about 70 nA at the fast corner, which the mirror would make 2 uA in regulation.
 XBSOFF SD BD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Mirror the boost by 30
+* Mirror the boost by 26
 * Unit devices, each its own instance as drawn, so the mirror's mismatch averages over its units.
 XDD2 SD SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD2_1 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -106,10 +106,6 @@ XMD2_23 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 XMD2_24 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD2_25 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD2_26 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2_27 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2_28 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2_29 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2_30 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Steer the boost by VOUT itself
 * The detector above is slow, so a pair in strong inversion (overdrive near 0.2 V) shares the

@@ -22,19 +22,28 @@ XP2B PG PG VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 
 * Set the current
 * W/L = 2 keeps the pair in weak inversion. Ratio K = 8 puts about 80 mV across the resistor.
+* The wide side is eight units of XN1's size, as drawn, because one w=32 device falls in another
+* model bin and carries about 7% more current than the drawn units.
 XN1 NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN2 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XN2_1 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN2_2 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN2_3 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN2_4 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN2_5 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN2_6 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN2_7 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN2_8 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Degenerate the wide nfet
-* Seven units of 11.6 kOhm, 81 kOhm in all, set 1.0 uA at typical. Units are 1.41 um wide,
+* Seven units of 10.8 kOhm, 75 kOhm in all, set 1.0 uA at typical. Units are 1.41 um wide,
 * a width the kit characterises, and separate instances so that each draws its own mismatch.
-XR1 RS R1 VSS sky130_fd_pr__res_high_po w=1.41 l=49.1
-XR2 R1 R2 VSS sky130_fd_pr__res_high_po w=1.41 l=49.1
-XR3 R2 R3 VSS sky130_fd_pr__res_high_po w=1.41 l=49.1
-XR4 R3 R4 VSS sky130_fd_pr__res_high_po w=1.41 l=49.1
-XR5 R4 R5 VSS sky130_fd_pr__res_high_po w=1.41 l=49.1
-XR6 R5 R6 VSS sky130_fd_pr__res_high_po w=1.41 l=49.1
-XR7 R6 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=49.1
+XR1 RS R1 VSS sky130_fd_pr__res_high_po w=1.41 l=45.5
+XR2 R1 R2 VSS sky130_fd_pr__res_high_po w=1.41 l=45.5
+XR3 R2 R3 VSS sky130_fd_pr__res_high_po w=1.41 l=45.5
+XR4 R3 R4 VSS sky130_fd_pr__res_high_po w=1.41 l=45.5
+XR5 R4 R5 VSS sky130_fd_pr__res_high_po w=1.41 l=45.5
+XR6 R5 R6 VSS sky130_fd_pr__res_high_po w=1.41 l=45.5
+XR7 R6 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=45.5
 
 * Source the outputs
 * Two units, 1 uA into the amplifier.
@@ -91,29 +100,5 @@ XNB8 HOLD8 VIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.
 * Minimum devices, they only hold gates. PG goes to VIN, so the outputs source nothing.
 XCP PG ENA VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCN NG ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* Estimate wire capacitance
-CWENB ENB VSS 2f
-CWENA ENA VSS 2f
-CWPG PG VSS 5f
-CWNG NG VSS 3f
-CWRS RS VSS 2f
-CWR1 R1 VSS 2f
-CWR2 R2 VSS 2f
-CWR3 R3 VSS 2f
-CWR4 R4 VSS 2f
-CWR5 R5 VSS 2f
-CWR6 R6 VSS 2f
-CWSENSE SENSE VSS 2f
-CWKN KN VSS 1f
-CWKICK KICK VSS 2f
-CWHOLD1 HOLD1 VSS 1f
-CWHOLD2 HOLD2 VSS 1f
-CWHOLD3 HOLD3 VSS 1f
-CWHOLD4 HOLD4 VSS 1f
-CWHOLD5 HOLD5 VSS 1f
-CWHOLD6 HOLD6 VSS 1f
-CWHOLD7 HOLD7 VSS 1f
-CWHOLD8 HOLD8 VSS 1f
 
 .ends lias_reference

@@ -94,8 +94,8 @@ def rows():
                 bias("XRY", "READY"), TAP, single("XIN", NFET, 0.42, 0.5, "READY", "VSS", "HOLDB"),
                 single("XBSOFF", NFET, 0.42, 0.15, "BD", "VSS", "SD"), TAP]
 
-    # Boost mirror, fifteen units either side of its diode, and the lift's nfet mirror
-    boost = alternate("XMD2", NFET, 1, 0.5, "SD", "VSS", "STEER", 15)
+    # Boost mirror, thirteen units either side of its diode, and the lift's nfet mirror
+    boost = alternate("XMD2", NFET, 1, 0.5, "SD", "VSS", "STEER", 13)
     lift_sink = Device("XMU1", NFET, 1, 1, "BU", ["VSS", "SU", "VSS", "BU"], 3)
     boost_row = [TAP, boost, single("XDD2", NFET, 1, 0.5, "SD", "VSS", "SD"), boost, TAP, lift_sink, TAP]
 

@@ -30,10 +30,8 @@ VPGR PGR PGRD 0
 XLPR PGRD PGRD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control
+* Save only ports, because an extracted cell has no device names to probe
 save v(EN) v(VR) i(VIN) i(VAMP) i(VPG) i(VAMPR)
-save @m.xdut.xni.msky130_fd_pr__nfet_01v8[id] @m.xdut.xnb0.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xps1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xps2.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xk1.msky130_fd_pr__pfet_01v8[id]
 
 * Run the enable step and the supply ramp together
 echo "bench: transient, enable step at 2 us, supply ramp over 10 us"
@@ -47,14 +45,6 @@ let own = -i(VIN) - i(VAMP) - i(VPG)
 meas tran idd avg own from=13u to=14u
 meas tran ampramp avg i(VAMPR) from=13u to=14u
 meas tran amppeak max i(VAMP) from=2u to=14u
-
-* Sum the start-up branch once settled
-let kick = abs(@m.xdut.xni.msky130_fd_pr__nfet_01v8[id])
-let hold = abs(@m.xdut.xnb0.msky130_fd_pr__nfet_01v8[id])
-let sense = abs(@m.xdut.xps1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xps2.msky130_fd_pr__pfet_01v8[id])
-let gate = abs(@m.xdut.xk1.msky130_fd_pr__pfet_01v8[id])
-let startup = kick + hold + sense + gate
-meas tran istart avg startup from=13u to=14u
 
 * Time the start from the enable
 * Settled means IBAMP stays within 5 % of its final value from then on.
@@ -97,10 +87,9 @@ if ramplow > 0
 end
 
 let idd_ua = idd * 1e6
-let istart_na = istart * 1e9
 let iamp_peak_ua = amppeak * 1e6
 let ishdn_na = -shutdown * 1e9
-print iamp_ua iamp_ramp_ua iamp_peak_ua ipg_ua t_start_us t_ramp_us idd_ua istart_na ishdn_na
+print iamp_ua iamp_ramp_ua iamp_peak_ua ipg_ua t_start_us t_ramp_us idd_ua ishdn_na
 .endc
 
 .end
