@@ -17,16 +17,23 @@ XNC PC IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.5
 * Input pair
 * nfet_01v8_lvt, W L = 32 um2 for 1.4 mV sigma of difference, weak inversion (gm/ID near 25).
 * INN takes the left branch, so a rising FB lifts the gate and turns the pass device off.
-XM1 FL INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM2 FR INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Every device below is written as the fingers that the layout draws, because a finger's
+* width picks its model bin, and a merged device would simulate another bin.
+XM1_1 FL INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1_2 FL INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2_1 FR INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2_2 FR INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Folding sources
 * 1.5 uA each by ratio, 1.39 uA at their low drain voltage, so 0.9 uA is left for each output
 * branch. W/L = 2.25 keeps the overdrive near 0.15 V at typical and under 0.25 V at the dose
 * corner. W L = 36 um2 puts their offset at 8.5 mV at the output, over its 6 mV line.
-XPB PB PB VIN VIN sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPF1 FL PB VIN VIN sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XPF2 FR PB VIN VIN sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XPB_1 PB PB VIN VIN sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPB_2 PB PB VIN VIN sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPF1_1 FL PB VIN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XPF1_2 FL PB VIN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XPF2_1 FR PB VIN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XPF2_2 FR PB VIN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * Bias the pfet cascodes
 * Four short pfets in series act as one weak diode of W/L = 0.58 with the threshold of
@@ -44,8 +51,10 @@ XCS2 GATE PC FR VIN sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 p
 * Load mirror
 * Long nfets without cascode. The amplifier still gives 51 dB into the gate, and the gate can
 * swing down to 0.2 V, which the pass device needs at the dose corner and 2 mA.
-XMN1 ML ML VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMN2 GATE ML VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN1_1 ML ML VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMN1_2 ML ML VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMN2_1 GATE ML VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMN2_2 GATE ML VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * Compensate onto the gate
 * Four MIM units, 9.9 pF in all. The bottom plate goes to VOUT, the low-impedance side.
@@ -59,26 +68,34 @@ XCC4 GATE VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 * point and the static output error does not move its thresholds. Each replica sinks the
 * left branch current against a pfet source. The folding sources give 1.39 uA at their low
 * drain voltage, so the branch rests at 0.9 uA and the thresholds sit 0.25 uA either side.
-XRD BD ML VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRD_1 BD ML VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRD_2 BD ML VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XTD BD PB VIN VIN sky130_fd_pr__pfet_01v8 w=7.25 l=4 ad=2.10 as=2.10 pd=15.08 ps=15.08
-XRU BU ML VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRU_1 BU ML VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRU_2 BU ML VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XTU BU PB VIN VIN sky130_fd_pr__pfet_01v8 w=3.5 l=4 ad=1.02 as=1.02 pd=7.58 ps=7.58
 
-* Switch a fixed boost while the left branch exceeds 1.15 uA
-* That is FB about 40 mV below VREF. BD has no diode, so it swings to a rail and only decides.
-* The boost's size comes from the bias, two folding-source units of 1 uA mirrored by 26, about
-* 44 uA at typical. A boost amplified from the branch's small excess spread by 20% under
-* mismatch, and the wake-up time with it.
-XBSRC_1 BOOSTTOP PB VIN VIN sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XBSRC_2 BOOSTTOP PB VIN VIN sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XBS SD BD BOOSTTOP VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Sink the gate while the left branch exceeds its threshold
+* That is FB about 40 mV below VREF. The excess over the detector source reaches about 0.23 uA
+* with the pair fully switched. Mirrors of 10 and 18 make it about 50 uA at typical, and the
+* boost grows in proportion to the excess, so the loop is never slammed at light load. A boost
+* switched to a fixed size did that at the fast corner and 1.7 V, see the design failure notes.
+XDD1 BD BD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD1_1 SD BD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD1_2 SD BD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD1_3 SD BD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD1_4 SD BD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD1_5 SD BD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD1_6 SD BD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD1_7 SD BD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD1_8 SD BD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD1_9 SD BD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD1_10 SD BD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Clamp the boost mirror while BD is high
-* The switch leaks about 70 nA at the fast corner, which the mirror would make 2 uA in regulation.
-XBSOFF SD BD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* Mirror the boost by 26
+* Mirror the boost by 18
 * Unit devices, each its own instance as drawn, so the mirror's mismatch averages over its units.
+* 18 rather than 26 units, because the drawn fingers' model bins give a larger excess, and the
+* light-load wake-up peak at the fast corner must stay where it was.
 XDD2 SD SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD2_1 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD2_2 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -98,14 +115,6 @@ XMD2_15 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 XMD2_16 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD2_17 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD2_18 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2_19 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2_20 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2_21 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2_22 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2_23 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2_24 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2_25 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2_26 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Steer the boost by VOUT itself
 * The detector above is slow, so a pair in strong inversion (overdrive near 0.2 V) shares the

@@ -87,34 +87,35 @@ def rows():
     mirror_low = [TAP, rd, mn1, TAP, mn2, ru, TAP]
     mirror_high = [TAP, ru, mn2, TAP, mn1, rd, TAP]
 
-    # Bias mirror with its diode in the middle, the hold inverter's nfet and the boost clamp
+    # Bias mirror with its diode in the middle and the hold inverter's nfet
     def bias(name, drain):
         return single(name, NFET, 2, 4, "IB", "VSS", drain)
     bias_row = [TAP, bias("XNC", "PC"), bias("XNP", "PB"), TAP, bias("XNB", "IB"), TAP, bias("XNT", "TAIL"),
                 bias("XRY", "READY"), TAP, single("XIN", NFET, 0.42, 0.5, "READY", "VSS", "HOLDB"),
-                single("XBSOFF", NFET, 0.42, 0.15, "BD", "VSS", "SD"), TAP]
+                TAP]
 
-    # Boost mirror, thirteen units either side of its diode, and the lift's nfet mirror
-    boost = alternate("XMD2", NFET, 1, 0.5, "SD", "VSS", "STEER", 13)
+    # Boost mirror, nine units either side of its diode, and the lift's nfet mirror
+    boost = alternate("XMD2", NFET, 1, 0.5, "SD", "VSS", "STEER", 9)
     lift_sink = Device("XMU1", NFET, 1, 1, "BU", ["VSS", "SU", "VSS", "BU"], 3)
     boost_row = [TAP, boost, single("XDD2", NFET, 1, 0.5, "SD", "VSS", "SD"), boost, TAP, lift_sink, TAP]
 
-    # Folding sources, diode, boost and detector sources on PB, common-centroid about the middle tap
+    # Folding sources, diode and detector sources on PB, common-centroid about the middle tap
     def source(name, w, drain):
         return single(name, PFET, w, 4, "PB", "VIN", drain)
-    fold_left = [source("XBSRC_1", 6, "BOOSTTOP"), source("XTD", 7.25, "BD"), source("XPF1", 4.5, "FL"),
+    fold_left = [ source("XTD", 7.25, "BD"), source("XPF1", 4.5, "FL"),
                  source("XPF2", 4.5, "FR"), source("XPB", 3, "PB")]
     fold_right = [source("XPB", 3, "PB"), source("XPF2", 4.5, "FR"), source("XPF1", 4.5, "FL"),
-                  source("XTU", 3.5, "BU"), source("XBSRC_2", 6, "BOOSTTOP")]
+                  source("XTU", 3.5, "BU")]
     fold_row = [TAP] + fold_left + [TAP] + fold_right + [TAP]
 
-    # Cascode bias stack, cascodes, gate holds, detector inverter, boost switch and lift mirror
+    # Cascode bias stack, cascodes, gate holds, detector inverter, boost detector mirror and lift mirror
     lift = alternate("XMU2", PFET, 1, 0.5, "SU", "VIN", "GATE", 7)
+    detector = alternate("XMD1", PFET, 1, 1, "BD", "VIN", "SD", 5)
     cascode_row = [TAP, Device("XPC", PFET, 0.42, 0.18, "PC", ["VIN", None, None, None, "PC"], 4),
                    single("XCS1", PFET, 4, 0.18, "PC", "FL", "ML"), single("XCS2", PFET, 4, 0.18, "PC", "FR", "GATE"),
                    single("XHE", PFET, 2, 0.18, "EN", "VIN", "GATE"), single("XHB", PFET, 2, 0.18, "HOLDB", "VIN", "GATE"),
                    single("XIP", PFET, 1, 0.5, "READY", "VIN", "HOLDB"),
-                   single("XBS", PFET, 1, 0.15, "BD", "BOOSTTOP", "SD"), TAP,
+                   TAP, detector, single("XDD1", PFET, 1, 1, "BD", "VIN", "BD"), detector, TAP,
                    lift, single("XDU2", PFET, 1, 0.5, "SU", "VIN", "SU"), lift, TAP]
 
     # Weak pull-up of the bias detector, two series fingers sharing WEAK

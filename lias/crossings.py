@@ -60,6 +60,18 @@ def rows():
     return found
 
 
+def covered(spec, corner, changes):
+    """Return whether a row's own corners and conditions already run a case."""
+    if corner not in spec.get("corners", ["tt", "slow", "fast"]) or "res" in changes:
+        return False
+    conditions = spec.get("at", {})
+    for key, value in changes.items():
+        allowed = conditions.get(key, [])
+        if value not in (allowed if isinstance(allowed, list) else [allowed]):
+            return False
+    return True
+
+
 def margin(values, spec):
     """Return the least margin of a set of values to a row's limits, negative when missed."""
     low, high = spec.get("min", -math.inf), spec.get("max", math.inf)
@@ -92,7 +104,9 @@ def record(results, errors, command):
     # Compare each row's worst crossing with its worst CI corner
     lines += ["Rows against the CI corners", "---------------------------", "",
               "A row's margin is its least distance to a limit, negative where it is missed. A crossing that",
-              "leaves less margin than every CI corner is marked worse.", ""]
+              "leaves less margin than every CI corner is marked worse. Where the row's own corners and",
+              "conditions already run the case, the verdict says so. signoff's corners are locked, so a",
+              "passives crossing can be recorded here but cannot become a row.", ""]
     row_lines = []
     for spec in rows():
         bench, _, figure = spec["figure"].partition(".")
@@ -101,13 +115,15 @@ def record(results, errors, command):
             row_lines.append([spec["name"], "no figure at the CI corners", "", "", ""])
             continue
         ci = margin(corner_values, spec)
-        for name, _, _ in CROSSINGS:
+        for name, corner, changes in CROSSINGS:
             values = results.get((name, bench), {}).get(figure)
             if not values:
                 row_lines.append([spec["name"], name, "no figure", f"{ci:.4g}", "not run"])
                 continue
             found = margin(values, spec)
             verdict = "missed" if found < 0 else ("worse" if found < ci else "no worse")
+            if covered(spec, corner, changes):
+                verdict += ", a case of the row itself"
             row_lines.append([spec["name"], name, ", ".join(f"{value:.4g}" for value in values), f"{found:.4g} (CI {ci:.4g})",
                               verdict])
     lines.append(table(["Row", "Case", "Figure", "Margin", "Verdict"], row_lines))
