@@ -122,3 +122,26 @@ def test_dose_known_answer(tmp_path):
 
     # Check that a zero dose changes nothing
     assert np.allclose(plot["i(vnull)"], plot["i(vbase)"], rtol=1e-9, atol=1e-15)
+
+
+# Extracted cells
+
+def test_extracted_cell_counts_every_pfet(tmp_path):
+    """Count the pfets of a flat cell in the form Magic writes, its shorted dummy among them."""
+    subcircuits, top = dose.read([CASES / "dose_extracted.spice"], CASES / "dose_extracted_deck.sp")
+    paths = dose.pfet_paths(subcircuits, top)
+    print(f"pfets found: {sorted(paths)}")
+    assert sorted(paths) == sorted(f"{side}.x{index}" for side in ("xleft", "xright") for index in (1, 2, 3))
+    assert dose.pfet_count(subcircuits, top) == 6
+
+    # Run the alters in ngspice and read every pfet back
+    out = tmp_path / "dose.alter"
+    code, found = run_dose(CASES / "dose_extracted.spice", "--deck", CASES / "dose_extracted_deck.sp",
+                           "--dvth", 0.175, "--mu", 0.75, "--block", "--out", out)
+    assert code == 0
+    assert found == {"dose_pfets_altered": 6, "dose_pfets_in_netlist": 6}
+    deck = "\n".join(["* dose extracted check", kit.header("tt"), f".include {CASES / 'dose_extracted.spice'}",
+                      "vdd vdd 0 1.8", "ven en 0 1.8", "xleft vdd 0 en a bias_cell", "xright vdd 0 en b bias_cell",
+                      f".include {out}", ".control", "op", ".endc", ".end", ""])
+    log = kit.run(deck, tmp_path, "extracted")
+    assert kit.values(log)["dose_pfets_confirmed"] == 6
