@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work, and a second review of the plan added three cases.
-Both reviews worked by reading, so every case below was first an estimate. The table gives
+The first cut was then reviewed again, netlist by netlist and with its benches rerun, which
+added findings 11 to 18. Every case below was first an estimate or a single run. The table gives
 each failing case, its severity, the fix that is in the design, and the row or test that now
-covers it. Rows are those of ``signoff/lias.toml`` and its included limits, run on the
-schematic.
+covers it. Rows are those of ``signoff/lias.toml`` and its included limits, and of the drawn
+blocks' configurations, run with the reference, amplifier and divider extracted.
 
 First review
 ------------
@@ -111,3 +112,67 @@ Second review
        slow corner, but 1.42 V at the fast corner. Three attempts are recorded in the design
        failure notes, and the rows stand in the pending list.
      - Rows vout_peak_wakeup_light (wakeup bench) and vout_peak_supply_ramp, both pending
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The divider's and the reference's res_high_po units were 1 um wide, which is not a width
+       that the kit draws or characterises.
+     - Blocks layout
+     - Units are 1.41 um wide, with lengths of 51.22 um (divider) and 45.5 um (reference). The
+       budget's divider line is 1.19 mV at that width.
+     - LVS of the drawn divider and reference, ``lias/budget.py``, rows output_mismatch and
+       divider_ratio (30 samples at each corner)
+   * - 12
+     - The CI corners pair cold with low supply and hot with high supply, and the slow process at
+       85 C gives a larger undershoot than any of them.
+     - Verification gap
+     - ``make crossings`` runs the crossings and writes ``doc/crossings.rst``. Cases worse than
+       the CI corners became rows at the slow corner and 85 C. The passives crossings cannot
+       become rows, because the corner file is locked, and are recorded there.
+     - Rows undershoot_slow_hot and wakeup_slow_hot, and the crossings record
+   * - 13
+     - The light-load wake-up peak is over 1.3 V at the fast corner.
+     - Costs margin
+     - Still open, to come back as a design change once the whole specification is built.
+     - Rows vout_peak_wakeup_light and vout_peak_supply_ramp, pending
+   * - 14
+     - ``lias/kit.py`` repeated the corner table by hand.
+     - Maintenance
+     - ``lias/kit.py`` reads ``signoff/corners.toml``.
+     - ``tests/test_kit.py``
+   * - 15
+     - ``make check`` went straight to signoff, so a stale or missing GDS would be signed off or
+       fail late.
+     - Verification gap
+     - ``make check`` builds the GDS of every drawn block with ``make layout`` before signoff.
+     - ``.ci/run`` on a clean clone
+   * - 16
+     - Wake-up at the slow corner spreads under mismatch toward 5 us, which no CI row saw. The m
+       copies of the boost mirrors took one mismatch draw each.
+     - Blocks wakeup in production
+     - Every ratioed copy is a separate instance. The cause of the spread is the boost's size,
+       an amplified difference of two currents, which moves the hand-over point. Three attempts
+       are recorded in the design failure notes, and the row is pending.
+     - Row wakeup_mismatch (30 samples at the slow corner), pending
+   * - 17
+     - Power-good thresholds under mismatch came within 6 mV of their rows' edges.
+     - Costs margin
+     - The comparator's pair and loads have four times the area.
+     - Rows pg_rising_threshold_mismatch and pg_falling_threshold_mismatch (30 samples at tt)
+   * - 18
+     - The measurement code's settling time, phase margin and worst-case pick are tested but no
+       signed figure uses them.
+     - Verification gap
+     - Not yet built. The wakeup and loop benches still take their figures from ngspice.
+     - Pending, with the model and datasheet work

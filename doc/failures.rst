@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first-cut schematic was designed, with its cause and
-the fix that is now in the cells. Figures are from the schematic.
+Each entry is a failure met while LIAS was designed, with its cause and the fix that is now in
+the cells or the layout. Each figure says whether it came from the schematic or from the drawn
+blocks' extraction, and which bench made it.
 
 Amplifier bias port left open
 -----------------------------
@@ -100,3 +101,68 @@ values.
 The design keeps the steering of the first signoff run, which meets every binding row. The
 next attempt should take the lift's decision from a faster node than the mirror, so that the
 gate rises before the peak.
+
+Model bins of drawn fingers
+---------------------------
+The first extraction of the reference gave 0.667 uA of bias at the slow corner against 0.746 uA
+on the schematic (reference_block bench), below the block's 0.7 uA row. The layout draws the
+wide nfet of the 1:8 pair as eight fingers of w = 4 um, while the schematic wrote one w = 32 um
+device. The kit's nfet models are binned by width, so the two simulate different devices, and
+LVS still matches because it merges parallel fingers. The amplifier had the same fault: its
+folding diode, folding sources, input pair and load mirror were drawn as two fingers each, and
+the extracted boost fell from 44 to 36 uA at typical and from 31 to 23 uA at the slow corner
+(amplifier bench), which added 0.8 us to the slow wake-up. Every schematic now writes each
+drawn finger as its own device, and the reference's resistor units are 45.5 um long to bring
+its bias back to 1.01 uA at typical.
+
+Switched boost and light-load recovery
+--------------------------------------
+A boost of fixed size, two folding-diode units mirrored by 30 and switched by the detector, made
+the wake-up time depend less on mismatch. At the fast corner and 1.7 V with 0.1 mA, however, the
+recovery from the wake-up peak became a relaxation cycle (regulation bench, schematic). VOUT
+falls slowly from its peak while only the amplifier's tail moves the gate, so it dips under the
+detector's threshold, and the full boost then throws it back to 1.31 V every 3.5 us. A mirror of
+26 settled at nominal but was still unsettled in some mismatch samples. The boost that grows in
+proportion to the detector's excess current does not slam the loop and was kept.
+
+Tap ring met1
+-------------
+The first divider had four met1 spacing errors in KLayout and 32 in Magic at the corners of its
+substrate ring. The ring's top and bottom met1 ended at their centred contacts, 0.065 um short of
+the side strips. ``devices.tap_ring`` now runs met1 across the whole side.
+
+Latch-up distance in the folding-source row
+-------------------------------------------
+Splitting the boost sources of the switched boost into w = 3 um fingers made the folding-source
+row so long that four p diffusions lay more than 15 um from an n tap (Magic's LU.3). Taps were
+added inside the row while that design stood. The row now holds only the folding sources and
+detector sources again.
+
+Wake-up spread under mismatch (open)
+------------------------------------
+At the slow corner with 1 mA the wake-up time spreads widely under mismatch, and the row
+wakeup_mismatch, 30 samples at the slow corner, stands in the pending list. Eight samples of the
+first cut gave 1.96 to 4.69 us. The waveforms of the samples show the cause. The boost's size is
+the small excess of the amplifier's left branch over the detector source, amplified about 260
+times, so mismatch moves it by 20% or more. The steering pair's overdrive grows with the boost, so
+the boost hands over to the loop anywhere from 1.10 to 1.18 V. Below the band the loop then creeps
+on its closed-loop time constant of about 1.5 us. Three attempts are recorded here. Each was run
+with the wakeup bench at the slow corner under mismatch and with the regulation bench at the
+fast corner and 1.7 V.
+
+1. Ratioed copies written as separate instances (boost and lift mirrors, power-good charge
+   mirror), as the layout draws them. Twelve samples on the schematic still gave 1.86 to 4.71 us,
+   so the single mismatch draw of each m copy was not the cause.
+2. A boost of fixed size from the bias, switched by the detector, described above. Thirty samples
+   with the drawn reference and amplifier extracted gave 2.53 to 5.14 us, two over 5 us, because
+   the bias chain itself still moves the boost by about 10%. It was rejected for the light-load
+   relaxation at the fast corner.
+3. The steering pair's gate side widened from 2.5 to 3.5 um, which moves the hand-over up by
+   about 60 mV. The slow corner's nominal wake-up fell from 3.45 to 3.02 us on the schematic, but
+   the fast corner at 1.7 V and 0.1 mA went into the same relaxation cycle, and the light-load
+   peak at the fast corner rose to 1.40 V.
+
+The design keeps the proportional boost with a mirror of 18, which holds the fast corner's
+light-load peak at 1.41 V. Its figures are in the pending list. The next attempt should take the
+boost's size and the hand-over point from the reference voltage instead of from a difference of
+two currents.

@@ -1,0 +1,62 @@
+"""Results table of the schematic and the drawn core"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import kit
+
+EXTRACTED = kit.BUILD / "signoff" / "lias" / "spec" / "table.md"
+SCHEMATIC = kit.BUILD / "signoff" / "lias.schematic" / "spec" / "table.md"
+COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+
+
+def read_table(path):
+    """Return the rows of a table.md that signoff wrote, each a dict by column."""
+    lines = [line.strip() for line in Path(path).read_text().split("\n") if line.strip().startswith("|")]
+    if len(lines) < 3:
+        raise ValueError(f"{path}: no table")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    if header != COLUMNS:
+        raise ValueError(f"{path}: columns {header} differ from {COLUMNS}")
+    rows = []
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(COLUMNS):
+            raise ValueError(f"{path}: cannot read the line {line!r}")
+        rows.append(dict(zip(COLUMNS, cells)))
+    return rows
+
+
+def merge(schematic, extracted):
+    """Return the table lines with both figures of each row, in the signing run's order."""
+    if [row["Row"] for row in schematic] != [row["Row"] for row in extracted]:
+        raise ValueError("the two tables hold different rows")
+    lines = ["| Row | Limit | Schematic | Where | Extracted | Where | Status |", "|---|---|---|---|---|---|---|"]
+    for plain, drawn in zip(schematic, extracted):
+        unit = drawn["Unit"]
+        lines.append(f"| {drawn['Row']} | {drawn['Limit']} {unit} | {plain['Worst']} | {plain['Where']} | "
+                     f"{drawn['Worst']} | {drawn['Where']} | {drawn['Status']} |")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lias.results",
+                                     description="Print the rows' worst figures on the schematic and on the drawn core.")
+    parser.add_argument("--schematic", type=Path, default=SCHEMATIC)
+    parser.add_argument("--extracted", type=Path, default=EXTRACTED)
+    arguments = parser.parse_args(argv)
+
+    # Read both runs and print one table
+    try:
+        lines = merge(read_table(arguments.schematic), read_table(arguments.extracted))
+    except (OSError, ValueError) as error:
+        print(f"results: {error}", file=sys.stderr)
+        return 1
+    print(f"== results, schematic from {arguments.schematic}, extracted from {arguments.extracted}")
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,34 @@
+"""Results table tests"""
+
+from pathlib import Path
+
+import pytest
+
+from lias import results
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_merges_both_figures_in_order():
+    lines = results.merge(results.read_table(CASES / "table_schematic.md"), results.read_table(CASES / "table_extracted.md"))
+    print("\n".join(lines))
+    assert lines[2] == "| Output at 0.1 and 2 mA | at least 1.15, at most 1.25 V | 1.2014 | fast vdd=1.95 | 1.2021 | slow vdd=1.7 | met |"
+    assert lines[3].startswith("| Enable to within 2% of final | at most 5 us | 3.7808 | slow | 4.9513 |")
+
+
+def test_other_rows_fail():
+    schematic = results.read_table(CASES / "table_schematic.md")
+    with pytest.raises(ValueError, match="different rows"):
+        results.merge(schematic[::-1], results.read_table(CASES / "table_extracted.md"))
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text((CASES / "table_extracted.md").read_text().replace("| 4.9513 | us |", "| 4.9513 |"))
+    with pytest.raises(ValueError, match="cannot read"):
+        results.read_table(path)
+    assert results.main(["--schematic", str(CASES / "table_schematic.md"), "--extracted", str(path)]) == 1
+
+
+def test_missing_table_fails(tmp_path):
+    assert results.main(["--schematic", str(tmp_path / "none.md"), "--extracted", str(CASES / "table_extracted.md")]) == 1
