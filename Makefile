@@ -6,8 +6,9 @@ LIMITS := $(wildcard signoff/*.limits.toml) signoff/corners.toml
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
 BLOCKS := reference amplifier divider
+BENCHES := regulation quiescent wakeup loadstep loop dose refstart shutdown psrr amplifier power_good
 
-.PHONY: all tables budget typical layout crossings check test signoff pending clean
+.PHONY: all tables budget typical layout crossings check test signoff schematic results pending clean
 
 all: tables budget layout typical
 
@@ -37,12 +38,28 @@ signoff:
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
+# Run every bench once more on the schematic, for the results table
+# Mismatch rows take 10 samples here, since the signing run has their 30.
+schematic:
+	@echo "== signoff sim on the schematic"
+	@set -e; mkdir -p build/signoff; run() { out=build/signoff/$$1.schematic; shift; \
+	  signoff sim --schematic --samples 10 --out $$out "$$@" > $$out.log 2>&1 || { tail -20 $$out.log; exit 1; }; \
+	  tail -1 $$out.log; }; \
+	run lias signoff/lias.toml $(BENCHES); \
+	run lias_reference signoff/lias_reference.toml reference_block; \
+	run lias_amplifier signoff/lias_amplifier.toml amplifier_block; \
+	run lias_divider signoff/lias_divider.toml divider_block
+
+results:
+	$(PYTHON) -m lias.results
+
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 check: test layout
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory schematic results || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -6,8 +6,7 @@ from pathlib import Path
 
 from . import kit
 
-EXTRACTED = kit.BUILD / "signoff" / "lias" / "spec" / "table.md"
-SCHEMATIC = kit.BUILD / "signoff" / "lias.schematic" / "spec" / "table.md"
+CONFIGS = ["lias", "lias_reference", "lias_amplifier", "lias_divider"]
 COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 
 
@@ -40,22 +39,31 @@ def merge(schematic, extracted):
     return lines
 
 
+def tables(name, folder=kit.BUILD / "signoff"):
+    """Return the paths of a configuration's schematic and extracted tables."""
+    return folder / f"{name}.schematic" / "spec" / "table.md", folder / name / "spec" / "table.md"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lias.results",
                                      description="Print the rows' worst figures on the schematic and on the drawn core.")
-    parser.add_argument("--schematic", type=Path, default=SCHEMATIC)
-    parser.add_argument("--extracted", type=Path, default=EXTRACTED)
+    parser.add_argument("configs", nargs="*", default=CONFIGS, help="configuration names, signoff/NAME.toml")
+    parser.add_argument("--folder", type=Path, default=kit.BUILD / "signoff", help="where signoff wrote its runs")
     arguments = parser.parse_args(argv)
 
-    # Read both runs and print one table
-    try:
-        lines = merge(read_table(arguments.schematic), read_table(arguments.extracted))
-    except (OSError, ValueError) as error:
-        print(f"results: {error}", file=sys.stderr)
-        return 1
-    print(f"== results, schematic from {arguments.schematic}, extracted from {arguments.extracted}")
-    print("\n".join(lines))
-    return 0
+    # Read both runs of each configuration and print one table each
+    status = 0
+    for name in arguments.configs:
+        schematic, extracted = tables(name, arguments.folder)
+        try:
+            lines = merge(read_table(schematic), read_table(extracted))
+        except (OSError, ValueError) as error:
+            print(f"results: {error}", file=sys.stderr)
+            status = 1
+            continue
+        print(f"== results of {name}, schematic from {schematic}, extracted from {extracted}")
+        print("\n".join(lines))
+    return status
 
 
 if __name__ == "__main__":

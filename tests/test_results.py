@@ -27,8 +27,21 @@ def test_garbled_table_fails(tmp_path):
     path.write_text((CASES / "table_extracted.md").read_text().replace("| 4.9513 | us |", "| 4.9513 |"))
     with pytest.raises(ValueError, match="cannot read"):
         results.read_table(path)
-    assert results.main(["--schematic", str(CASES / "table_schematic.md"), "--extracted", str(path)]) == 1
+    for folder, table in (("case.schematic", CASES / "table_schematic.md"), ("case", path)):
+        (tmp_path / folder / "spec").mkdir(parents=True)
+        (tmp_path / folder / "spec" / "table.md").write_text(table.read_text())
+    assert results.main(["case", "--folder", str(tmp_path)]) == 1
 
 
 def test_missing_table_fails(tmp_path):
-    assert results.main(["--schematic", str(tmp_path / "none.md"), "--extracted", str(CASES / "table_extracted.md")]) == 1
+    (tmp_path / "case" / "spec").mkdir(parents=True)
+    (tmp_path / "case" / "spec" / "table.md").write_text((CASES / "table_extracted.md").read_text())
+    assert results.main(["case", "--folder", str(tmp_path)]) == 1
+
+
+def test_prints_both_runs(tmp_path, capsys):
+    for folder, table in (("case.schematic", "table_schematic.md"), ("case", "table_extracted.md")):
+        (tmp_path / folder / "spec").mkdir(parents=True)
+        (tmp_path / folder / "spec" / "table.md").write_text((CASES / table).read_text())
+    assert results.main(["case", "--folder", str(tmp_path)]) == 0
+    assert "| 3.7808 | slow | 4.9513 | slow |" in capsys.readouterr().out
