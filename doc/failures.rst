@@ -162,6 +162,12 @@ fast corner and 1.7 V.
    the fast corner at 1.7 V and 0.1 mA went into the same relaxation cycle, and the light-load
    peak at the fast corner rose to 1.40 V.
 
+A fourth trial steered the boost by FB against VREF, in place of VOUT against VREF, so that the
+hand-over would follow the reference voltage and not the boost's size. The boost then no longer
+tapers before the slow detector releases it. On the schematic the light-load peak rose to 1.46 V
+at the slow corner and 1.66 V at the fast corner, and the fast corner's undershoot to 300 mV, so
+it was dropped at once.
+
 The design keeps the proportional boost with a mirror of 18, which holds the fast corner's
 light-load peak at 1.41 V. Its figures are in the pending list. The next attempt should take the
 boost's size and the hand-over point from the reference voltage instead of from a difference of

@@ -48,14 +48,18 @@ def run_one(name, corner, changes, bench):
 
 
 def rows():
-    """Return the rows that hold a figure of the crossing benches, at the slow or fast corner."""
+    """Return the rows that hold a figure of the crossing benches at the slow or fast corner.
+
+    Rows that name a temperature of their own are crossing rows already and are left out.
+    """
     found = []
     for path in CONFIGS:
         with open(path, "rb") as file:
             for spec in tomllib.load(file).get("spec", []):
                 bench, _, figure = spec["figure"].partition(".")
                 corners = spec.get("corners", ["tt", "slow", "fast"])
-                if bench in BENCHES and ("slow" in corners or "fast" in corners) and not spec.get("stretch"):
+                crossing = "temp" in spec.get("at", {})
+                if bench in BENCHES and ("slow" in corners or "fast" in corners) and not spec.get("stretch") and not crossing:
                     found.append(spec)
     return found
 

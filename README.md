@@ -7,8 +7,10 @@ and regulate at the dose corner, where every pfet's threshold magnitude has rise
 and its mobility has fallen by a quarter. Enable and power good are its only pins besides
 the supplies, VREF and VOUT. It has no logic and no trim.
 
-This is the first cut. Every block is a transistor-level SPICE subcircuit written as text, simulated
-with estimated wire capacitance. Nothing is drawn yet, and the behavioural model is not built.
+Every block is a transistor-level SPICE subcircuit written as text. The reference, the amplifier
+and the divider are drawn by short gdstk scripts, and sign-off simulates their extracted
+netlists. The pass device and the power-good comparator stay schematics with estimated wire
+capacitance. The behavioural model is not built yet.
 
 ## Design
 
@@ -27,69 +29,70 @@ with estimated wire capacitance. Nothing is drawn yet, and the behavioural model
 
 A single-stage folded-cascode amplifier with an nfet_01v8_lvt input pair drives a
 common-source pfet_01v8 pass device. A 9.9 pF MIM capacitor from VOUT to the pass gate splits
-the poles. A divider of twenty res_high_po units feeds 0.75 of VOUT back and 0.8 of it to the
-power-good comparator. A beta-multiplier reference biases the amplifier with 1 uA and the
-comparator with 0.5 uA.
+the poles. A divider of twenty res_high_po units, 1.41 um wide, feeds 0.75 of VOUT back and 0.8
+of it to the power-good comparator. A beta-multiplier reference biases the amplifier with 1 uA
+and the comparator with 0.5 uA.
 
 The amplifier's tail is only 1 uA, for light-load stability, so a slew boost of about 50 uA
-sinks the gate while FB is more than about 40 mV below VREF. It watches the amplifier's own
-left branch, so it is off in regulation under mismatch. A steering pair compares VOUT with
-VREF and tapers the boost away as VOUT approaches 1.18 V. A lift of about 9 uA raises the
-gate while FB is more than about 40 mV above VREF. The gate is held at VIN while EN is low
-and until the amplifier's own bias is present.
+sinks the gate while FB is more than about 40 mV below VREF. It grows in proportion to the
+excess of the amplifier's own left branch over a detector source, so it is off in regulation
+under mismatch and never slams the loop at light load. A steering pair compares VOUT with VREF
+and tapers the boost away as VOUT approaches 1.18 V. A lift of about 9 uA raises the gate while
+FB is more than about 40 mV above VREF. The gate is held at VIN while EN is low and until the
+amplifier's own bias is present.
 
-| Cell | File | Ports |
+| Cell | File | Ports | View that sign-off simulates |
+|---|---|---|---|
+| lias_reference | cells/lias_reference.spice | VIN VSS EN IBAMP IBPG | extracted from layout/reference.py |
+| lias_amplifier | cells/lias_amplifier.spice | VIN VSS EN IB INP INN GATE VOUT | extracted from layout/amplifier.py |
+| lias_pass | cells/lias_pass.spice | VIN GATE VOUT | schematic with wire estimates |
+| lias_divider | cells/lias_divider.spice | VOUT FB PGS VSS | extracted from layout/divider.py |
+| lias_power_good | cells/lias_power_good.spice | VIN VSS EN IB VREF PGS PG | schematic with wire estimates |
+| lias (top level) | cells/lias.spice | VIN VSS EN VREF VOUT PG | wires the cells above |
+
+Every schematic writes each drawn finger and each ratioed unit as its own device. The kit's
+models are binned by width, and the kit gives an m copy a single mismatch draw, so a merged
+device would simulate another circuit than the one drawn.
+
+## Layout
+
+`make layout` runs one gdstk script a block and writes build/gds/CELL.gds. The scripts share
+the device shapes of layout/devices.py (MOS fingers with their contacts, tap strips and rings,
+a res_high_po unit, a MIM array and a via stack) and wire with plain rectangles. Each block
+has its wells and substrate taps inside it and labels every port on metal in its top cell.
+
+| Block | Matching | Area (um2) |
 |---|---|---|
-| lias_reference | cells/lias_reference.spice | VIN VSS EN IBAMP IBPG |
-| lias_amplifier | cells/lias_amplifier.spice | VIN VSS EN IB INP INN GATE VOUT |
-| lias_pass | cells/lias_pass.spice | VIN GATE VOUT |
-| lias_divider | cells/lias_divider.spice | VOUT FB PGS VSS |
-| lias_power_good | cells/lias_power_good.spice | VIN VSS EN IB VREF PGS PG |
-| lias (top level) | cells/lias.spice | VIN VSS EN VREF VOUT PG |
+| lias_reference | 1:8 nfet pair as nine units with XN1 in the middle and a dummy at each end, pfet mirror units in one row with the core pair centred, seven resistor units in one row between dummies | AREA_REFERENCE |
+| lias_amplifier | input pair dummy ABBA dummy, load mirror and detector replicas common-centroid over two rows, folding sources with their diode and detector sources common-centroid about a tap, boost and lift mirrors split about their diodes, four MIM units as one 2 x 2 array | AREA_AMPLIFIER |
+| lias_divider | twenty units in string order in one row between dummies, FB and PGS taps wired alike | AREA_DIVIDER |
+
+The areas are signoff's CELL.area_um2 from RUN_NAME. `/opt/eda/bin/python layout/picture.py
+CELL` draws doc/layout_CELL.png from the GDS.
+
+![Reference layout](doc/layout_lias_reference.png)
+
+![Amplifier layout](doc/layout_lias_amplifier.png)
+
+![Divider layout](doc/layout_lias_divider.png)
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire capacitance, as printed by
-`signoff run signoff/lias.toml` when `.ci/run` ran in a clean clone of the commit that added
-this table. A figure over corners is
-the worst over tt, slow (ss, 1.7 V, -40 C) and fast (ff, 1.95 V, 85 C), and the dose corner
-(ss, 1.7 V, 27 C, pfets degraded) where the row names it. Mismatch rows use 30 fixed-seed
-samples at each corner and supply.
+RESULTS_TABLE
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Output at 0.1 and 2 mA, typical | 1.15 to 1.25 V | 1.2009 V | tt | met |
-| Output at 0.1 and 2 mA, 1.7 and 1.95 V | 1.15 to 1.25 V | 1.2021 V | fast, 1.95 V | met |
-| Output under mismatch, untrimmed | 1.15 to 1.25 V | 1.2085 V | fast, 1.95 V, sample 27 | met |
-| Start-up, then output at 2 mA, dose corner | 1.15 to 1.25 V | 1.1957 V | dose | met |
-| Wake-up to 2% at 1 mA | at most 5 us | 4.03 us | slow | met |
-| Wake-up to 2% at 1 mA (stretch) | at most 1 us | 4.03 us | slow | missed |
-| Undershoot, 0.1 to 2 mA in 2 us | at most 200 mV | 126 mV | fast | met |
-| Phase margin at 0.1 and 2 mA | at least 45 deg | 55.7 deg | fast, 0.1 mA | met |
-| Reference start-up, from EN and from a supply ramp | at most 5 us | 0.40 us | slow | met |
-| Quiescent current at 0.1 and 2 mA | at most 50 uA | 18.4 uA | tt | met |
-| Shutdown current, 85 C, 1.95 V | at most 1 uA | 0.034 uA | fast | met |
-| PSRR at 10 kHz, 1 mA (stretch) | at least 40 dB | 19.7 dB | slow | missed |
-| Model against transistors | at most 20 mV | not built | | pending |
-| Lowest PG through the load step | at least 0.975 V | 1.685 V | slow | met |
-| Highest VOUT on a supply ramp, 0.1 mA | at most 1.3 V | 1.367 V | fast | pending |
-| Highest VOUT after enable, 0.1 mA | at most 1.3 V | 1.416 V | fast | pending |
-| Boost current, typical | at least 40 uA | 48.6 uA | tt | met |
-| Boost current, slow corner | at least 28 uA | 33.1 uA | slow | met |
-| Tail-node voltage, slow corner | at least 0.15 V | 0.352 V | slow | met |
-| Boost current once settled, under mismatch | at most 1 uA | 0.022 uA | fast, 1.7 V | met |
-| Lift current once settled, under mismatch | at most 1 uA | 0.006 uA | fast, 1.95 V | met |
-| Highest PG before VOUT reaches 1.1 V | at most 0.2 V | 0.0023 V | tt | met |
-| VOUT at which PG rises | 1.10 to 1.15 V | 1.126 V | slow | met |
-| VOUT at which PG falls, after the deglitch | 1.05 to 1.10 V | 1.084 V | slow | met |
+The planted faults are both caught. The reference's start-up kick wired to the wrong node, in
+its schematic and its layout alike, fails reference_startup. The divider's layout with one
+strap missing between two units fails LVS. The rows still open, with their reasons and best
+figures, are in `signoff/pending`, which `make check` prints.
 
-The planted fault, the reference's start-up kick wired to the wrong node, fails the
-reference_startup row as it must. The rows still open, with their reasons and figures, are in
-`signoff/pending`, which `make check` prints.
+The crossings of the specification's ranges were run once outside CI with `make crossings`,
+which writes doc/crossings.rst. The slow process at 85 C gave a larger undershoot and a
+shorter wake-up margin than the CI corners, so both cases are rows of the project's own.
 
 The wake-up and load-step curves at typical below come from `python3 -m lias.plots`, which
 runs the wakeup and loadstep benches on the schematic and writes these two files. At 0.1 mA
-the output rings after wake-up and takes about 7 us to settle within 2%.
+the output peaks near 1.32 V after wake-up, dips to about 1.10 V while the gate comes back down,
+and settles within 2% about 6 us after enable.
 
 ![Wake-up at typical](doc/wakeup.png)
 
@@ -101,38 +104,53 @@ LIAS needs the `signoff` command, which is installed on the project's machines a
 of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. The locked
 limits and corners are copied unchanged into `signoff/lias.limits.toml` and
-`signoff/corners.toml`, and `signoff/lias.toml` adds the benches, the planted fault and the
-project's own rows.
+`signoff/corners.toml`.
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| signoff/lias.toml | models | every locked row and the project's own rows on the whole regulator, with the drawn blocks extracted, and the start-up fault |
+| signoff/lias_reference.toml | analog | DRC, LVS and the reference's bias current |
+| signoff/lias_amplifier.toml | analog | DRC, LVS and the amplifier's open-loop gain |
+| signoff/lias_divider.toml | analog | DRC, LVS, the divider's ratio error under mismatch, and the layout fault |
+
+signoff labels the rows of signoff/lias.toml "on the schematic" because the pass device and the
+power-good comparator have no layout. Their reference, amplifier and divider are still the
+extracted netlists of the drawn blocks.
 
 ## Using the repository
 
 | Command | What it does |
 |---|---|
-| `make` | Writes the gm/ID and delay tables, prints the error budget, and runs every bench at typical with a table of figures |
-| `make check` | Runs the pytest tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
-| `python3 -m lias.hand tb/wakeup.sp --corner slow` | Runs one plain deck at one corner outside signoff (also `--vdd`, `--temp`, `--seed`) |
+| `make` | Writes the gm/ID and delay tables, prints the error budget, draws the layout, and runs every bench at typical with a table of figures |
+| `make check` | Runs the pytest tests, draws the layout, runs `signoff run` on every configuration in signoff/, runs every bench again on the schematic, prints both in one table a configuration, then prints signoff/pending |
+| `make layout` | Writes build/gds/CELL.gds for the reference, amplifier and divider |
+| `make crossings` | Runs each block's shortest bench and the top-level benches at the crossings and writes doc/crossings.rst (outside CI) |
+| `python3 -m lias.hand tb/wakeup.sp --corner slow` | Runs one plain deck at one corner outside signoff (also `--vdd`, `--temp`, `--res`, `--seed`) |
 | `LIAS_CORNER=dose python3 -m lias.benches refstart` | Runs a deck from tb/ through the dose step at one corner, as the dose and refstart benches do |
-| `python3 -m lias.hand tb/reference_block.sp` | Runs a block bench (reference_block, power_good_block, amplifier) on its own |
-| `signoff sim signoff/lias.toml loop --corner tt` | Runs one bench at one corner through signoff |
+| `python3 -m lias.hand tb/reference_block.sp` | Runs a block bench (reference_block, amplifier_block, divider_block, power_good_block, amplifier) on its own |
+| `signoff sim signoff/lias.toml loop --corner tt` | Runs one bench at one corner through signoff, with the drawn blocks extracted |
+| `signoff extract signoff/lias_amplifier.toml lias_amplifier` | Matches one drawn block against its schematic in seconds |
 | `python3 -m lias.plots` | Remakes the two plots in doc/ |
 
-You need ngspice, the SKY130 kit under `PDK_ROOT`, `signoff`, GNU make and patch, and Python
-3.11 with numpy, scipy, pytest and matplotlib. `.ci/run` installs make, patch and the Python
-packages, then runs `make check`.
+You need ngspice, the SKY130 kit under `PDK_ROOT`, Magic, netgen and KLayout as `signoff` uses
+them, `signoff`, GNU make and patch, and Python 3.11 with numpy, scipy, pytest, matplotlib and
+gdstk. `.ci/run` installs make, patch and the Python packages, then runs `make check`.
 
 | Folder | Contents |
 |---|---|
 | cells/ | One subcircuit a block, and the top level |
-| tb/ | Plain ngspice benches, and the decks of the two command benches |
-| lias/ | Error budget, tables, measurement code, dose step, bench runners and plots |
-| signoff/ | Configuration, locked limits and corners, and the pending list |
-| doc/ | Design review table, design failures, plots |
-| tests/ | pytest tests, cases written by the project, and the planted fault |
+| layout/ | The device shapes, one gdstk script a drawn block, and the layout pictures |
+| tb/ | Plain ngspice benches, block benches, and the decks of the two command benches |
+| lias/ | Error budget, tables, measurement code, dose step, bench runners, crossings, results and plots |
+| signoff/ | Configurations, locked limits and corners, and the pending list |
+| doc/ | Design review table, design failures, crossings record, plots |
+| tests/ | pytest tests, cases written by the project, and the planted faults |
 
-The dose corner is applied by `lias/dose.py`. It lists every pfet_01v8 in the netlist that
-signoff hands a bench and in the top level, writes ngspice alter lines that lower each one's
-delvto by 0.175 V on top of the kit's and mismatch's value and set its mulu0 to 0.75, prints
-how many it altered, and fails when that differs from the count in the netlist.
+The dose corner is applied by `lias/dose.py`. It lists every pfet_01v8 in the netlists that
+signoff hands a bench, the extracted ones among them, and in the top level, writes ngspice alter
+lines that lower each one's delvto by 0.175 V on top of the kit's and mismatch's value and set
+its mulu0 to 0.75, prints how many it altered, and fails when that differs from the count in the
+netlist.
 
 ## References
 
