@@ -61,7 +61,9 @@ Rows against the CI corners
 ---------------------------
 
 A row's margin is its least distance to a limit, negative where it is missed. A crossing that
-leaves less margin than every CI corner is marked worse.
+leaves less margin than every CI corner is marked worse. Where the row's own corners and
+conditions already run the case, the verdict says so. signoff's corners are locked, so a
+passives crossing can be recorded here but cannot become a row.
 
 .. list-table::
    :header-rows: 1
@@ -73,128 +75,128 @@ leaves less margin than every CI corner is marked worse.
      - Verdict
    * - output
      - slow_hot
-     - 1.198, 1.2
-     - 0.04782 (CI 0.02023)
+     - 1.201, 1.2
+     - 0.04902 (CI 0.04726)
      - no worse
    * - output
      - fast_cold
-     - 1.202, 1.201
-     - 0.04848 (CI 0.02023)
+     - 1.201, 1.201
+     - 0.04856 (CI 0.04726)
      - no worse
    * - output
      - fast_hot_low
-     - 1.169, 1.2
-     - 0.01865 (CI 0.02023)
-     - worse
+     - 1.202, 1.2
+     - 0.04843 (CI 0.04726)
+     - no worse, a case of the row itself
    * - output
      - slow_passives_low
      - 1.2, 1.199
-     - 0.04917 (CI 0.02023)
+     - 0.0492 (CI 0.04726)
      - no worse
    * - output
      - fast_passives_high
-     - 1.2, 1.201
-     - 0.04851 (CI 0.02023)
+     - 1.202, 1.201
+     - 0.04795 (CI 0.04726)
      - no worse
    * - output_mismatch
      - slow_hot
-     - 1.198, 1.2
-     - 0.04782 (CI 0.02023)
+     - 1.201, 1.2
+     - 0.04902 (CI 0.04726)
      - no worse
    * - output_mismatch
      - fast_cold
-     - 1.202, 1.201
-     - 0.04848 (CI 0.02023)
+     - 1.201, 1.201
+     - 0.04856 (CI 0.04726)
      - no worse
    * - output_mismatch
      - fast_hot_low
-     - 1.169, 1.2
-     - 0.01865 (CI 0.02023)
-     - worse
+     - 1.202, 1.2
+     - 0.04843 (CI 0.04726)
+     - no worse, a case of the row itself
    * - output_mismatch
      - slow_passives_low
      - 1.2, 1.199
-     - 0.04917 (CI 0.02023)
+     - 0.0492 (CI 0.04726)
      - no worse
    * - output_mismatch
      - fast_passives_high
-     - 1.2, 1.201
-     - 0.04851 (CI 0.02023)
+     - 1.202, 1.201
+     - 0.04795 (CI 0.04726)
      - no worse
    * - wakeup
      - slow_hot
-     - 3.147
-     - 1.853 (CI 1.859)
-     - worse
+     - 2.838
+     - 2.162 (CI 1.709)
+     - no worse
    * - wakeup
      - fast_cold
-     - 1.403
-     - 3.597 (CI 1.859)
+     - 1.187
+     - 3.813 (CI 1.709)
      - no worse
    * - wakeup
      - fast_hot_low
-     - 1.871
-     - 3.129 (CI 1.859)
+     - 1.903
+     - 3.097 (CI 1.709)
      - no worse
    * - wakeup
      - slow_passives_low
-     - 1.553
-     - 3.447 (CI 1.859)
+     - 1.481
+     - 3.519 (CI 1.709)
      - no worse
    * - wakeup
      - fast_passives_high
-     - 2.732
-     - 2.268 (CI 1.859)
+     - 2.771
+     - 2.229 (CI 1.709)
      - no worse
    * - undershoot
      - slow_hot
-     - 131.4
-     - 68.62 (CI 86.35)
+     - 130
+     - 69.97 (CI 85.45)
      - worse
    * - undershoot
      - fast_cold
-     - 87.91
-     - 112.1 (CI 86.35)
+     - 83.65
+     - 116.3 (CI 85.45)
      - no worse
    * - undershoot
      - fast_hot_low
-     - 86.1
-     - 113.9 (CI 86.35)
-     - no worse
+     - 115.8
+     - 84.17 (CI 85.45)
+     - worse
    * - undershoot
      - slow_passives_low
-     - 87.83
-     - 112.2 (CI 86.35)
+     - 86.64
+     - 113.4 (CI 85.45)
      - no worse
    * - undershoot
      - fast_passives_high
-     - 133
-     - 67.01 (CI 86.35)
+     - 126.2
+     - 73.75 (CI 85.45)
      - worse
    * - phase_margin
      - slow_hot
-     - 65.21, 85.28
-     - 20.21 (CI 10.56)
+     - 65.26, 85.19
+     - 20.26 (CI 10.08)
      - no worse
    * - phase_margin
      - fast_cold
-     - 63.62, 84.08
-     - 18.62 (CI 10.56)
+     - 63.57, 83.92
+     - 18.57 (CI 10.08)
      - no worse
    * - phase_margin
      - fast_hot_low
-     - 56.11, 83.3
-     - 11.11 (CI 10.56)
+     - 55.64, 83.1
+     - 10.64 (CI 10.08)
      - no worse
    * - phase_margin
      - slow_passives_low
-     - 63.24, 83.84
-     - 18.24 (CI 10.56)
+     - 63.82, 83.77
+     - 18.82 (CI 10.08)
      - no worse
    * - phase_margin
      - fast_passives_high
-     - 65.43, 85.43
-     - 20.43 (CI 10.56)
+     - 64.99, 85.28
+     - 19.99 (CI 10.08)
      - no worse
    * - pg_through_loadstep
      - slow_hot
@@ -223,128 +225,153 @@ leaves less margin than every CI corner is marked worse.
      - no worse
    * - vout_peak_wakeup_light
      - slow_hot
-     - 1.33
-     - -0.0301 (CI -0.09085)
+     - 1.335
+     - -0.03516 (CI -0.11)
      - missed
    * - vout_peak_wakeup_light
      - fast_cold
-     - 1.26
-     - 0.03961 (CI -0.09085)
+     - 1.285
+     - 0.01459 (CI -0.11)
      - no worse
    * - vout_peak_wakeup_light
      - fast_hot_low
-     - 1.385
-     - -0.08485 (CI -0.09085)
+     - 1.4
+     - -0.09986 (CI -0.11)
      - missed
    * - vout_peak_wakeup_light
      - slow_passives_low
-     - 1.264
-     - 0.0359 (CI -0.09085)
+     - 1.278
+     - 0.02211 (CI -0.11)
      - no worse
    * - vout_peak_wakeup_light
      - fast_passives_high
-     - 1.325
-     - -0.02512 (CI -0.09085)
+     - 1.343
+     - -0.0433 (CI -0.11)
      - missed
    * - boost_current_slow
      - slow_hot
-     - 44.89
-     - 16.89 (CI 8.068)
+     - 43.76
+     - 15.76 (CI 10.32)
      - no worse
    * - boost_current_slow
      - fast_cold
-     - 50.61
-     - 22.61 (CI 8.068)
+     - 56.37
+     - 28.37 (CI 10.32)
      - no worse
    * - boost_current_slow
      - fast_hot_low
-     - 60.65
-     - 32.65 (CI 8.068)
+     - 59.64
+     - 31.64 (CI 10.32)
      - no worse
    * - boost_current_slow
      - slow_passives_low
-     - 45.44
-     - 17.44 (CI 8.068)
+     - 45.98
+     - 17.98 (CI 10.32)
      - no worse
    * - boost_current_slow
      - fast_passives_high
-     - 50.71
-     - 22.71 (CI 8.068)
+     - 52.81
+     - 24.81 (CI 10.32)
      - no worse
    * - tail_headroom_slow
      - slow_hot
-     - 0.4128
-     - 0.2628 (CI 0.2021)
+     - 0.4078
+     - 0.2578 (CI 0.199)
      - no worse
    * - tail_headroom_slow
      - fast_cold
-     - 0.3769
-     - 0.2269 (CI 0.2021)
+     - 0.3741
+     - 0.2241 (CI 0.199)
      - no worse
    * - tail_headroom_slow
      - fast_hot_low
-     - 0.4351
-     - 0.2851 (CI 0.2021)
+     - 0.4302
+     - 0.2802 (CI 0.199)
      - no worse
    * - tail_headroom_slow
      - slow_passives_low
-     - 0.3417
-     - 0.1917 (CI 0.2021)
+     - 0.3384
+     - 0.1884 (CI 0.199)
      - worse
    * - tail_headroom_slow
      - fast_passives_high
-     - 0.4484
-     - 0.2984 (CI 0.2021)
+     - 0.4441
+     - 0.2941 (CI 0.199)
      - no worse
    * - boost_settled
      - slow_hot
-     - 7.455e-05, 7.455e-05
-     - 0.9999 (CI 0.9998)
-     - no worse
+     - 0.01106, 0.005149
+     - 0.9889 (CI 0.9908)
+     - worse
    * - boost_settled
      - fast_cold
-     - 2.082e-05, 2.082e-05
-     - 1 (CI 0.9998)
+     - 0.005797, 0.003461
+     - 0.9942 (CI 0.9908)
      - no worse
    * - boost_settled
      - fast_hot_low
-     - 0.0001559, 0.0001555
-     - 0.9998 (CI 0.9998)
-     - no worse
+     - 0.009252, 0.005073
+     - 0.9907 (CI 0.9908)
+     - worse, a case of the row itself
    * - boost_settled
      - slow_passives_low
-     - 2.08e-05, 2.08e-05
-     - 1 (CI 0.9998)
+     - 0.00603, 0.003321
+     - 0.994 (CI 0.9908)
      - no worse
    * - boost_settled
      - fast_passives_high
-     - 0.0001557, 0.0001557
-     - 0.9998 (CI 0.9998)
-     - no worse
-   * - lift_settled
-     - slow_hot
-     - 0.001904, 0.0007684
-     - 0.9981 (CI 0.992)
-     - no worse
-   * - lift_settled
-     - fast_cold
-     - 0.001179, 0.0004561
-     - 0.9988 (CI 0.992)
-     - no worse
-   * - lift_settled
-     - fast_hot_low
-     - 0.008156, 0.001367
-     - 0.9918 (CI 0.992)
+     - 0.01032, 0.00536
+     - 0.9897 (CI 0.9908)
      - worse
    * - lift_settled
+     - slow_hot
+     - 0.001741, 0.0007233
+     - 0.9983 (CI 0.9978)
+     - no worse
+   * - lift_settled
+     - fast_cold
+     - 0.001191, 0.0004576
+     - 0.9988 (CI 0.9978)
+     - no worse
+   * - lift_settled
+     - fast_hot_low
+     - 0.002132, 0.00105
+     - 0.9979 (CI 0.9978)
+     - no worse, a case of the row itself
+   * - lift_settled
      - slow_passives_low
-     - 0.001161, 0.0004306
-     - 0.9988 (CI 0.992)
+     - 0.001181, 0.0004327
+     - 0.9988 (CI 0.9978)
      - no worse
    * - lift_settled
      - fast_passives_high
-     - 0.002371, 0.001172
-     - 0.9976 (CI 0.992)
+     - 0.002004, 0.0009977
+     - 0.998 (CI 0.9978)
+     - no worse
+   * - wakeup_mismatch
+     - slow_hot
+     - 2.838
+     - 2.162 (CI 1.709)
+     - no worse
+   * - wakeup_mismatch
+     - fast_cold
+     - 1.187
+     - 3.813 (CI 1.709)
+     - no worse
+   * - wakeup_mismatch
+     - fast_hot_low
+     - 1.903
+     - 3.097 (CI 1.709)
+     - no worse
+   * - wakeup_mismatch
+     - slow_passives_low
+     - 1.481
+     - 3.519 (CI 1.709)
+     - no worse
+   * - wakeup_mismatch
+     - fast_passives_high
+     - 2.771
+     - 2.229 (CI 1.709)
      - no worse
 
 Every figure
@@ -366,32 +393,32 @@ reference_block
      - slow_passives_low
      - fast_passives_high
    * - amp
-     - 1.008e-06
-     - 7.464e-07
-     - 1.335e-06
-     - 1.005e-06
-     - 9.985e-07
-     - 1.31e-06
-     - 1.021e-06
-     - 9.812e-07
+     - 1.012e-06
+     - 7.221e-07
+     - 1.38e-06
+     - 1.009e-06
+     - 1.003e-06
+     - 1.352e-06
+     - 9.891e-07
+     - 1.013e-06
    * - amppeak
-     - 1.803e-06
-     - 1.143e-06
-     - 2.607e-06
-     - 1.555e-06
-     - 2.231e-06
-     - 2.114e-06
-     - 1.479e-06
-     - 2.066e-06
+     - 1.85e-06
+     - 1.149e-06
+     - 2.681e-06
+     - 1.585e-06
+     - 2.344e-06
+     - 2.203e-06
+     - 1.485e-06
+     - 2.155e-06
    * - ampramp
-     - 1.008e-06
-     - 7.464e-07
-     - 1.335e-06
-     - 1.005e-06
-     - 9.985e-07
-     - 1.31e-06
-     - 1.021e-06
-     - 9.812e-07
+     - 1.012e-06
+     - 7.221e-07
+     - 1.38e-06
+     - 1.009e-06
+     - 1.003e-06
+     - 1.352e-06
+     - 9.891e-07
+     - 1.013e-06
    * - enable
      - 2.005e-06
      - 2.005e-06
@@ -402,95 +429,77 @@ reference_block
      - 2.005e-06
      - 2.005e-06
    * - iamp_peak_ua
-     - 1.803
-     - 1.143
-     - 2.607
-     - 1.555
-     - 2.231
-     - 2.114
-     - 1.479
-     - 2.066
+     - 1.85
+     - 1.149
+     - 2.681
+     - 1.585
+     - 2.344
+     - 2.203
+     - 1.485
+     - 2.155
    * - iamp_ramp_ua
-     - 1.008
-     - 0.7464
-     - 1.335
-     - 1.005
-     - 0.9985
-     - 1.31
-     - 1.021
-     - 0.9812
+     - 1.012
+     - 0.7221
+     - 1.38
+     - 1.009
+     - 1.003
+     - 1.352
+     - 0.9891
+     - 1.013
    * - iamp_ua
-     - 1.008
-     - 0.7464
-     - 1.335
-     - 1.005
-     - 0.9985
-     - 1.31
-     - 1.021
-     - 0.9812
+     - 1.012
+     - 0.7221
+     - 1.38
+     - 1.009
+     - 1.003
+     - 1.352
+     - 0.9891
+     - 1.013
    * - idd
-     - 2.016e-06
-     - 1.495e-06
-     - 2.676e-06
-     - 2.011e-06
-     - 1.997e-06
-     - 2.626e-06
-     - 2.045e-06
-     - 1.967e-06
+     - 2.025e-06
+     - 1.446e-06
+     - 2.764e-06
+     - 2.018e-06
+     - 2.007e-06
+     - 2.711e-06
+     - 1.982e-06
+     - 2.031e-06
    * - idd_ua
-     - 2.016
-     - 1.495
-     - 2.676
-     - 2.011
-     - 1.997
-     - 2.626
-     - 2.045
-     - 1.967
+     - 2.025
+     - 1.446
+     - 2.764
+     - 2.018
+     - 2.007
+     - 2.711
+     - 1.982
+     - 2.031
    * - ipg_ua
-     - 0.5039
-     - 0.3731
-     - 0.6676
-     - 0.5024
-     - 0.4992
-     - 0.6547
-     - 0.5102
-     - 0.4906
+     - 0.5062
+     - 0.361
+     - 0.6897
+     - 0.5042
+     - 0.5017
+     - 0.6757
+     - 0.4945
+     - 0.5064
    * - ishdn_na
-     - 0.05582
-     - 0.02296
-     - 7.343
-     - 0.207
-     - 0.03347
-     - 5.9
-     - 0.02296
-     - 7.343
-   * - istart
-     - 1.377e-11
-     - 3.479e-12
-     - 2.708e-09
-     - 4.898e-11
-     - 4.398e-12
-     - none
-     - none
-     - none
-   * - istart_na
-     - 0.01377
-     - 0.003479
-     - 2.708
-     - 0.04898
-     - 0.004398
-     - none
-     - none
-     - none
+     - 0.06813
+     - 0.03486
+     - 7.351
+     - 0.2133
+     - 0.04712
+     - 5.906
+     - 0.03486
+     - 7.351
    * - pg
-     - 5.039e-07
-     - 3.731e-07
-     - 6.676e-07
-     - 5.024e-07
-     - 4.992e-07
-     - 6.547e-07
-     - 5.102e-07
-     - 4.906e-07
+     - 5.062e-07
+     - 3.61e-07
+     - 6.897e-07
+     - 5.042e-07
+     - 5.017e-07
+     - 6.757e-07
+     - 4.945e-07
+     - 5.064e-07
    * - rampup
      - 9.5e-06
      - 9.5e-06
@@ -501,50 +510,50 @@ reference_block
      - 9.5e-06
      - 9.5e-06
    * - settled
-     - 2.246e-06
-     - 2.41e-06
-     - 2.183e-06
+     - 2.23e-06
+     - 2.391e-06
+     - 2.179e-06
      - 2.261e-06
-     - 2.215e-06
-     - 2.185e-06
-     - 2.285e-06
-     - 2.22e-06
+     - 2.202e-06
+     - 2.193e-06
+     - 2.277e-06
+     - 2.204e-06
    * - settledramp
-     - 6.834e-06
-     - 8.155e-06
-     - 6.128e-06
-     - 6.865e-06
-     - 7.362e-06
-     - 6.907e-06
-     - 8.07e-06
-     - 5.901e-06
+     - 6.852e-06
+     - 8.239e-06
+     - 6.685e-06
+     - 6.856e-06
+     - 7.532e-06
+     - 6.918e-06
+     - 8.147e-06
+     - 6.562e-06
    * - shutdown
-     - -5.582e-11
-     - -2.296e-11
-     - -7.343e-09
-     - -2.07e-10
-     - -3.347e-11
-     - -5.9e-09
-     - -2.296e-11
-     - -7.343e-09
+     - -6.813e-11
+     - -3.486e-11
+     - -7.351e-09
+     - -2.133e-10
+     - -4.712e-11
+     - -5.906e-09
+     - -3.486e-11
+     - -7.351e-09
    * - t_ramp_us
-     - -2.666
-     - -1.345
-     - -3.372
-     - -2.635
-     - -2.138
-     - -2.593
-     - -1.43
-     - -3.599
+     - -2.648
+     - -1.261
+     - -2.815
+     - -2.644
+     - -1.968
+     - -2.582
+     - -1.353
+     - -2.938
    * - t_start_us
-     - 0.2406
-     - 0.405
-     - 0.1781
-     - 0.2558
-     - 0.2097
-     - 0.1798
-     - 0.2803
-     - 0.2154
+     - 0.225
+     - 0.3857
+     - 0.1743
+     - 0.2557
+     - 0.1969
+     - 0.1876
+     - 0.2724
+     - 0.1985
 
 amplifier
 ~~~~~~~~~
@@ -562,77 +571,77 @@ amplifier
      - slow_passives_low
      - fast_passives_high
    * - a0_db
-     - 50.91
-     - 50.29
-     - 50.59
-     - 52.01
-     - 49.47
-     - 50.07
-     - 51.05
-     - 50.06
-   * - boost_ua
-     - 48.84
-     - 36.07
-     - 61.64
-     - 44.89
+     - 51.04
      - 50.61
-     - 60.65
-     - 45.44
-     - 50.71
+     - 50.72
+     - 51.74
+     - 50.07
+     - 50.35
+     - 51.15
+     - 50.26
+   * - boost_ua
+     - 49.77
+     - 38.32
+     - 61.09
+     - 43.76
+     - 56.37
+     - 59.64
+     - 45.98
+     - 52.81
    * - fu_hz
-     - 1.693e+05
-     - 1.318e+05
-     - 2.188e+05
-     - 1.37e+05
-     - 2.127e+05
-     - 2.157e+05
-     - 2.188e+05
-     - 1.341e+05
+     - 1.68e+05
+     - 1.261e+05
+     - 2.223e+05
+     - 1.357e+05
+     - 2.114e+05
+     - 2.193e+05
+     - 2.102e+05
+     - 1.364e+05
    * - lift_ua
-     - 9.108
-     - 7.967
-     - 10.7
-     - 7.821
-     - 10.82
-     - 10.31
-     - 9.989
-     - 8.519
+     - 8.682
+     - 7.084
+     - 10.65
+     - 7.67
+     - 9.894
+     - 10.25
+     - 9.004
+     - 8.38
    * - offset_mv
-     - 0.4003
-     - 0.3781
-     - 0.2734
-     - 0.3309
-     - 0.4489
-     - 0.3392
-     - 0.282
-     - 0.3733
+     - 0.4088
+     - 0.3864
+     - 0.3014
+     - 0.3479
+     - 0.4485
+     - 0.359
+     - 0.2964
+     - 0.3998
    * - p1_hz
-     - 481.9
-     - 402.6
-     - 647.7
-     - 343.7
-     - 715.3
-     - 677.8
-     - 614.3
-     - 420.9
+     - 471.1
+     - 372.1
+     - 649
+     - 351.3
+     - 663
+     - 667.7
+     - 582.6
+     - 418.7
    * - p2_hz
-     - 1.938e+07
-     - 1.522e+07
-     - 2.388e+07
-     - 1.809e+07
-     - 2.052e+07
-     - 2.303e+07
-     - 2.054e+07
-     - 1.812e+07
+     - 1.916e+07
+     - 1.446e+07
+     - 2.433e+07
+     - 1.78e+07
+     - 2.038e+07
+     - 2.345e+07
+     - 1.959e+07
+     - 1.842e+07
    * - tail_v
-     - 0.3991
-     - 0.3521
-     - 0.4352
-     - 0.4128
-     - 0.3769
-     - 0.4351
-     - 0.3417
-     - 0.4484
+     - 0.3952
+     - 0.349
+     - 0.4305
+     - 0.4078
+     - 0.3741
+     - 0.4302
+     - 0.3384
+     - 0.4441
 
 power_good_block
 ~~~~~~~~~~~~~~~~
@@ -873,32 +882,32 @@ regulation
      - slow_passives_low
      - fast_passives_high
    * - boost_ua
-     - 2.343e-05, 2.343e-05
-     - 2.08e-05, 2.08e-05
-     - 0.0001565, 0.0001558
-     - 7.455e-05, 7.455e-05
-     - 2.082e-05, 2.082e-05
-     - 0.0001559, 0.0001555
-     - 2.08e-05, 2.08e-05
-     - 0.0001557, 0.0001557
+     - 0.007907, 0.004295
+     - 0.003921, 0.003832
+     - 0.009195, 0.005095
+     - 0.01106, 0.005149
+     - 0.005797, 0.003461
+     - 0.009252, 0.005073
+     - 0.00603, 0.003321
+     - 0.01032, 0.00536
    * - iboost
-     - -2.343e-11, -2.343e-11
-     - -2.08e-11, -2.08e-11
-     - -1.565e-10, -1.558e-10
-     - -7.455e-11, -7.455e-11
-     - -2.082e-11, -2.082e-11
-     - -1.559e-10, -1.555e-10
-     - -2.08e-11, -2.08e-11
-     - -1.557e-10, -1.557e-10
+     - -7.907e-09, -4.295e-09
+     - -3.921e-09, -3.832e-09
+     - -9.195e-09, -5.095e-09
+     - -1.106e-08, -5.149e-09
+     - -5.797e-09, -3.461e-09
+     - -9.252e-09, -5.073e-09
+     - -6.03e-09, -3.321e-09
+     - -1.032e-08, -5.36e-09
    * - ilift
-     - 1.366e-09, 5.347e-10
-     - 9.82e-10, 4.092e-10
-     - 8.004e-09, 1.459e-09
-     - 1.904e-09, 7.684e-10
-     - 1.179e-09, 4.561e-10
-     - 8.156e-09, 1.367e-09
-     - 1.161e-09, 4.306e-10
-     - 2.371e-09, 1.172e-09
+     - 1.363e-09, 5.318e-10
+     - 9.78e-10, 4.09e-10
+     - 2.229e-09, 1.124e-09
+     - 1.741e-09, 7.233e-10
+     - 1.191e-09, 4.576e-10
+     - 2.132e-09, 1.05e-09
+     - 1.181e-09, 4.327e-10
+     - 2.004e-09, 9.977e-10
    * - iload
      - 0.0001, 0.002
      - 0.0001, 0.002
@@ -909,41 +918,41 @@ regulation
      - 0.0001, 0.002
      - 0.0001, 0.002
    * - iq_ua
-     - 18.99, 18.39
-     - 14.69, 14.67
-     - 32.81, 23.38
-     - 18.38, 17.41
-     - 19.75, 19.71
-     - 29.12, 22.43
-     - 19.21, 19.16
-     - 18.8, 18
+     - 18.14, 17.93
+     - 13.95, 13.93
+     - 24.5, 23.13
+     - 16.38, 17.02
+     - 19.17, 19.14
+     - 23.76, 22.23
+     - 18.3, 18.24
+     - 17.5, 17.74
    * - ivin
-     - -0.000119, -0.002018
-     - -0.0001147, -0.002015
-     - -0.0001328, -0.002023
-     - -0.0001184, -0.002017
-     - -0.0001197, -0.00202
-     - -0.0001291, -0.002022
+     - -0.0001181, -0.002018
+     - -0.0001139, -0.002014
+     - -0.0001245, -0.002023
+     - -0.0001164, -0.002017
      - -0.0001192, -0.002019
-     - -0.0001188, -0.002018
+     - -0.0001238, -0.002022
+     - -0.0001183, -0.002018
+     - -0.0001175, -0.002018
    * - lift_ua
-     - 0.001366, 0.0005347
-     - 0.000982, 0.0004092
-     - 0.008004, 0.001459
-     - 0.001904, 0.0007684
-     - 0.001179, 0.0004561
-     - 0.008156, 0.001367
-     - 0.001161, 0.0004306
-     - 0.002371, 0.001172
+     - 0.001363, 0.0005318
+     - 0.000978, 0.000409
+     - 0.002229, 0.001124
+     - 0.001741, 0.0007233
+     - 0.001191, 0.0004576
+     - 0.002132, 0.00105
+     - 0.001181, 0.0004327
+     - 0.002004, 0.0009977
    * - vout
      - 1.201, 1.2
      - 1.2, 1.199
-     - 1.17, 1.201
-     - 1.198, 1.2
-     - 1.202, 1.201
-     - 1.169, 1.2
+     - 1.203, 1.201
+     - 1.201, 1.2
+     - 1.201, 1.201
+     - 1.202, 1.2
      - 1.2, 1.199
-     - 1.2, 1.201
+     - 1.202, 1.201
    * - vout_heavy
      - 1.2
      - 1.199
@@ -956,12 +965,12 @@ regulation
    * - vout_light
      - 1.201
      - 1.2
-     - 1.17
-     - 1.198
+     - 1.203
+     - 1.201
+     - 1.201
      - 1.202
-     - 1.169
      - 1.2
-     - 1.2
+     - 1.202
 
 wakeup
 ~~~~~~
@@ -979,14 +988,14 @@ wakeup
      - slow_passives_low
      - fast_passives_high
    * - t_wake_us
-     - 2.075
-     - 3.141
-     - 1.793
-     - 3.147
-     - 1.403
-     - 1.871
-     - 1.553
-     - 2.732
+     - 2.179
+     - 3.291
+     - 1.788
+     - 2.838
+     - 1.187
+     - 1.903
+     - 1.481
+     - 2.771
    * - ten_half
      - 1.005e-06
      - 1.005e-06
@@ -1006,23 +1015,23 @@ wakeup
      - 1.199
      - 1.202
    * - vout_peak
-     - 1.227
+     - 1.233
      - 1.199
+     - 1.328
+     - 1.241
+     - 1.215
      - 1.317
-     - 1.248
-     - 1.201
-     - 1.311
-     - 1.203
-     - 1.242
+     - 1.208
+     - 1.249
    * - vout_peak_light
-     - 1.3
-     - 1.22
-     - 1.391
-     - 1.33
-     - 1.26
-     - 1.385
-     - 1.264
-     - 1.325
+     - 1.316
+     - 1.228
+     - 1.41
+     - 1.335
+     - 1.285
+     - 1.4
+     - 1.278
+     - 1.343
 
 loadstep
 ~~~~~~~~
@@ -1040,14 +1049,14 @@ loadstep
      - slow_passives_low
      - fast_passives_high
    * - overshoot_mv
-     - 83.1
-     - 56.96
-     - 118.4
-     - 127.8
-     - 51.02
-     - 115.6
-     - 53.97
-     - 115.9
+     - 99.27
+     - 65.3
+     - 123
+     - 135.8
+     - 63.44
+     - 121.7
+     - 66.24
+     - 129.3
    * - pg_min
      - 1.787
      - 1.685
@@ -1058,23 +1067,23 @@ loadstep
      - 1.685
      - 1.938
    * - undershoot_mv
-     - 113.6
-     - 99.22
-     - 85.38
-     - 131.4
-     - 87.91
-     - 86.1
-     - 87.83
-     - 133
+     - 108
+     - 99.5
+     - 114.6
+     - 130
+     - 83.65
+     - 115.8
+     - 86.64
+     - 126.2
    * - vout_before
      - 1.201
      - 1.2
-     - 1.17
-     - 1.198
+     - 1.203
+     - 1.201
+     - 1.201
      - 1.202
-     - 1.168
      - 1.2
-     - 1.2
+     - 1.202
    * - vout_heavy
      - 1.2
      - 1.199
@@ -1085,23 +1094,23 @@ loadstep
      - 1.199
      - 1.201
    * - vout_high
-     - 1.283
-     - 1.256
-     - 1.32
-     - 1.328
-     - 1.252
-     - 1.316
-     - 1.253
-     - 1.317
+     - 1.3
+     - 1.265
+     - 1.324
+     - 1.336
+     - 1.264
+     - 1.322
+     - 1.265
+     - 1.331
    * - vout_low
-     - 1.087
-     - 1.101
-     - 1.084
-     - 1.066
-     - 1.114
-     - 1.082
-     - 1.112
-     - 1.067
+     - 1.093
+     - 1.1
+     - 1.088
+     - 1.071
+     - 1.118
+     - 1.086
+     - 1.113
+     - 1.076
 
 loop
 ~~~~
@@ -1119,47 +1128,47 @@ loop
      - slow_passives_low
      - fast_passives_high
    * - dc_gain_db
-     - 72.99, 72.73
-     - 73.15, 71.65
-     - 71.54, 72.33
-     - 73.79, 72.67
-     - 71.64, 71.92
-     - 71.09, 70.9
-     - 74.38, 72.76
-     - 70.8, 71.42
+     - 73.18, 72.82
+     - 73.27, 71.78
+     - 72, 72.57
+     - 73.57, 72.43
+     - 72.39, 72.5
+     - 71.53, 71.15
+     - 74.41, 72.8
+     - 71.32, 71.72
    * - phase_unity
-     - -116.1, -95.28
-     - -108.1, -94.25
-     - -124.4, -96.8
-     - -114.8, -94.72
-     - -116.4, -95.92
-     - -123.9, -96.7
-     - -116.8, -96.16
-     - -114.6, -94.57
+     - -116.1, -95.41
+     - -107.6, -94.3
+     - -124.9, -97
+     - -114.7, -94.81
+     - -116.4, -96.08
+     - -124.4, -96.9
+     - -116.2, -96.23
+     - -115, -94.72
    * - pm_deg
-     - 63.93, 84.72
-     - 71.95, 85.75
-     - 55.56, 83.2
-     - 65.21, 85.28
-     - 63.62, 84.08
-     - 56.11, 83.3
-     - 63.24, 83.84
-     - 65.43, 85.43
+     - 63.92, 84.59
+     - 72.42, 85.7
+     - 55.08, 83
+     - 65.26, 85.19
+     - 63.57, 83.92
+     - 55.64, 83.1
+     - 63.82, 83.77
+     - 64.99, 85.28
    * - unity
-     - 1.148e+05, 1.243e+05
-     - 9.307e+04, 9.575e+04
-     - 1.384e+05, 1.62e+05
-     - 9.321e+04, 9.97e+04
-     - 1.454e+05, 1.579e+05
-     - 1.364e+05, 1.577e+05
-     - 1.48e+05, 1.599e+05
-     - 9.128e+04, 9.844e+04
+     - 1.14e+05, 1.234e+05
+     - 8.932e+04, 9.167e+04
+     - 1.403e+05, 1.649e+05
+     - 9.246e+04, 9.881e+04
+     - 1.447e+05, 1.569e+05
+     - 1.383e+05, 1.604e+05
+     - 1.427e+05, 1.536e+05
+     - 9.278e+04, 1.001e+05
    * - unity_khz
-     - 114.8, 124.3
-     - 93.07, 95.75
-     - 138.4, 162
-     - 93.21, 99.7
-     - 145.4, 157.9
-     - 136.4, 157.7
-     - 148, 159.9
-     - 91.28, 98.44
+     - 114, 123.4
+     - 89.32, 91.67
+     - 140.3, 164.9
+     - 92.46, 98.81
+     - 144.7, 156.9
+     - 138.3, 160.4
+     - 142.7, 153.6
+     - 92.78, 100.1

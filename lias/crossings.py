@@ -50,7 +50,7 @@ def run_one(name, corner, changes, bench):
 def rows():
     """Return the rows that hold a figure of the crossing benches at the slow or fast corner.
 
-    Rows that name a temperature of their own are crossing rows already and are left out.
+    Rows at one corner under conditions of their own are crossing rows already and are left out.
     """
     found = []
     for path in CONFIGS:
@@ -58,7 +58,7 @@ def rows():
             for spec in tomllib.load(file).get("spec", []):
                 bench, _, figure = spec["figure"].partition(".")
                 corners = spec.get("corners", ["tt", "slow", "fast"])
-                crossing = "temp" in spec.get("at", {})
+                crossing = bool(spec.get("at")) and len(corners) == 1
                 if bench in BENCHES and ("slow" in corners or "fast" in corners) and not spec.get("stretch") and not crossing:
                     found.append(spec)
     return found

@@ -85,9 +85,14 @@ its schematic and its layout alike, fails reference_startup. The divider's layou
 strap missing between two units fails LVS. The rows still open, with their reasons and best
 figures, are in `signoff/pending`, which `make check` prints.
 
-The crossings of the specification's ranges were run once outside CI with `make crossings`,
-which writes doc/crossings.rst. The slow process at 85 C gave a larger undershoot and a
-shorter wake-up margin than the CI corners, so both cases are rows of the project's own.
+The crossings of the specification's ranges were run outside CI with `make crossings`, which
+writes doc/crossings.rst. At 85 C and 1.7 V the slow process gave a larger undershoot and more
+boost current in regulation than the CI corners, and the fast process a larger undershoot, so
+these cases are rows of the project's own (undershoot_slow_hot, boost_settled_slow_hot and
+undershoot_fast_low_supply). The row wakeup_slow_hot comes from an earlier record of the same
+command, in which that crossing left less wake-up margin than the CI corners. The passives
+crossings met every row. They stay in the record only, because the locked corners cannot
+express them.
 
 The wake-up and load-step curves at typical below come from `python3 -m lias.plots`, which
 runs the wakeup and loadstep benches on the schematic and writes these two files. At 0.1 mA
