@@ -39,15 +39,18 @@ signoff:
 	done; exit $$status
 
 # Run every bench once more on the schematic, for the results table
-# Mismatch rows take 10 samples here, since the signing run has their 30.
+# Mismatch rows take 10 samples here, since the signing run has their 30. signoff sim exits 1
+# when a row is missed, which the table then shows, so only a missing table or a higher exit
+# code fails here.
 schematic:
 	@echo "== signoff sim on the schematic"
-	@set -e; mkdir -p build/signoff; run() { out=build/signoff/$$1.schematic; shift; \
-	  signoff sim --schematic --samples 10 --out $$out "$$@" > $$out.log 2>&1 || { tail -20 $$out.log; exit 1; }; \
-	  tail -1 $$out.log; }; \
-	run lias signoff/lias.toml $(BENCHES); \
-	run lias_reference signoff/lias_reference.toml reference_block; \
-	run lias_amplifier signoff/lias_amplifier.toml amplifier_block; \
+	@mkdir -p build/signoff; run() { out=build/signoff/$$1.schematic; shift; rm -f $$out/spec/table.md; \
+	  signoff sim --schematic --samples 10 --out $$out "$$@" > $$out.log 2>&1; code=$$?; \
+	  if [ $$code -gt 1 ] || [ ! -f $$out/spec/table.md ]; then tail -20 $$out.log; echo "signoff sim exited $$code"; return 1; fi; \
+	  echo "$$out: signoff sim exited $$code, $$(grep -c '^row .* missed' $$out.log) rows missed on the schematic"; }; \
+	run lias signoff/lias.toml $(BENCHES) && \
+	run lias_reference signoff/lias_reference.toml reference_block && \
+	run lias_amplifier signoff/lias_amplifier.toml amplifier_block && \
 	run lias_divider signoff/lias_divider.toml divider_block
 
 results:

@@ -138,9 +138,11 @@ Review of the first cut
        85 C gives a larger undershoot than any of them.
      - Verification gap
      - ``make crossings`` runs the crossings and writes ``doc/crossings.rst``. Cases worse than
-       the CI corners became rows at the slow corner and 85 C. The passives crossings cannot
-       become rows, because the corner file is locked, and are recorded there.
-     - Rows undershoot_slow_hot and wakeup_slow_hot, and the crossings record
+       the CI corners became rows at the slow corner and 85 C or the fast corner and 1.7 V. The
+       passives crossings cannot become rows, because the corner file is locked, and are
+       recorded there.
+     - Rows undershoot_slow_hot, undershoot_fast_low_supply, boost_settled_slow_hot and
+       wakeup_slow_hot, and the crossings record
    * - 13
      - The light-load wake-up peak is over 1.3 V at the fast corner.
      - Costs margin

@@ -115,6 +115,18 @@ the extracted boost fell from 44 to 36 uA at typical and from 31 to 23 uA at the
 drawn finger as its own device, and the reference's resistor units are 45.5 um long to bring
 its bias back to 1.01 uA at typical.
 
+Wake-up margin lost to the amplifier's wiring
+---------------------------------------------
+With the drawn blocks extracted, the wake-up at the slow corner took 3.73 us against 3.29 us on
+the schematic (wakeup bench, both in the same CI run), which is 26% of the row's margin. The
+extracted amplifier alone accounts for 0.41 us of it. Magic adds 0.43 pF from GATE to VOUT, the
+met4 top plate over the met3 bottom plate across the MIM area, on top of the 9.9 pF of the MIM
+units. Removing that one capacitor from the extraction gave 3.53 us, so it costs 0.17 us. The
+rest comes from the detector nodes, chiefly 35 fF from the load mirror's gate ML to VSS, about
+21 fF on BD and 13 to 14 fF each on SD and STEER, which slow the boost's start. The capacitance over the MIM area is likely
+counted twice, because the capm plate lies between the two metals, so the extracted figure is
+kept as the pessimistic one. Nothing was changed, because the row keeps 1.27 us of margin.
+
 Switched boost and light-load recovery
 --------------------------------------
 A boost of fixed size, two folding-diode units mirrored by 30 and switched by the detector, made

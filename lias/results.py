@@ -28,14 +28,27 @@ def read_table(path):
 
 
 def merge(schematic, extracted):
-    """Return the table lines with both figures of each row, in the signing run's order."""
-    if [row["Row"] for row in schematic] != [row["Row"] for row in extracted]:
-        raise ValueError("the two tables hold different rows")
+    """Return the table lines with both figures of each row, in the signing run's order.
+
+    A row that the signing run could not measure, such as one whose bench is not built,
+    may be absent from the schematic run, whose sim names only the benches that exist.
+    """
     lines = ["| Row | Limit | Schematic | Where | Extracted | Where | Status |", "|---|---|---|---|---|---|---|"]
-    for plain, drawn in zip(schematic, extracted):
+    remaining = list(schematic)
+    for drawn in extracted:
+        if remaining and remaining[0]["Row"] == drawn["Row"]:
+            plain = remaining.pop(0)
+        elif drawn["Worst"] == "":
+            plain = {"Worst": "", "Where": ""}
+        else:
+            raise ValueError(f"the two tables hold different rows, {drawn['Row']!r} is not in the schematic run")
+        if plain["Worst"] == "" and drawn["Worst"] != "":
+            raise ValueError(f"the schematic run has no figure for {drawn['Row']!r}, which the signing run measured")
         unit = drawn["Unit"]
         lines.append(f"| {drawn['Row']} | {drawn['Limit']} {unit} | {plain['Worst']} | {plain['Where']} | "
                      f"{drawn['Worst']} | {drawn['Where']} | {drawn['Status']} |")
+    if remaining:
+        raise ValueError(f"the two tables hold different rows, {remaining[0]['Row']!r} is not in the signing run")
     return lines
 
 

@@ -45,3 +45,19 @@ def test_prints_both_runs(tmp_path, capsys):
         (tmp_path / folder / "spec" / "table.md").write_text((CASES / table).read_text())
     assert results.main(["case", "--folder", str(tmp_path)]) == 0
     assert "| 3.7808 | slow | 4.9513 | slow |" in capsys.readouterr().out
+
+
+def test_lost_schematic_figure_fails(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text((CASES / "table_schematic.md").read_text().replace(
+        "| 3.7808 | us | slow | 3.7808 | 3.7808 | met on the schematic |", "|  | us |  |  |  | not measured |"))
+    with pytest.raises(ValueError, match="no figure"):
+        results.merge(results.read_table(path), results.read_table(CASES / "table_extracted.md"))
+
+
+def test_unmeasured_row_may_be_absent_from_the_schematic_run(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text((CASES / "table_extracted.md").read_text()
+                    + "| Model against transistors | at most 20 |  | mV |  |  |  | not measured |\n")
+    lines = results.merge(results.read_table(CASES / "table_schematic.md"), results.read_table(path))
+    assert lines[-1] == "| Model against transistors | at most 20 mV |  |  |  |  | not measured |"

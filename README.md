@@ -63,9 +63,9 @@ has its wells and substrate taps inside it and labels every port on metal in its
 
 | Block | Matching | Area (um2) |
 |---|---|---|
-| lias_reference | 1:8 nfet pair as nine units with XN1 in the middle and a dummy at each end, pfet mirror units in one row with the core pair centred, seven resistor units in one row between dummies | AREA_REFERENCE |
-| lias_amplifier | input pair dummy ABBA dummy, load mirror and detector replicas common-centroid over two rows, folding sources with their diode and detector sources common-centroid about a tap, boost and lift mirrors split about their diodes, four MIM units as one 2 x 2 array | AREA_AMPLIFIER |
-| lias_divider | twenty units in string order in one row between dummies, FB and PGS taps wired alike | AREA_DIVIDER |
+| lias_reference | 1:8 nfet pair as nine units with XN1 in the middle and a dummy at each end, pfet mirror units in one row with the core pair centred, seven resistor units in one row between dummies | 3193 |
+| lias_amplifier | input pair dummy ABBA dummy, load mirror and detector replicas common-centroid over two rows, folding sources with their diode and detector sources common-centroid about a tap, boost and lift mirrors split about their diodes, four MIM units as one 2 x 2 array | 9557 |
+| lias_divider | twenty units in string order in one row between dummies, FB and PGS taps wired alike | 2791 |
 
 The areas are signoff's CELL.area_um2 from RUN_NAME. `/opt/eda/bin/python layout/picture.py
 CELL` draws doc/layout_CELL.png from the GDS.
