@@ -67,7 +67,7 @@ has its wells and substrate taps inside it and labels every port on metal in its
 | lias_amplifier | input pair dummy ABBA dummy, load mirror and detector replicas common-centroid over two rows, folding sources with their diode and detector sources common-centroid about a tap, boost and lift mirrors split about their diodes, four MIM units as one 2 x 2 array | 9557 |
 | lias_divider | twenty units in string order in one row between dummies, FB and PGS taps wired alike | 2791 |
 
-The areas are signoff's CELL.area_um2 from RUN_NAME. `/opt/eda/bin/python layout/picture.py
+The areas are signoff's CELL.area_um2 from the CI run on commit 3a8da06. `/opt/eda/bin/python layout/picture.py
 CELL` draws doc/layout_CELL.png from the GDS.
 
 ![Reference layout](doc/layout_lias_reference.png)
@@ -78,7 +78,74 @@ CELL` draws doc/layout_CELL.png from the GDS.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below was printed by `make check` in the clean-clone run of `.ci/run` on commit
+3a8da06, with an empty HOME, which took 19 minutes on 8 cores. The Extracted column is the
+signing run, `signoff run`, with the reference, amplifier and divider simulated from their
+extracted layouts and the pass device and comparator from their schematics. The Schematic column
+is `signoff sim --schematic` on every bench in the same run, with 10 mismatch samples where the
+signing run has 30. Each figure is the worst over the row's corners and samples, and Where names
+the corner (tt, slow is ss at 1.7 V and -40 C, fast is ff at 1.95 V and 85 C, dose is ss at
+1.7 V and 27 C with the pfets degraded). signoff writes "on the schematic" in the status of the
+whole regulator's rows because two of its cells have no layout.
+
+Whole regulator, signoff/lias.toml:
+
+| Row | Limit | Schematic | Where | Extracted | Where | Status in the signing run |
+|---|---|---|---|---|---|---|
+| Output at 0.1 and 2 mA, typical corner alone | at least 1.15, at most 1.25 V | 1.2008 | tt | 1.2004 | tt | met on the schematic |
+| Output at 0.1 and 2 mA, supply 1.7 and 1.95 V | at least 1.15, at most 1.25 V | 1.2027 | fast vdd=1.95 | 1.2014 | fast vdd=1.95 | met on the schematic |
+| Output under mismatch, untrimmed, 0.1 and 2 mA, supply 1.7 and 1.95 V | at least 1.15, at most 1.25 V | 1.2102 | fast vdd=1.95 sample 2 | 1.2082 | fast vdd=1.95 sample 12 | met on the schematic |
+| Start-up from enable, then output at 2 mA, dose corner | at least 1.15, at most 1.25 V | 1.1957 | dose | 1.1956 | dose | met on the schematic |
+| Enable to within 2% of final, 1 mA, 1 nF | at most 5 us | 3.2908 | slow | 3.7273 | slow | met on the schematic |
+| Enable to within 2% of final, 1 mA, 1 nF | at most 1 us | 3.2908 | slow | 3.7273 | slow | missed on the schematic (stretch) |
+| Undershoot for a 0.1 to 2 mA step with 2 us edges, 1 nF | at most 200 mV | 114.55 | fast | 124.58 | fast | met on the schematic |
+| Loop phase margin at 0.1 and 2 mA, 1 nF | at least 45 deg | 55.085 | fast | 55.77 | fast | met on the schematic |
+| Current reference start-up, from enable and from a supply ramp | at most 5 us | 0.38878 | slow | 0.47534 | slow | met on the schematic |
+| Input current less load current, enabled, 0.1 and 2 mA | at most 50 uA | 18.139 | tt | 18.202 | tt | met on the schematic |
+| Input current in shutdown, 85 C, 1.95 V | at most 1 uA | 0.034308 | fast temp=85 vdd=1.95 | 0.034224 | fast temp=85 vdd=1.95 | met on the schematic |
+| Supply rejection at 10 kHz, 1 mA | at least 40 dB | 19.329 | slow | 18.964 | slow | missed on the schematic (stretch) |
+| Model against transistors, load-step undershoot | at most 20 mV |  |  |  |  | not measured |
+| Lowest PG through the 0.1 to 2 mA load step and its release | at least 0.975 V | 1.6851 | slow | 1.6851 | slow | met on the schematic |
+| Highest VOUT on a 2 us supply ramp with EN tied high, 0.1 mA | at most 1.3 V | 1.3641 | fast | 1.3858 | fast | missed on the schematic |
+| Highest VOUT after enable at 0.1 mA | at most 1.3 V | 1.41 | fast | 1.413 | fast | missed on the schematic |
+| Slew boost current with the input pair switched, typical | at least 40 uA | 49.774 | tt | 49.774 | tt | met on the schematic |
+| Slew boost current with the input pair switched, slow corner | at least 28 uA | 38.32 | slow | 38.32 | slow | met on the schematic |
+| Input pair tail-node voltage, slow corner | at least 0.15 V | 0.34902 | slow | 0.34902 | slow | met on the schematic |
+| Boost current available once settled, 0.1 and 2 mA, under mismatch | at most 1 uA | 0.015295 | fast vdd=1.7 sample 9 | 0.026476 | slow vdd=1.95 sample 7 | met on the schematic |
+| Gate lift current available once settled, 0.1 and 2 mA, under mismatch | at most 1 uA | 0.0041032 | fast vdd=1.95 sample 10 | 0.0058438 | fast vdd=1.95 sample 24 | met on the schematic |
+| Highest PG after enable until VOUT reaches 1.1 V | at most 0.2 V | 0.00214 | tt | 0.0016749 | fast | met on the schematic |
+| VOUT at which PG rises, forced VOUT rising at 2 mV/us | at least 1.1, at most 1.15 V | 1.1275 | slow | 1.1275 | slow | met on the schematic |
+| VOUT at which PG falls, forced VOUT falling at 2 mV/us | at least 1.05, at most 1.1 V | 1.0837 | slow | 1.0837 | slow | met on the schematic |
+| Enable to within 2% of final, 1 mA, 1 nF, under mismatch | at most 5 us | 4.1868 | slow sample 7 | 5.5953 | slow sample 25 | missed on the schematic |
+| VOUT at which PG rises, forced VOUT rising at 2 mV/us, under mismatch | at least 1.1, at most 1.15 V | 1.1187 | tt sample 9 | 1.1346 | tt sample 25 | met on the schematic |
+| VOUT at which PG falls, forced VOUT falling at 2 mV/us, under mismatch | at least 1.05, at most 1.1 V | 1.0844 | tt sample 4 | 1.0904 | tt sample 25 | met on the schematic |
+| Undershoot for a 0.1 to 2 mA step with 2 us edges, 1 nF, slow process at 85 C and 1.7 V | at most 200 mV | 130.03 | slow temp=85 | 144.55 | slow temp=85 | met on the schematic |
+| Enable to within 2% of final, 1 mA, 1 nF, slow process at 85 C and 1.7 V | at most 5 us | 2.8377 | slow temp=85 | 3.1093 | slow temp=85 | met on the schematic |
+| Undershoot for a 0.1 to 2 mA step with 2 us edges, 1 nF, fast process at 85 C and 1.7 V | at most 200 mV | 115.83 | fast vdd=1.7 | 125.49 | fast vdd=1.7 | met on the schematic |
+| Boost current available once settled, 0.1 and 2 mA, slow process at 85 C and 1.7 V | at most 1 uA | 0.011061 | slow temp=85 | 0.020238 | slow temp=85 | met on the schematic |
+
+Reference alone, signoff/lias_reference.toml:
+
+| Row | Limit | Schematic | Where | Extracted | Where | Status in the signing run |
+|---|---|---|---|---|---|---|
+| Bias current into the amplifier at IBAMP, settled after enable | at least 0.7, at most 1.4 uA | 1.3795 | fast | 1.3795 | fast | met |
+
+Amplifier alone, signoff/lias_amplifier.toml:
+
+| Row | Limit | Schematic | Where | Extracted | Where | Status in the signing run |
+|---|---|---|---|---|---|---|
+| Open-loop gain from INN to GATE at 1 Hz, gate held near 0.85 V, pass gate as load | at least 40 dB | 50.235 | fast | 50.236 | fast | met |
+
+Divider alone, signoff/lias_divider.toml:
+
+| Row | Limit | Schematic | Where | Extracted | Where | Status in the signing run |
+|---|---|---|---|---|---|---|
+| Output error that the FB tap's ratio error makes, VOUT at 1.2 V | at least -3, at most 3 mV | 0.61733 | slow sample 9 | 1.3049 | slow sample 10 | met |
+
+The divider's ratio error reads larger extracted than on the schematic only because the signing
+run draws 30 samples and the schematic run 10, since the extraction adds capacitance and no
+resistance. Where the extraction moved a row by more than a quarter of its margin, the cause is
+in doc/failures.rst.
 
 The planted faults are both caught. The reference's start-up kick wired to the wrong node, in
 its schematic and its layout alike, fails reference_startup. The divider's layout with one
