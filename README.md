@@ -67,8 +67,8 @@ has its wells and substrate taps inside it and labels every port on metal in its
 | lias_amplifier | input pair dummy ABBA dummy, load mirror and detector replicas common-centroid over two rows, folding sources with their diode and detector sources common-centroid about a tap, boost and lift mirrors split about their diodes, four MIM units as one 2 x 2 array | 9557 |
 | lias_divider | twenty units in string order in one row between dummies, FB and PGS taps wired alike | 2791 |
 
-The areas are signoff's CELL.area_um2 from the CI run on commit 3a8da06. `/opt/eda/bin/python layout/picture.py
-CELL` draws doc/layout_CELL.png from the GDS.
+The areas are signoff's CELL.area_um2 from the CI run on commit 3a8da06.
+`/opt/eda/bin/python layout/picture.py CELL` draws doc/layout_CELL.png from the GDS.
 
 ![Reference layout](doc/layout_lias_reference.png)
 
