@@ -3,6 +3,7 @@
 import argparse
 import concurrent.futures
 import math
+import os
 import sys
 import tomllib
 
@@ -150,7 +151,7 @@ def record(results, errors, command):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lias.crossings", description="Run the crossings and write doc/crossings.rst.")
-    parser.add_argument("--workers", type=int, default=max(1, min(4, (kit.os.cpu_count() or 2) - 1)))
+    parser.add_argument("--workers", type=int, default=max(1, min(4, (os.cpu_count() or 2) - 1)))
     arguments = parser.parse_args(argv)
 
     # Run every bench at every case
