@@ -67,7 +67,8 @@ XCC4 GATE VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 * The boost watches the branch that the loop balances, so it sees the loop's own balance
 * point and the static output error does not move its thresholds. Each replica sinks the
 * left branch current against a pfet source. The folding sources give 1.39 uA at their low
-* drain voltage, so the branch rests at 0.9 uA and the thresholds sit 0.25 uA either side.
+* drain voltage, so the branch rests at 0.9 uA. XTD and XTU were sized for thresholds 0.25 uA
+* either side of that rest current.
 XRD_1 BD ML VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XRD_2 BD ML VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XTD BD PB VIN VIN sky130_fd_pr__pfet_01v8 w=7.25 l=4 ad=2.10 as=2.10 pd=15.08 ps=15.08
@@ -76,10 +77,11 @@ XRU_2 BU ML VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58
 XTU BU PB VIN VIN sky130_fd_pr__pfet_01v8 w=3.5 l=4 ad=1.02 as=1.02 pd=7.58 ps=7.58
 
 * Sink the gate while the left branch exceeds its threshold
-* That is FB about 40 mV below VREF. The excess over the detector source reaches about 0.23 uA
-* with the pair fully switched. Mirrors of 10 and 18 make it about 50 uA at typical, and the
-* boost grows in proportion to the excess, so the loop is never slammed at light load. A boost
-* switched to a fixed size did that at the fast corner and 1.7 V, see the design failure notes.
+* That is FB about 40 mV below VREF. The excess over the detector source reaches a few tenths
+* of a microampere with the pair fully switched. Mirrors of 10 and 18 make it about 50 uA at
+* typical, and the boost grows in proportion to the excess, so the loop is never slammed at
+* light load. A boost switched to a fixed size did that at the fast corner and 1.7 V, see the
+* design failure notes.
 XDD1 BD BD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD1_1 SD BD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD1_2 SD BD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
