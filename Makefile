@@ -1,6 +1,14 @@
 # LIAS build and checks
 
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+INSTALLED := $(VENV)/.installed
+MODEL := build/model/lias.osdi
+
+# Put the project's Python first on PATH
+# signoff runs the command benches and post scripts as python3, and they need its packages.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml) signoff/corners.toml
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
@@ -8,31 +16,45 @@ RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 BLOCKS := reference amplifier divider
 BENCHES := regulation quiescent wakeup loadstep loop dose refstart shutdown psrr amplifier power_good
 
-.PHONY: all tables budget typical layout crossings check test signoff schematic results pending clean
+.PHONY: all tables budget typical layout crossings model check test signoff schematic results records pending clean
 
-all: tables budget layout typical
+all: tables budget layout typical $(MODEL)
 
-tables:
+# Make the Python environment from the pinned packages
+$(INSTALLED): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# Compile the behavioural model
+# Name a generic CPU, since OpenVAF tunes the code for the building machine's own by default.
+$(MODEL): model/lias.va
+	@mkdir -p $(dir $@)
+	openvaf --target_cpu generic $< -o $@
+
+model: $(MODEL)
+
+tables: $(INSTALLED)
 	$(PYTHON) -m lias.tables
 
-budget:
+budget: $(INSTALLED)
 	$(PYTHON) -m lias.budget
 
-typical:
+typical: $(INSTALLED)
 	$(PYTHON) -m lias.typical
 
-crossings:
+crossings: $(INSTALLED)
 	$(PYTHON) -m lias.crossings
 
-layout:
+layout: $(INSTALLED)
 	@for block in $(BLOCKS); do \
 	  $(PYTHON) -m layout.$$block || exit 1; \
 	done
 
-test:
+test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(INSTALLED) $(MODEL)
 	@status=0; for config in $(RUNS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -42,7 +64,7 @@ signoff:
 # Mismatch rows take 10 samples here, since the signing run has their 30. signoff sim exits 1
 # when a row is missed, which the table then shows, so only a missing table or a higher exit
 # code fails here.
-schematic:
+schematic: $(INSTALLED) $(MODEL)
 	@echo "== signoff sim on the schematic"
 	@mkdir -p build/signoff; run() { out=build/signoff/$$1.schematic; shift; rm -f $$out/spec/table.md; \
 	  signoff sim --schematic --samples 10 --out $$out "$$@" > $$out.log 2>&1; code=$$?; \
@@ -53,14 +75,17 @@ schematic:
 	run lias_amplifier signoff/lias_amplifier.toml amplifier_block && \
 	run lias_divider signoff/lias_divider.toml divider_block
 
-results:
+results: $(INSTALLED)
 	$(PYTHON) -m lias.results
+
+records: $(INSTALLED)
+	$(PYTHON) -m lias.records
 
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: test layout
+check: $(INSTALLED) $(MODEL) test layout
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory schematic results || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
