@@ -193,8 +193,8 @@ extracted netlists of the drawn blocks.
 
 | Command | What it does |
 |---|---|
-| `make` | Writes the gm/ID and delay tables, prints the error budget, draws the layout, and runs every bench at typical with a table of figures |
-| `make check` | Runs the pytest tests, draws the layout, runs `signoff run` on every configuration in signoff/, runs every bench again on the schematic, prints both in one table a configuration, then prints signoff/pending |
+| `make` | Makes the Python environment, compiles the behavioural model, writes the gm/ID and delay tables, prints the error budget, draws the layout, and runs every bench at typical with a table of figures |
+| `make check` | Makes the Python environment and compiles the behavioural model where needed, runs the pytest tests, draws the layout, runs `signoff run` on every configuration in signoff/, runs every bench again on the schematic, prints both in one table a configuration, then prints signoff/pending |
 | `make layout` | Writes build/gds/CELL.gds for the reference, amplifier and divider |
 | `make crossings` | Runs each block's shortest bench and the top-level benches at the crossings and writes doc/crossings.rst (outside CI) |
 | `python3 -m lias.hand tb/wakeup.sp --corner slow` | Runs one plain deck at one corner outside signoff (also `--vdd`, `--temp`, `--res`, `--seed`) |
@@ -204,9 +204,17 @@ extracted netlists of the drawn blocks.
 | `signoff extract signoff/lias_amplifier.toml lias_amplifier` | Matches one drawn block against its schematic in seconds |
 | `python3 -m lias.plots` | Remakes the two plots in doc/ |
 
-You need ngspice, the SKY130 kit under `PDK_ROOT`, Magic, netgen and KLayout as `signoff` uses
-them, `signoff`, GNU make and patch, and Python 3.11 with numpy, scipy, pytest, matplotlib and
-gdstk. `.ci/run` installs make, patch and the Python packages, then runs `make check`.
+`make` and `make check` do all the set-up. They make a Python environment in build/venv with
+the pinned versions of requirements.txt, and install into it again when that file changes. Every
+Python step of the Makefile runs in it, and the Makefile puts build/venv/bin first on PATH, so
+the command benches that `signoff` starts run in it too. They also compile model/lias.va with
+OpenVAF into build/model/lias.osdi. To run the commands above outside make, put build/venv/bin
+first on your PATH.
+
+The machine must already have ngspice, the SKY130 kit under `PDK_ROOT`, Magic, netgen and
+KLayout as `signoff` uses them, OpenVAF, `signoff`, GNU make and patch, and Python 3.11 with its
+venv module. `.ci/run` installs make, patch and python3-venv, checks the tools, then runs
+`make check`.
 
 | Folder | Contents |
 |---|---|
