@@ -31,15 +31,15 @@ foreach load 0.1m 2m
   alter ILOAD dc = $load
   op
   ac dec 20 10 100meg
+
+  * Write one raw file a load
+  * python3 -m lias.post loop reads them and prints pm_deg and unity_khz. The braces end the
+  * variable's name, which ngspice would otherwise run on into the suffix.
+  write loop_{$load}.raw v(fb) v(inn)
+
+  * Measure the low-frequency loop gain
   let loopgain = -v(fb)/v(inn)
   let magnitude = db(loopgain)
-  let phase = 180/pi*cph(loopgain)
-  meas ac unity when magnitude=0 fall=1
-  meas ac phase_unity find phase when magnitude=0 fall=1
-  let pm_deg = 180 + phase_unity
-  print pm_deg
-  let unity_khz = unity/1e3
-  print unity_khz
   meas ac dc_gain_db find magnitude at=10
   destroy all
 end

@@ -17,14 +17,13 @@ CPGLIGHT PGLIGHT 0 50f
 save v(vout) v(voutlight) v(en) v(vin)
 tran 2n 12u
 
-* Time from EN at half of VIN to the last exit from 2% of the final value
+* Write the waveforms for the wake-up time
+* python3 -m lias.post wakeup reads this file from the run folder and prints t_wake_us.
+write wakeup.raw v(en) v(vin) v(vout) v(voutlight)
+
+* Find EN at half of VIN
 let half = v(vin)[0]/2
 meas tran ten_half when v(en)=$&half rise=1
-meas tran vfinal avg v(vout) from=11u to=12u
-let outside = abs(v(vout) - vfinal) gt 0.02*vfinal
-let last_exit = vecmax(outside*time)
-let t_wake_us = (last_exit - ten_half)*1e6
-print t_wake_us
 
 * Highest VOUT after enable
 meas tran vout_peak max v(vout) from=ten_half to=12u
