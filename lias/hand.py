@@ -5,7 +5,10 @@ import re
 import sys
 from pathlib import Path
 
-from . import kit
+from . import kit, post
+
+# Decks whose figures come from their raw files, by lias.post
+POSTS = {"wakeup": "wakeup", "loop": "loop"}
 
 
 def compose(deck, corner, seed=None, vdd=None, temp=None, parameters=(), res=None):
@@ -29,10 +32,29 @@ def compose(deck, corner, seed=None, vdd=None, temp=None, parameters=(), res=Non
 
 
 def run(deck, corner="tt", seed=None, vdd=None, temp=None, parameters=(), res=None, folder=None):
-    """Run a plain deck at a corner, in build/hand unless a folder is given, and return its log."""
+    """Run a plain deck at a corner, in build/hand unless a folder is given, and return its log.
+
+    For a deck in POSTS the figures that lias.post reads from the run's raw
+    files follow the log text, as signoff's post would print them. A figure
+    that cannot be measured raises RuntimeError.
+    """
     deck = Path(deck).resolve()
-    folder = folder or kit.BUILD / "hand" / (f"{deck.stem}.{corner}" + (f".{seed}" if seed else ""))
-    return kit.run(compose(deck, corner, seed, vdd, temp, parameters, res), folder, deck.stem), folder
+    folder = Path(folder or kit.BUILD / "hand" / (f"{deck.stem}.{corner}" + (f".{seed}" if seed else "")))
+
+    # Remove an earlier run's raw files
+    # The post would read them if this run wrote none.
+    if deck.stem in POSTS:
+        for raw in folder.glob("*.raw"):
+            raw.unlink()
+    log = kit.run(compose(deck, corner, seed, vdd, temp, parameters, res), folder, deck.stem)
+
+    # Append the figures from the raw files
+    if deck.stem in POSTS:
+        try:
+            log += "\n" + post.report(POSTS[deck.stem], folder)
+        except ValueError as error:
+            raise RuntimeError(f"post of {deck.stem} failed: {error}") from None
+    return log, folder
 
 
 def main():
