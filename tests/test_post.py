@@ -1,0 +1,190 @@
+"""Bench post tests"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lias import hand, kit, post
+from test_measure import write_raw
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Wake-up record
+# EN rises at 1 us with a 10 ns edge, and VOUT settles exponentially from its start.
+STEP = 2e-9
+SUPPLY = 1.8
+TARGET = 1.2
+TAU = 0.5e-6
+
+
+def enable_edge(time, start):
+    return np.clip((time - start) / 10e-9, 0, 1) * SUPPLY
+
+
+def settling(time, start):
+    return np.where(time < start, 0.0, TARGET * (1 - np.exp(-(time - start) / TAU)))
+
+
+def write_wakeup(folder, enable_start=1e-6, output_start=1.2e-6, output=None):
+    time = np.arange(0, 12e-6 + STEP / 2, STEP)
+    output = settling(time, output_start) if output is None else output(time)
+    write_raw(Path(folder) / "wakeup.raw", ["time", "v(en)", "v(vin)", "v(vout)", "v(voutlight)"],
+              [time, enable_edge(time, enable_start), np.full_like(time, SUPPLY), output, output])
+
+
+def exact_wakeup(enable_start, output_start):
+    """Return the wake-up time in us from the closed form of the record."""
+    final = TARGET * (1 - TAU / 1e-6 * (np.exp(-(11e-6 - output_start) / TAU) - np.exp(-(12e-6 - output_start) / TAU)))
+    exit_time = output_start - TAU * np.log((TARGET - 0.98 * final) / TARGET)
+    return (exit_time - (enable_start + 5e-9)) * 1e6
+
+
+# Loop records
+# Each load gives a two-pole return ratio T, written as v(fb) = -T v(inn) with v(inn) = 1/(1 + T).
+LOOPS = {"0.1m": (5000.0, 2 * np.pi * 20, 2 * np.pi * 150e3), "2m": (3000.0, 2 * np.pi * 40, 2 * np.pi * 1e6)}
+
+
+def write_loop(folder, loads=LOOPS):
+    frequency = np.logspace(1, 8, 7 * 20 + 1)
+    for load, (gain, first, second) in loads.items():
+        omega = 2 * np.pi * frequency
+        ratio = gain / ((1 + 1j * omega / first) * (1 + 1j * omega / second))
+        injected = 1 / (1 + ratio)
+        write_raw(Path(folder) / f"loop_{load}.raw", ["frequency", "v(fb)", "v(inn)"],
+                  [frequency.astype(complex), -ratio * injected, injected], "AC Analysis")
+
+
+def exact_loop(gain, first, second):
+    """Solve |T| = 1 for omega squared and return (unity in kHz, margin in degrees)."""
+    a = 1 / (first * second) ** 2
+    b = 1 / first ** 2 + 1 / second ** 2
+    c = 1 - gain ** 2
+    omega = np.sqrt((-b + np.sqrt(b * b - 4 * a * c)) / (2 * a))
+    return omega / (2 * np.pi) / 1e3, 180 - np.degrees(np.arctan(omega / first) + np.arctan(omega / second))
+
+
+def run_post(bench, folder=None, environment=None):
+    """Run python -m lias.post in a subprocess and return it done."""
+    command = [sys.executable, "-m", "lias.post", bench] + (["--dir", str(folder)] if folder else [])
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                          env=dict(os.environ, **(environment or {})))
+    print(f"{' '.join(command[2:])}: exit {done.returncode}, stdout {done.stdout.strip()!r}")
+    if done.returncode:
+        print(f"  stderr {done.stderr.strip().splitlines()[-1]!r}")
+    return done
+
+
+# Wake-up
+
+@pytest.mark.parametrize("enable_start, output_start", [(1e-6, 1.2e-6), (2e-6, 2.5e-6)])
+def test_wakeup_exponential(tmp_path, enable_start, output_start):
+    write_wakeup(tmp_path, enable_start, output_start)
+    figures = kit.values(post.report("wakeup", tmp_path))
+    expected = exact_wakeup(enable_start, output_start)
+    print(f"t_wake_us {figures['t_wake_us']:.5f}, closed form {expected:.5f}")
+    assert figures["t_wake_us"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_wakeup_from_signoff_dir(tmp_path):
+    write_wakeup(tmp_path)
+    done = run_post("wakeup", environment={"SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode == 0
+    assert kit.all_values(done.stdout) == {"t_wake_us": [pytest.approx(exact_wakeup(1e-6, 1.2e-6), abs=1e-3)]}
+
+
+def test_wakeup_without_enable_edge_fails(tmp_path):
+    write_wakeup(tmp_path, enable_start=20e-6)
+    done = run_post("wakeup", tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "never crosses" in done.stderr
+
+
+def test_wakeup_ending_outside_the_band_fails(tmp_path):
+    write_wakeup(tmp_path, output=lambda time: 0.1e6 * time)
+    done = run_post("wakeup", tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "outside the band" in done.stderr
+
+
+# Loop
+
+def test_loop_two_pole(tmp_path):
+    write_loop(tmp_path)
+    done = run_post("loop", tmp_path)
+    assert done.returncode == 0
+    figures = kit.all_values(done.stdout)
+    assert list(figures) == ["pm_deg", "unity_khz"]
+    for index, (load, poles) in enumerate(LOOPS.items()):
+        unity, margin = exact_loop(*poles)
+        print(f"load {load}: pm_deg {figures['pm_deg'][index]:.3f}, closed form {margin:.3f}, "
+              f"unity_khz {figures['unity_khz'][index]:.3f}, closed form {unity:.3f}")
+        assert figures["pm_deg"][index] == pytest.approx(margin, abs=0.5)
+        assert figures["unity_khz"][index] == pytest.approx(unity, rel=0.01)
+
+
+def test_loop_without_unity_crossing_fails(tmp_path):
+    write_loop(tmp_path, {load: (0.5, first, second) for load, (_, first, second) in LOOPS.items()})
+    done = run_post("loop", tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+
+
+# Unreadable records
+
+def test_truncated_raw_fails(tmp_path):
+    write_loop(tmp_path)
+    path = tmp_path / "loop_2m.raw"
+    whole = path.read_bytes()
+    path.write_bytes(whole[:len(whole) - 100])
+    done = run_post("loop", tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "truncated" in done.stderr
+
+
+@pytest.mark.parametrize("bench", ["wakeup", "loop"])
+def test_missing_file_fails(tmp_path, bench):
+    done = run_post(bench, tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "No such file" in done.stderr
+
+
+def test_no_folder_fails():
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    done = subprocess.run([sys.executable, "-m", "lias.post", "wakeup"], cwd=ROOT, capture_output=True, text=True,
+                          env=environment)
+    print(f"lias.post without a folder: exit {done.returncode}")
+    assert done.returncode != 0
+    assert done.stdout == ""
+
+
+# Hand runs
+
+def test_hand_run_appends_the_figures(tmp_path, monkeypatch):
+    """Stand in for ngspice with a run that writes the raw file, and read the figures from the log."""
+    def fake_run(text, folder, name):
+        assert "write wakeup.raw" in text
+        write_wakeup(folder)
+        return "vout_peak = 1.23\n"
+
+    monkeypatch.setattr(kit, "run", fake_run)
+    log, folder = hand.run(ROOT / "tb" / "wakeup.sp", "tt", folder=tmp_path)
+    figures = kit.all_values(log)
+    print(f"hand run figures: {figures}")
+    assert folder == tmp_path
+    assert figures["vout_peak"] == [1.23]
+    assert figures["t_wake_us"] == [pytest.approx(exact_wakeup(1e-6, 1.2e-6), abs=1e-3)]
+
+
+def test_hand_run_ignores_an_earlier_raw_file(tmp_path, monkeypatch):
+    write_loop(tmp_path)
+    monkeypatch.setattr(kit, "run", lambda text, folder, name: "dc_gain_db = 73\n")
+    with pytest.raises(RuntimeError, match="post of loop failed"):
+        hand.run(ROOT / "tb" / "loop.sp", "tt", folder=tmp_path)
