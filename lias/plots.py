@@ -45,7 +45,7 @@ def waveforms(bench, vectors, corner="tt", name=None, edit=None):
         text = edit(text)
     name = name or bench
     folder = kit.BUILD / "plots" / f"{name}.{corner}"
-    raw = folder / f"{bench}.raw"
+    raw = folder / f"{bench}.plot.raw"
     text = re.sub(r"(?m)^(tran .*)$", lambda match: f"{match[1]}\nwrite {raw} {' '.join(vectors)}", text, count=1)
     kit.run(text, folder, bench)
     return measure.read_raw(raw)
@@ -98,21 +98,21 @@ def loop(corner="tt"):
     text = hand.compose(kit.ROOT / "tb" / "loop.sp", corner)
 
     # Write one raw file a load
-    # The bench sweeps its loads in a foreach loop, so the file name ends with the loop variable.
-    # ngspice would read a suffix after $load as part of the variable's name.
+    # The bench sweeps its loads in a foreach loop, so the file name takes the loop variable.
+    # The braces end the variable's name, which ngspice would otherwise run on into the suffix.
     text = substitute(text, r"(?m)^(\s*)(ac .*)$",
-                      lambda match: f"{match[1]}{match[2]}\n{match[1]}write {folder}/loop_$load v(fb) v(inn)",
+                      lambda match: f"{match[1]}{match[2]}\n{match[1]}write {folder}/plot_{{$load}}.raw v(fb) v(inn)",
                       "tb/loop.sp")
 
     # Remove raw files of earlier runs
-    for stale in folder.glob("loop_*"):
+    for stale in folder.glob("plot_*.raw"):
         stale.unlink()
     kit.run(text, folder, "loop")
 
     # Draw
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), dpi=100, sharex=True)
     for load, label in (("0.1m", "0.1 mA"), ("2m", "2 mA")):
-        plot = measure.read_raw(folder / f"loop_{load}")
+        plot = measure.read_raw(folder / f"plot_{load}.raw")
         frequency = measure.scale(plot)
         gain = -measure.vector(plot, "fb") / measure.vector(plot, "inn")
         margin = measure.phase_margin(frequency, gain)
