@@ -82,20 +82,22 @@ def corner_parameters(corner):
     return f".param vdd={values['vdd']} dose_dvth={values['dose_dvth']} dose_mu={values['dose_mu']}\n"
 
 
-def spiceinit(folder):
-    """Write the start-up file that every run uses."""
+def spiceinit(folder, osdi=()):
+    """Write the start-up file that every run uses, loading the compiled models in osdi."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n")
+    lines = ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi '{Path(path).resolve()}'" for path in osdi]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
     return folder
 
 
-def run(deck_text, folder, name="run", timeout=600):
+def run(deck_text, folder, name="run", timeout=600, osdi=()):
     """Run a deck in batch mode in its own folder and return the log text.
 
     A non-zero exit or an error line in the log raises RuntimeError.
     """
-    folder = spiceinit(folder)
+    folder = spiceinit(folder, osdi)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")

@@ -1,0 +1,40 @@
+* LIAS model bench, amplifier gain
+.include cells.spice
+.param vdd=1.8
+
+* Supply, enable and reference input
+VIN VIN 0 {vdd}
+REN VIN EN 1k
+VINP INP 0 0.9
+
+* Open amplifier, held at a gate of 0.85 V by a slow servo on INN
+* The servo integrates the gate error on CSERVO for the operating point and is open for ac.
+Xreference VIN 0 EN IB IBPG lias_reference
+Xamplifier VIN 0 EN IB INP INN GATE VOUT lias_amplifier
+Xpass VIN GATE VOUT lias_pass
+VOUT VOUT 0 1.2
+GSERVO SERVO 0 GATE TARGET 1m
+VTARGET TARGET 0 0.85
+CSERVO SERVO 0 1
+RSERVO SERVO 0 1T
+BINN INN 0 V=0.9+v(SERVO)+v(TEST)
+VTEST TEST 0 dc 0 ac 1
+RPG IBPG 0 100k
+
+.control
+* Offset at the gate's rest voltage
+echo "model_gain: operating point"
+op
+let offset_mv = (v(inn) - 0.9)*1000
+print offset_mv
+
+* Gain from INN, then from VIN
+echo "model_gain: ac sweeps"
+ac dec 20 1 1g
+write model_gain.raw v(gate) v(test)
+alter @vtest[acmag] = 0
+alter @vin[acmag] = 1
+ac dec 10 1 100
+write model_supply.raw v(gate) v(vin)
+.endc
+.end
