@@ -14,7 +14,7 @@ LIMITS := $(wildcard signoff/*.limits.toml) signoff/corners.toml
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
 BLOCKS := reference amplifier divider
-BENCHES := regulation quiescent wakeup loadstep loop dose refstart shutdown psrr amplifier power_good
+BENCHES := regulation quiescent wakeup loadstep loop dose refstart shutdown psrr amplifier power_good model model_fit
 
 .PHONY: all tables budget typical layout crossings model check test signoff schematic results records pending clean
 

@@ -69,8 +69,10 @@ First review
    * - 9
      - A linear model reads too little undershoot, because the amplifier slews.
      - Verification gap
-     - The model will saturate at the measured slew current, with the boost.
-     - Pending, with the model
+     - The Verilog-A model saturates its transconductance at the measured slew currents and
+       adds the boost, its steering and its detector delay, all fitted at the corner from the
+       transistors' own amplifier and pass device decks.
+     - Row model_agreement (model bench), and amplifier_unity on the same fit
    * - 10
      - Shutdown leakage of a pass device sized for the dose corner was not known.
      - Open
@@ -176,5 +178,8 @@ Review of the first cut
      - The measurement code's settling time, phase margin and worst-case pick are tested but no
        signed figure uses them.
      - Verification gap
-     - Not yet built. The wakeup and loop benches still take their figures from ngspice.
-     - Pending, with the model and datasheet work
+     - The wakeup and loop benches write raw files, and ``lias/post.py`` takes t_wake_us and
+       pm_deg from ``lias/measure.py``. The model bench takes both undershoots the same way,
+       and the datasheet picks each worst corner with ``measure.worst``.
+     - Rows wakeup, wakeup_mismatch, phase_margin and model_agreement, through the tests of
+       ``tests/test_measure.py`` and ``tests/test_post.py``
