@@ -51,7 +51,7 @@ layout: $(INSTALLED)
 	  $(PYTHON) -m layout.$$block || exit 1; \
 	done
 
-test: $(INSTALLED)
+test: $(INSTALLED) $(MODEL)
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(INSTALLED) $(MODEL)

@@ -184,3 +184,22 @@ The design keeps the proportional boost with a mirror of 18, which holds the fas
 light-load peak at 1.41 V. Its figures are in the pending list. The next attempt should take the
 boost's size and the hand-over point from the reference voltage instead of from a difference of
 two currents.
+
+Model steering tail
+-------------------
+The first fitted model read 93 mV of undershoot at typical on the schematic against 108 mV on the
+transistors, and recovered about 35 mV higher through the rest of the load edge. Its steering was
+one logistic curve of VOUT fitted with the boost fully detected. The steering pair's tail is the
+boost itself, so with a partly detected boost the pair has less overdrive and hands the current
+over within a narrower band of VOUT. Near 1.14 V, where the load step runs, the model gave the
+gate about 40% more boost than the transistors. The drive deck now also sweeps VOUT with the boost
+partly detected, and the model narrows the steering as the square root of the boost's share down
+to a floor. The undershoots then agreed within 1.6 mV at typical, 1.1 mV at the slow corner and
+4.2 mV at the fast corner, on the schematic.
+
+Model operating point at shutdown
+---------------------------------
+The load-step deck starts with EN low, so VOUT sits near 0 V and the error term is about 0.9 V.
+The boost detector's soft ramp, written as ln(1 + exp(x)) with a knee of 0.3 mV, overflowed, and
+the transient's operating point failed with VOUT at nan. The model now writes the ramp as
+max(x, 0) + ln(1 + exp(-|x|)), which never overflows.

@@ -1,0 +1,185 @@
+LIAS datasheet
+==============
+
+LIAS is a capless low-dropout regulator on SKY130. It makes a 1.2 V always-on supply from a 1.7
+to 1.95 V rail, drives 0.1 to 2 mA into 1 nF of downstream decoupling, and wakes from shutdown
+in a few microseconds. It keeps regulating at the dose corner, where every pfet's threshold
+magnitude has risen by 175 mV and its mobility has fallen by a quarter. It has no logic and no
+trim.
+
+Design
+------
+
+A folded-cascode error amplifier with an nfet_01v8_lvt input pair compares the fed-back output
+with VREF and drives the gate of a common-source pfet_01v8 pass device, 300 um wide. A 9.9 pF
+MIM capacitor from VOUT to the gate splits the poles, so the loop needs no output capacitor of
+its own beyond the 1 nF that the load brings. A res_high_po divider feeds 0.75 of VOUT back
+and 0.8 of it to the power-good comparator. A beta-multiplier reference with a start-up branch
+biases the amplifier with 1 uA and the comparator with 0.5 uA.
+
+The amplifier's tail is only 1 uA, for stability at light load, so a slew boost sinks the gate
+once FB is more than about 25 mV below VREF and grows to about 50 uA some 0.1 V below it (model
+fit at tt on the schematic). A steering pair tapers the boost away as VOUT approaches its level. A lift of about 9 uA raises the gate while FB is more than
+about 40 mV above VREF. The gate is held at VIN while EN is low and until the amplifier's own
+bias is present, so neither a supply ramp nor enable can turn the pass device on early.
+
+::
+
+  VIN ──────────────┬─────────────────────┬──────────────────┐
+                    │                     │                  │
+  EN ───────► lias_reference       lias_amplifier        lias_pass
+               IBAMP ─────────────► IB                       │
+               IBPG ──┐   VREF ───► INP      GATE ──────────►│
+                      │   FB ─────► INN      Cc to VOUT      │
+                      ▼                                      ▼
+  VREF ──► lias_power_good ◄── PGS ◄── lias_divider ◄─── VOUT ──► 1 nF and load
+                 │                          │
+                 └──► PG                    └──► FB
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Pin
+     - Direction
+     - Function
+   * - VIN
+     - supply
+     - Input rail, 1.7 to 1.95 V
+   * - VSS
+     - supply
+     - Ground
+   * - EN
+     - input
+     - Enable, active high at VIN levels. Low holds the pass gate at VIN and stops the bias.
+   * - VREF
+     - input
+     - Reference of 0.9 V. The benches feed it through 10 kOhm, and it draws no dc current.
+   * - VOUT
+     - output
+     - Regulated 1.2 V, 0.1 to 2 mA, with 1 nF of decoupling at the load
+   * - PG
+     - output
+     - Power good, high at VIN levels once VOUT has risen above about 1.13 V, low again below
+       about 1.08 V, and low while EN is low
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Least
+     - Greatest
+     - Unit
+   * - Input voltage VIN
+     - 1.7
+     - 1.95
+     - V
+   * - Load current
+     - 0.1
+     - 2
+     - mA
+   * - Load capacitance
+     - 1
+     - 1
+     - nF
+   * - Load current edge (0.1 to 2 mA)
+     - 2
+     -
+     - us
+   * - Junction temperature
+     - -40
+     - 85
+     - C
+   * - VREF
+     - 0.9
+     - 0.9
+     - V
+
+You should keep at least 0.1 mA on VOUT, since the loop is stabilised for loads from 0.1 mA up.
+The figures below hold at the corners of signoff/corners.toml. The typical corner is tt at 1.8 V
+and 27 C, the slow corner ss at 1.7 V and -40 C with high resistors and capacitors, the fast
+corner ff at 1.95 V and 85 C with low resistors and capacitors, and the dose corner the slow
+process at 1.7 V and 27 C with every pfet's threshold magnitude raised by 175 mV and its mobility
+scaled by 0.75. Rows that name a supply or temperature of their own run there as well.
+
+Electrical characteristics
+--------------------------
+
+Each figure is the worst over its corners, supplies, loads and mismatch samples, picked with the
+worst-case function of ``lias/measure.py``. "Extracted" means the reference, the amplifier and
+the divider were simulated from their extracted layouts, with the pass device and the power-good
+comparator as schematics with estimated wire capacitance. Sign-off prints such mixed runs as
+figures on the schematic. "Schematic" means every block was a schematic. Stretch rows are
+targets beyond the specification and gate nothing.
+
+.. begin characteristics
+
+.. end characteristics
+
+Two figures come from the model alone, because only the model can afford their length. They are
+in the records (doc/records.rst), made by ``make records``.
+
+Area
+----
+
+.. begin areas
+
+.. end areas
+
+Typical curves
+--------------
+
+The curves below are from the schematic at the typical corner unless their titles say otherwise.
+``python3 -m lias.plots`` draws them, and ``python3 -m lias.records`` draws the supply rejection.
+
+.. image:: wakeup.png
+   :alt: Wake-up at 0.1, 1 and 2 mA
+
+.. image:: loadstep.png
+   :alt: Load step from 0.1 to 2 mA and back
+
+.. image:: loop.png
+   :alt: Loop gain and phase at 0.1 and 2 mA
+
+.. image:: psrr.png
+   :alt: Supply rejection against frequency
+
+.. image:: dose.png
+   :alt: Output at 2 mA against the pfet threshold shift
+
+Drawn blocks
+------------
+
+.. image:: layout_lias_reference.png
+   :alt: Reference layout
+
+.. image:: layout_lias_amplifier.png
+   :alt: Amplifier layout
+
+.. image:: layout_lias_divider.png
+   :alt: Divider layout
+
+Behavioural model
+-----------------
+
+model/lias.va is a Verilog-A model of the regulator between VIN, VSS, EN, VREF and VOUT, without
+power good. ``make model`` compiles it with OpenVAF into build/model/lias.osdi. It is written from
+continuous elements only. The divider is its ratio and resistance. The amplifier is a
+transconductance that saturates by tanh at its two slew currents, with an output conductance,
+an offset and a second pole. The boost and the lift are branches that rise from their
+thresholds, lag through their detector, and the boost is steered away by VOUT. The pass device
+is an EKV current of its source-gate and source-drain voltages. The Miller capacitor and the pass
+gate's capacitances load the gate, and enable acts through a lag that stands for the reference's
+start.
+
+``python3 -m lias.model --corner tt`` fits every parameter at a corner from two transistor decks,
+tb/model_gain.sp and tb/model_drive.sp, and then runs the 0.1 to 2 mA load step on the model and
+on the transistors. In sign-off the model bench does the same on the extracted blocks at tt, slow
+and fast, and row model_agreement holds the two undershoots within 20 mV of each other.
