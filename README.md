@@ -10,7 +10,8 @@ the supplies, VREF and VOUT. It has no logic and no trim.
 Every block is a transistor-level SPICE subcircuit written as text. The reference, the amplifier
 and the divider are drawn by short gdstk scripts, and sign-off simulates their extracted
 netlists. The pass device and the power-good comparator stay schematics with estimated wire
-capacitance. The behavioural model is not built yet.
+capacitance. A Verilog-A model of the whole regulator, fitted at each corner from the
+transistors, carries the records that are too long for CI. The datasheet is doc/datasheet.rst.
 
 ## Design
 
@@ -202,7 +203,11 @@ extracted netlists of the drawn blocks.
 | `python3 -m lias.hand tb/reference_block.sp` | Runs a block bench (reference_block, amplifier_block, divider_block, power_good_block, amplifier) on its own |
 | `signoff sim signoff/lias.toml loop --corner tt` | Runs one bench at one corner through signoff, with the drawn blocks extracted |
 | `signoff extract signoff/lias_amplifier.toml lias_amplifier` | Matches one drawn block against its schematic in seconds |
-| `python3 -m lias.plots` | Remakes the two plots in doc/ |
+| `make model` | Compiles model/lias.va with OpenVAF into build/model/lias.osdi |
+| `python3 -m lias.model --corner tt` | Fits the model at one corner and compares its load step with the transistors' (`fit` stops after the fit) |
+| `make records` | Runs the long records on the model at tt, slow and fast and writes doc/records.rst and doc/psrr.png (outside CI) |
+| `python3 -m lias.plots` | Remakes the wake-up, load-step, loop and dose plots in doc/ |
+| `python3 -m lias.datasheet --run "CI run of commit X"` | Writes the datasheet's characteristics and area tables from the sign-off output in build/signoff |
 
 `make` and `make check` do all the set-up. They make a Python environment in build/venv with
 the pinned versions of requirements.txt, and install into it again when that file changes. Every
@@ -220,10 +225,11 @@ venv module. `.ci/run` installs make, patch and python3-venv, checks the tools, 
 |---|---|
 | cells/ | One subcircuit a block, and the top level |
 | layout/ | The device shapes, one gdstk script a drawn block, and the layout pictures |
-| tb/ | Plain ngspice benches, block benches, and the decks of the two command benches |
-| lias/ | Error budget, tables, measurement code, dose step, bench runners, crossings, results and plots |
+| tb/ | Plain ngspice benches, block benches, the decks of the command benches, and the model bench's fitting decks |
+| lias/ | Error budget, tables, measurement code and its post scripts, dose step, bench runners, model fitting, records, crossings, results, plots and datasheet tables |
+| model/ | The Verilog-A behavioural model |
 | signoff/ | Configurations, locked limits and corners, and the pending list |
-| doc/ | Design review table, design failures, crossings record, plots |
+| doc/ | Datasheet, records, design review table, design failures, crossings record, plots |
 | tests/ | pytest tests, cases written by the project, and the planted faults |
 
 The dose corner is applied by `lias/dose.py`. It lists every pfet_01v8 in the netlists that
