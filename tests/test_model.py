@@ -1,0 +1,259 @@
+"""Behavioural model tests"""
+
+import re
+
+import numpy as np
+import pytest
+from scipy import optimize, signal
+
+from lias import kit, measure, model
+
+# Set known parameters
+# Boost and lift are off, so the loop is linear about its operating point. The output
+# conductance leaves the loop a gain near 100, so that its DC error shows well above 0.1 mV.
+PARAMETERS = {
+    "ratio": 0.75, "divider_resistance": 2.4e5,
+    "transconductance": 10e-6, "output_conductance": 1e-7, "offset": 1e-3,
+    "sink_current": 2e-6, "source_current": 2e-6, "second_pole": 2e7,
+    "gate_rest": 0.6, "supply_share": 0.05, "fit_supply": 1.7,
+    "boost_current": 0.0, "lift_current": 0.0,
+    "pass_specific_current": 3.7e-3, "pass_threshold": 0.97, "pass_slope": 2.07,
+    "pass_dibl": 0.05, "pass_degradation": 0.88,
+    "miller_capacitance": 10e-12, "gate_source_capacitance": 0.3e-12, "gate_drain_capacitance": 0.1e-12,
+    "wake_delay": 1e-6, "hold_conductance": 1e-3, "rail_width": 0.05,
+}
+TINY_CONDUCTANCE = 1e-12
+
+# Conditions of the deck
+SUPPLY = 1.8
+REFERENCE = 0.9
+LOAD_CAPACITANCE = 1e-9
+LOAD = 1e-3
+STEP = 10e-6
+STEP_TIME = 2e-6
+EDGE = 1e-9
+STOP = 60e-6
+TEMPERATURE = 27.0
+THERMAL = 1.380649e-23 * (TEMPERATURE + 273.15) / 1.602176634e-19
+
+# Functions that schedule events or delays, which the model must not use
+EVENT_FUNCTIONS = ("cross", "above", "timer", "initial_step", "final_step", "last_crossing", "transition",
+                   "slew", "absdelay", "idtmod", "idt", "laplace_nd", "laplace_np", "laplace_zd", "laplace_zp",
+                   "zi_nd", "zi_np", "zi_zd", "zi_zp", "discontinuity", "bound_step")
+
+
+# Write the model's equations
+
+def card(name, parameters):
+    return f".model {name} lias_model\n" + "\n".join(f"+ {key}={value:.12g}" for key, value in parameters.items())
+
+
+def softplus(value):
+    return np.logaddexp(0.0, value)
+
+
+def pass_current(parameters, source_gate, source_drain):
+    """Pass device current from VIN to VOUT, as the model's EKV expression."""
+    slope = parameters["pass_slope"]
+    threshold = parameters["pass_threshold"] - parameters["pass_dibl"] * source_drain
+    forward = softplus((source_gate - threshold) / (2 * slope * THERMAL))
+    reverse = softplus((source_gate - threshold - slope * source_drain) / (2 * slope * THERMAL))
+    return parameters["pass_specific_current"] * (forward ** 2 - reverse ** 2) / (1 + parameters["pass_degradation"] * forward)
+
+
+def bias(enable=SUPPLY):
+    return 0.5 * (1 + np.tanh((enable - 0.5 * SUPPLY) / (0.05 * SUPPLY)))
+
+
+def gate_current(parameters, gate, error):
+    """Current leaving the gate node into the amplifier, its output conductance and the hold, at rest."""
+    drive = parameters["transconductance"] * (error + parameters["offset"])
+    limit = parameters["sink_current"] if drive > 0 else parameters["source_current"]
+    amplifier = limit * np.tanh(drive / limit) * np.tanh(gate / parameters["rail_width"])
+    rest = parameters["gate_rest"] + parameters["supply_share"] * (SUPPLY - parameters["fit_supply"])
+    conductance = parameters["output_conductance"] * (gate - rest)
+    hold = (1 - bias()) * parameters["hold_conductance"] * (gate - SUPPLY)
+    return bias() * (amplifier + conductance) + hold
+
+
+def operating_point(parameters):
+    """Solve the static equations for (VOUT, gate)."""
+
+    def residual(values):
+        vout, gate = values
+        error = REFERENCE - parameters["ratio"] * vout
+        output = pass_current(parameters, SUPPLY - gate, SUPPLY - vout) - LOAD - vout / parameters["divider_resistance"]
+        return [output * 1e3, gate_current(parameters, gate, error) * 1e6]
+
+    solution = optimize.least_squares(residual, [REFERENCE / parameters["ratio"], 0.8], xtol=1e-15, ftol=1e-15, gtol=1e-15)
+    if not solution.success or np.max(np.abs(solution.fun)) > 1e-9:
+        raise RuntimeError("the static equations have no solution near the start")
+    return tuple(solution.x)
+
+
+def derivative(function, value, step=1e-6):
+    return (function(value + step) - function(value - step)) / (2 * step)
+
+
+def step_system(parameters, vout, gate):
+    """Return the linear state space from load current to VOUT about the operating point."""
+    error = REFERENCE - parameters["ratio"] * vout
+    miller = parameters["miller_capacitance"] + parameters["gate_drain_capacitance"]
+    source = parameters["gate_source_capacitance"]
+    lag = 1 / (2 * np.pi * parameters["second_pole"])
+
+    # Differentiate the static currents
+    by_gate = derivative(lambda value: gate_current(parameters, value, error), gate)
+    by_error = derivative(lambda value: gate_current(parameters, gate, value), error)
+    pass_gm = derivative(lambda value: pass_current(parameters, value, SUPPLY - vout), SUPPLY - gate)
+    pass_gds = derivative(lambda value: pass_current(parameters, SUPPLY - gate, value), SUPPLY - vout)
+
+    # Assemble M s' = A s + B i
+    mass = np.array([[source + miller, -miller, 0.0],
+                     [-miller, LOAD_CAPACITANCE + miller, 0.0],
+                     [0.0, 0.0, lag]])
+    drive = np.array([[-by_gate, 0.0, -by_error],
+                      [-pass_gm, -(pass_gds + 1 / parameters["divider_resistance"]), 0.0],
+                      [0.0, -parameters["ratio"], -1.0]])
+    load = np.array([[0.0], [-1.0], [0.0]])
+    inverse = np.linalg.inv(mass)
+    print(f"linearised: a_g {by_gate:.4g} S, a_e {by_error:.4g} S, pass gm {pass_gm * 1e3:.4g} mS, "
+          f"pass gds {pass_gds * 1e6:.4g} uS")
+    return signal.StateSpace(inverse @ drive, inverse @ load, np.array([[0.0, 1.0, 0.0]]), np.zeros((1, 1)))
+
+
+# Run the model in ngspice
+
+DECK = """* LIAS model against its closed form
+{linear}
+{ideal}
+VIN VIN 0 {supply}
+VREF VREF 0 {reference}
+
+* Finite gain, stepped load
+NLINEAR VIN 0 VIN VREF VOUT linear
+CL VOUT 0 {capacitance}
+ILOAD VOUT 0 PWL(0 {load} {start} {load} {end} {stepped})
+
+* Tiny output conductance, steady load
+NIDEAL VIN 0 VIN VREF VOUTIDEAL ideal
+CLIDEAL VOUTIDEAL 0 {capacitance}
+ILOADIDEAL VOUTIDEAL 0 {load}
+
+.options reltol=1e-6 vntol=1e-9 abstol=1e-15
+.temp {temperature}
+
+.control
+* Find the operating point by a transient from rest
+* Newton's iteration from zero lands on a false point with the gate near or below ground,
+* where the rail softening turns the amplifier's source current into a sink.
+optran 0 0 0 10n 40u 0
+op
+let vout_op = v(vout)
+let gate_op = v(nlinear#gate)
+let vout_ideal_op = v(voutideal)
+print vout_op gate_op vout_ideal_op
+tran 1n {stop} 0 2n
+write step.raw v(vout)
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def run(tmp_path_factory):
+    if not model.OSDI.is_file():
+        pytest.fail(f"{model.OSDI} is missing; run make model")
+    folder = tmp_path_factory.mktemp("model")
+    ideal = dict(PARAMETERS, output_conductance=TINY_CONDUCTANCE)
+    deck = DECK.format(linear=card("linear", PARAMETERS), ideal=card("ideal", ideal), supply=SUPPLY,
+                       reference=REFERENCE, capacitance=LOAD_CAPACITANCE, load=LOAD, start=STEP_TIME,
+                       end=STEP_TIME + EDGE, stepped=LOAD + STEP, temperature=TEMPERATURE, stop=STOP)
+    print(f"running the model in ngspice in {folder}")
+    log = kit.run(deck, folder, "closed_form", osdi=[model.OSDI])
+    return kit.values(log), measure.read_raw(folder / "step.raw")
+
+
+# Check the static output
+
+def test_operating_point_matches_static_equations(run):
+    found, _ = run
+    vout, gate = operating_point(PARAMETERS)
+    print(f"VOUT {found['vout_op']:.7f} V in ngspice, {vout:.7f} V solved; "
+          f"gate {found['gate_op']:.7f} V in ngspice, {gate:.7f} V solved")
+    assert abs(found["vout_op"] - vout) < 0.1e-3
+    assert abs(found["gate_op"] - gate) < 1e-3
+
+    # Check the finite gain shows
+    simple = (REFERENCE + PARAMETERS["offset"]) / PARAMETERS["ratio"]
+    print(f"finite gain moves VOUT {(vout - simple) * 1e3:.3f} mV from (VREF + offset) / ratio")
+    assert abs(vout - simple) > 1e-3
+
+
+def test_operating_point_high_gain_limit(run):
+    found, _ = run
+    simple = (REFERENCE + PARAMETERS["offset"]) / PARAMETERS["ratio"]
+    vout, _ = operating_point(dict(PARAMETERS, output_conductance=TINY_CONDUCTANCE))
+    print(f"VOUT {found['vout_ideal_op']:.7f} V in ngspice with output conductance {TINY_CONDUCTANCE:g} S, "
+          f"(VREF + offset) / ratio {simple:.7f} V, solved {vout:.7f} V")
+    assert abs(found["vout_ideal_op"] - simple) < 0.1e-3
+    assert abs(found["vout_ideal_op"] - vout) < 0.1e-3
+
+
+# Check the load step
+
+def test_load_step_matches_linear_response(run):
+    """Compare a 10 uA load step in ngspice with the model linearised about its operating point.
+
+    The states are the gate g, VOUT v and the lagged error x, all as deviations. With
+    Cm = miller + gate-drain and Cgs the gate-source capacitance, the gate node obeys
+        (Cgs + Cm) g' - Cm v' = -a_g g - a_e x,
+    where a_g and a_e are the central differences of the gate current by the gate and by the error.
+    The output node obeys
+        (CL + Cm) v' - Cm g' = -gm_p g - (g_ds + 1/R) v - i,
+    with gm_p and g_ds the central differences of the EKV pass current by the source-gate and
+    source-drain voltages, R the divider and i the load deviation. The second pole
+    lags the error, tau x' = -ratio v - x with tau = 1 / (2 pi second_pole).
+    Writing these as M s' = A s + B i gives the state space s' = M^-1 A s + M^-1 B i.
+    """
+    found, plot = run
+    vout, gate = operating_point(PARAMETERS)
+    system = step_system(PARAMETERS, vout, gate)
+    poles = np.linalg.eigvals(system.A)
+    print("poles " + ", ".join(f"{pole / (2 * np.pi):.4g} Hz" for pole in sorted(poles, key=abs)))
+    assert np.all(poles.real < 0)
+    assert 5 / np.min(np.abs(poles.real)) < STOP - STEP_TIME
+
+    # Solve the closed form on a fine grid
+    time = np.arange(0, STOP - STEP_TIME, 0.5e-9)
+    load = STEP * np.clip(time / EDGE, 0, 1)
+    _, response, _ = signal.lsim(system, load, time)
+
+    # Compare with ngspice after the edge
+    simulated_time = measure.scale(plot)
+    simulated = measure.vector(plot, "vout") - found["vout_op"]
+    before = simulated[simulated_time < STEP_TIME]
+    expected = np.interp(simulated_time - STEP_TIME, time, response, left=0.0)
+    peak = np.max(np.abs(expected))
+    error = np.max(np.abs(simulated - expected))
+    lowest = np.argmin(simulated)
+    print(f"10 uA load step: peak deviation {simulated[lowest] * 1e6:.3f} uV at "
+          f"{(simulated_time[lowest] - STEP_TIME) * 1e6:.3f} us in ngspice, closed form {-peak * 1e6:.3f} uV, "
+          f"largest difference {error / peak * 100:.2f} % of the peak")
+    assert np.max(np.abs(before)) < 0.01 * peak
+    assert error < 0.03 * peak
+    final = measure.mean_between(simulated_time, simulated, STOP - 2e-6, STOP)
+    print(f"settled shift {final * 1e6:.3f} uV in ngspice, closed form {response[-1] * 1e6:.3f} uV")
+    assert final == pytest.approx(response[-1], rel=0.03)
+
+
+# Search the source
+
+def test_source_has_no_event_functions():
+    text = model.SOURCE.read_text()
+    code = re.sub(r"//[^\n]*", "", re.sub(r"/\*.*?\*/", "", text, flags=re.S))
+    print(f"searching {model.SOURCE.name} outside its comments for {len(EVENT_FUNCTIONS)} event functions and @")
+    found = [name for name in EVENT_FUNCTIONS if re.search(rf"\b{name}\s*\(", code)]
+    found += ["@"] if "@" in code else []
+    assert not found, f"event functions in the model: {found}"
+    assert re.search(r"\bddt\s*\(", code), "the model holds no ddt, so the search reads the wrong text"
