@@ -485,24 +485,24 @@ def document(results, run, failures):
 
 def draw(results, run):
     """Draw the rejection against frequency, the three loads at each corner."""
-    figure, axes = plt.subplots(figsize=(6.0, 3.6), dpi=100)
+    figure, axes = plt.subplots(figsize=(5.6, 3.5), dpi=100)
     colours = {LOADS[0]: "tab:blue", LOADS[1]: "tab:orange", LOADS[2]: "tab:green"}
     styles = {"tt": "-", "slow": "--", "fast": ":"}
     drawn = 0
     for result in results:
         for load, curve in result.get("curves", {}).items():
             axes.semilogx(curve["frequency"], curve["psrr_db"], styles[result["corner"]], color=colours[load],
-                          linewidth=1.2, label=f"{result['corner']}, {load * 1e3:g} mA")
+                          linewidth=1.0, label=f"{result['corner']}, {load * 1e3:g} mA")
             drawn += 1
     if not drawn:
         raise Failure("no rejection curve to draw")
     axes.set(xlabel="frequency (Hz)", ylabel="supply rejection (dB)", xlim=(10, 1e7))
     axes.set_title(f"Supply rejection, model fitted at each corner on the schematic\n"
-                   f"{COMMAND} at {run['revision'][0]}", fontsize=9)
+                   f"run {COMMAND} at commit {run['revision'][0]}", fontsize=9)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, ncol=3, loc="lower left")
     figure.tight_layout()
-    figure.savefig(PLOT, dpi=100)
+    figure.savefig(PLOT, dpi=100, pil_kwargs={"optimize": True})
     plt.close(figure)
 
 
