@@ -59,10 +59,7 @@ VREFSOURCE VREFSOURCE 0 {reference}
 .temp {temp}
 
 .control
-* Find the operating point by a transient from rest
-* Newton's iteration from zero can land on a false point with the gate near or below ground,
-* where the model's rail softening turns the amplifier's source current into a sink.
-optran 0 0 0 10n 40u 0
+* Find the operating point
 op
 {prints}
 ac dec 20 10 10meg
@@ -137,8 +134,8 @@ def bench_point(context, parameters):
     if frequency is None:
         raise Failure("tb/psrr.sp has no psrr_db measurement line")
 
-    # Add the transient operating point and print VOUT
-    text, count = re.subn(r"(?m)^\.control\nop$", ".control\noptran 0 0 0 10n 40u 0\nop\nlet vout_op = v(vout)\nprint vout_op",
+    # Print VOUT at the operating point
+    text, count = re.subn(r"(?m)^\.control\nop$", ".control\nop\nlet vout_op = v(vout)\nprint vout_op",
                           text)
     if count != 1:
         raise Failure("tb/psrr.sp does not begin its control block with op")
@@ -405,8 +402,8 @@ def document(results, run, failures):
         carries ac 1 on the corner's supply, EN is tied to VIN through 1 kOhm, VREF is 0.9 V through
         10 kOhm from an ideal source, and each output holds 1 nF and an ideal dc current sink. The
         sweep runs from 10 Hz to 10 MHz at 20 points a decade, and the rejection is
-        ``-20 log10 abs(v(vout) / v(vin))``. The operating point comes from a transient from rest
-        (ngspice's optran), and its VOUT must lie in the 1.15 to 1.25 V window. The worst is the
+        ``-20 log10 abs(v(vout) / v(vin))``. The operating point comes from ngspice's op, and its
+        VOUT must lie in the 1.15 to 1.25 V window. The worst is the
         lowest rejection over the whole sweep.""")]
     rows = []
     for result in results:

@@ -66,7 +66,7 @@ module lias_model(vin, vss, en, vref, vout);
         end
     endfunction
 
-    real supply, feedback, drive, amplifier, bias, boost, lift, steer, spread, lag;
+    real supply, feedback, drive, amplifier, bias, boost, lift, steer, spread, lag, pull, sinking;
     real source_gate, source_drain, threshold, forward, reverse, thermal;
 
     analog begin
@@ -117,8 +117,13 @@ module lias_model(vin, vss, en, vref, vout);
         boost = boost_current * V(boost_second, vss) * steer;
         lift = lift_current * V(lift_second, vss);
 
-        // Drive the gate, softened at both rails
-        I(gate, vss) <+ bias * (amplifier + boost) * tanh(V(gate, vss) / rail_width);
+        // Drive the gate, softened at the rail it drives toward
+        // A sink fades at VSS and a source at VIN. Each turns round beyond its rail, so the gate
+        // is pulled back from either side and the operating point has no false solution there.
+        pull = amplifier + boost;
+        sinking = 0.5 * (1 + tanh(pull / 1e-8));
+        I(gate, vss) <+ bias * pull
+            * (sinking * tanh(V(gate, vss) / rail_width) + (1 - sinking) * tanh(V(vin, gate) / rail_width));
         I(vin, gate) <+ bias * lift * tanh(V(vin, gate) / rail_width);
         I(gate, vss) <+ bias * output_conductance
             * (V(gate, vss) - gate_rest - supply_share * (supply - fit_supply));

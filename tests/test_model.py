@@ -69,7 +69,10 @@ def gate_current(parameters, gate, error):
     """Current leaving the gate node into the amplifier, its output conductance and the hold, at rest."""
     drive = parameters["transconductance"] * (error + parameters["offset"])
     limit = parameters["sink_current"] if drive > 0 else parameters["source_current"]
-    amplifier = limit * np.tanh(drive / limit) * np.tanh(gate / parameters["rail_width"])
+    pull = limit * np.tanh(drive / limit)
+    sinking = 0.5 * (1 + np.tanh(pull / 1e-8))
+    amplifier = pull * (sinking * np.tanh(gate / parameters["rail_width"])
+                        + (1 - sinking) * np.tanh((SUPPLY - gate) / parameters["rail_width"]))
     rest = parameters["gate_rest"] + parameters["supply_share"] * (SUPPLY - parameters["fit_supply"])
     conductance = parameters["output_conductance"] * (gate - rest)
     hold = (1 - bias()) * parameters["hold_conductance"] * (gate - SUPPLY)
@@ -144,10 +147,7 @@ ILOADIDEAL VOUTIDEAL 0 {load}
 .temp {temperature}
 
 .control
-* Find the operating point by a transient from rest
-* Newton's iteration from zero lands on a false point with the gate near or below ground,
-* where the rail softening turns the amplifier's source current into a sink.
-optran 0 0 0 10n 40u 0
+* Find the operating point
 op
 let vout_op = v(vout)
 let gate_op = v(nlinear#gate)
