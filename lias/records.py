@@ -421,8 +421,9 @@ def document(results, run, failures):
         with ac 1 on VIN, EN tied to VIN through 1 kOhm, VREF 0.9 V through 10 kOhm, 1 nF and an
         ideal 1 mA sink, and takes psrr_db at 10 kHz from a sweep of 10 points a decade from 100 Hz
         to 10 MHz. That bench was not run on the transistors here. Its own text was run on the model
-        instead, with the model in place of the cells, and with a transient operating point and a
-        print of VOUT added to its control block.""")]
+        instead, with the model in place of the cells and a print of VOUT added to its control
+        block. The transistors' own figure at 10 kHz and 1 mA is the psrr row of the sign-off
+        run.""")]
     rows = []
     for result in results:
         point = result.get("bench")

@@ -181,7 +181,7 @@ limits and corners are copied unchanged into `signoff/lias.limits.toml` and
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/lias.toml | models | every locked row and the project's own rows on the whole regulator, with the drawn blocks extracted, and the start-up fault |
+| signoff/lias.toml | models | every locked row and the project's own rows on the whole regulator, with the drawn blocks extracted, the model bench against the transistors, the start-up fault and the Miller-capacitor fault |
 | signoff/lias_reference.toml | analog | DRC, LVS and the reference's bias current |
 | signoff/lias_amplifier.toml | analog | DRC, LVS and the amplifier's open-loop gain |
 | signoff/lias_divider.toml | analog | DRC, LVS, the divider's ratio error under mismatch, and the layout fault |
