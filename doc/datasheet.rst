@@ -123,8 +123,47 @@ targets beyond the specification and gate nothing.
 
 .. end characteristics
 
-Two figures come from the model alone, because only the model can afford their length. They are
-in the records (doc/records.rst), made by ``make records``.
+The figures below come from the model alone, because only the model can afford their length. The
+model was fitted at each corner on the schematic and run by ``make records`` from commit b397687.
+The full tables are in doc/records.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 10 10 10
+
+   * - Parameter
+     - Conditions
+     - Worst
+     - Unit
+     - Worst corner
+   * - Supply rejection at 10 Hz
+     - 0.1, 1 and 2 mA
+     - 48.0
+     - dB
+     - slow
+   * - Supply rejection at 1 kHz
+     - 0.1, 1 and 2 mA
+     - 38.8
+     - dB
+     - slow
+   * - Supply rejection, lowest from 10 Hz to 10 MHz
+     - 0.1, 1 and 2 mA, near 0.2 to 0.6 MHz
+     - -0.06
+     - dB
+     - slow
+   * - Undershoot over a train of 200 load steps
+     - 0.1 to 2 mA, 2 us edges, holds of 3 to 30 us, seed 130
+     - 120.4
+     - mV
+     - fast
+   * - Overshoot over the same train
+     - 2 to 0.1 mA
+     - 117.5
+     - mV
+     - fast
+
+Near the loop's crossover the output follows the supply, so you should keep ripple on VIN
+between about 50 kHz and 2 MHz small, or filter it ahead of LIAS.
 
 Area
 ----
