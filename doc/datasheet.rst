@@ -162,8 +162,9 @@ The full tables are in doc/records.rst.
      - mV
      - fast
 
-Near the loop's crossover the output follows the supply, so you should keep ripple on VIN
-between about 50 kHz and 2 MHz small, or filter it ahead of LIAS.
+Near the loop's crossover the output follows the supply. The model rejects less than 10 dB from
+about 50 kHz to several megahertz, so you should keep ripple on VIN in that band small, or filter
+it ahead of LIAS.
 
 Area
 ----
