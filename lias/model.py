@@ -13,7 +13,6 @@ from scipy import optimize
 
 from . import benches, kit, measure
 
-SOURCE = kit.ROOT / "model" / "lias.va"
 OSDI = kit.BUILD / "model" / "lias.osdi"
 TOP = kit.ROOT / "cells" / "lias.spice"
 BENCHES = kit.ROOT / "tb"
@@ -22,9 +21,7 @@ BENCHES = kit.ROOT / "tb"
 GATE_REST = 0.85
 REFERENCE = 0.9
 STEP_TIME = 4e-6
-STEP_INN = 0.75
 STEER_INN = (0.75, 0.86)
-ON_VOUT = 0.6
 
 # Load step windows, as tb/loadstep.sp measures them
 BEFORE = (12e-6, 14e-6)
