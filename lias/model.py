@@ -13,6 +13,7 @@ from scipy import optimize
 
 from . import benches, kit, measure
 
+SOURCE = kit.ROOT / "model" / "lias.va"
 OSDI = kit.BUILD / "model" / "lias.osdi"
 TOP = kit.ROOT / "cells" / "lias.spice"
 BENCHES = kit.ROOT / "tb"
