@@ -18,7 +18,10 @@ RPGFORCED PGFORCED 0 1meg
 
 .control
 save v(vout) v(pg) v(vin) v(en) v(pgforced) v(voutforced)
-tran 20n 145u
+
+* Step at most 50 ns
+* The forced ramp moves 0.1 mV in a step, and the mismatch rows run this deck 30 times.
+tran 50n 145u
 
 * Highest PG after enable while VOUT is still under 1.1 V
 let half = v(vin)[0]/2

@@ -29,14 +29,6 @@ XBOOST_15 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=
 XBOOST_16 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBOOST_17 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBOOST_18 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBOOST_19 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBOOST_20 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBOOST_21 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBOOST_22 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBOOST_23 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBOOST_24 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBOOST_25 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBOOST_26 BOOSTDRAIN BOOSTGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 VBOOST BOOSTDRAIN 0 0.8
 ELIFT LIFTGATE 0 VOL=v(xdut.xamplifier.su)
 XLIFT_1 LIFTDRAIN LIFTGATE VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -57,7 +49,10 @@ VLIFT LIFTDRAIN 0 0.8
 
 .control
 save v(vout) i(vin) i(vload) i(vboost) i(vlift)
-tran 5n 30u
+
+* Step at most 20 ns
+* Every figure is an average over a settled window, and the mismatch rows run this deck 180 times.
+tran 20n 30u
 
 * Measure after settling at 0.1 mA and at 2 mA
 meas tran vout_light avg v(vout) from=12u to=14u
