@@ -121,6 +121,265 @@ targets beyond the specification and gate nothing.
 
 .. begin characteristics
 
+Written by ``python3 -m lias.datasheet`` from the clean-clone CI run of commit b53b24a.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 10 8 18 12 10
+
+   * - Parameter
+     - Limit
+     - Worst
+     - Unit
+     - Worst corner
+     - Source
+     - Status
+   * - Output at 0.1 and 2 mA, typical corner alone
+     - at least 1.15, at most 1.25
+     - 1.2004
+     - V
+     - tt
+     - extracted
+     - met
+   * - Output at 0.1 and 2 mA, supply 1.7 and 1.95 V
+     - at least 1.15, at most 1.25
+     - 1.2014
+     - V
+     - fast vdd=1.95
+     - extracted
+     - met
+   * - Output under mismatch, untrimmed, 0.1 and 2 mA, supply 1.7 and 1.95 V
+     - at least 1.15, at most 1.25
+     - 1.2082
+     - V
+     - fast vdd=1.95 sample 12
+     - extracted
+     - met
+   * - Start-up from enable, then output at 2 mA, dose corner
+     - at least 1.15, at most 1.25
+     - 1.1956
+     - V
+     - dose
+     - extracted
+     - met
+   * - Enable to within 2% of final, 1 mA, 1 nF
+     - at most 5
+     - 3.7279
+     - us
+     - slow
+     - extracted
+     - met
+   * - Enable to within 2% of final, 1 mA, 1 nF
+     - at most 1
+     - 3.7279
+     - us
+     - slow
+     - extracted
+     - missed (stretch)
+   * - Undershoot for a 0.1 to 2 mA step with 2 us edges, 1 nF
+     - at most 200
+     - 124.58
+     - mV
+     - fast
+     - extracted
+     - met
+   * - Loop phase margin at 0.1 and 2 mA, 1 nF
+     - at least 45
+     - 55.77
+     - deg
+     - fast
+     - extracted
+     - met
+   * - Current reference start-up, from enable and from a supply ramp
+     - at most 5
+     - 0.47534
+     - us
+     - slow
+     - extracted
+     - met
+   * - Input current less load current, enabled, 0.1 and 2 mA
+     - at most 50
+     - 18.21
+     - uA
+     - tt
+     - extracted
+     - met
+   * - Input current in shutdown, 85 C, 1.95 V
+     - at most 1
+     - 0.034224
+     - uA
+     - fast temp=85 vdd=1.95
+     - extracted
+     - met
+   * - Supply rejection at 10 kHz, 1 mA
+     - at least 40
+     - 18.964
+     - dB
+     - slow
+     - extracted
+     - missed (stretch)
+   * - Model against transistors, load-step undershoot
+     - at most 20
+     - 8.5671
+     - mV
+     - fast
+     - extracted
+     - met
+   * - Lowest PG through the 0.1 to 2 mA load step and its release
+     - at least 0.975
+     - 1.6851
+     - V
+     - slow
+     - extracted
+     - met
+   * - Highest VOUT on a 2 us supply ramp with EN tied high, 0.1 mA
+     - at most 1.3
+     - 1.3858
+     - V
+     - fast
+     - extracted
+     - missed
+   * - Highest VOUT after enable at 0.1 mA
+     - at most 1.3
+     - 1.413
+     - V
+     - fast
+     - extracted
+     - missed
+   * - Slew boost current with the input pair switched, typical
+     - at least 40
+     - 49.774
+     - uA
+     - tt
+     - extracted
+     - met
+   * - Slew boost current with the input pair switched, slow corner
+     - at least 28
+     - 38.32
+     - uA
+     - slow
+     - extracted
+     - met
+   * - Input pair tail-node voltage, slow corner
+     - at least 0.15
+     - 0.34902
+     - V
+     - slow
+     - extracted
+     - met
+   * - Boost current available once settled, 0.1 and 2 mA, under mismatch
+     - at most 1
+     - 0.018663
+     - uA
+     - slow vdd=1.95 sample 7
+     - extracted
+     - met
+   * - Gate lift current available once settled, 0.1 and 2 mA, under mismatch
+     - at most 1
+     - 0.0058955
+     - uA
+     - fast vdd=1.95 sample 24
+     - extracted
+     - met
+   * - Highest PG after enable until VOUT reaches 1.1 V
+     - at most 0.2
+     - 0.0016749
+     - V
+     - fast
+     - extracted
+     - met
+   * - VOUT at which PG rises, forced VOUT rising at 2 mV/us
+     - at least 1.1, at most 1.15
+     - 1.1274
+     - V
+     - slow
+     - extracted
+     - met
+   * - VOUT at which PG falls, forced VOUT falling at 2 mV/us
+     - at least 1.05, at most 1.1
+     - 1.0837
+     - V
+     - slow
+     - extracted
+     - met
+   * - Enable to within 2% of final, 1 mA, 1 nF, under mismatch
+     - at most 5
+     - 5.5957
+     - us
+     - slow sample 25
+     - extracted
+     - missed
+   * - VOUT at which PG rises, forced VOUT rising at 2 mV/us, under mismatch
+     - at least 1.1, at most 1.15
+     - 1.1346
+     - V
+     - tt sample 25
+     - extracted
+     - met
+   * - VOUT at which PG falls, forced VOUT falling at 2 mV/us, under mismatch
+     - at least 1.05, at most 1.1
+     - 1.0904
+     - V
+     - tt sample 25
+     - extracted
+     - met
+   * - Amplifier unity-gain frequency into its Miller capacitor and the pass gate, from the model fit
+     - at most 300
+     - 211.29
+     - kHz
+     - fast
+     - extracted
+     - met
+   * - Undershoot for a 0.1 to 2 mA step with 2 us edges, 1 nF, slow process at 85 C and 1.7 V
+     - at most 200
+     - 144.55
+     - mV
+     - slow temp=85
+     - extracted
+     - met
+   * - Enable to within 2% of final, 1 mA, 1 nF, slow process at 85 C and 1.7 V
+     - at most 5
+     - 3.1103
+     - us
+     - slow temp=85
+     - extracted
+     - met
+   * - Undershoot for a 0.1 to 2 mA step with 2 us edges, 1 nF, fast process at 85 C and 1.7 V
+     - at most 200
+     - 125.49
+     - mV
+     - fast vdd=1.7
+     - extracted
+     - met
+   * - Boost current available once settled, 0.1 and 2 mA, slow process at 85 C and 1.7 V
+     - at most 1
+     - 0.013974
+     - uA
+     - slow temp=85
+     - extracted
+     - met
+   * - Bias current into the amplifier at IBAMP, settled after enable
+     - at least 0.7, at most 1.4
+     - 1.3795
+     - uA
+     - fast
+     - extracted
+     - met
+   * - Open-loop gain from INN to GATE at 1 Hz, gate held near 0.85 V, pass gate as load
+     - at least 40
+     - 50.236
+     - dB
+     - fast
+     - extracted
+     - met
+   * - Output error that the FB tap's ratio error makes, VOUT at 1.2 V
+     - at least -3, at most 3
+     - 1.3049
+     - mV
+     - slow sample 10
+     - extracted
+     - met
+
 .. end characteristics
 
 The figures below come from the model alone, because only the model can afford their length. The
@@ -170,6 +429,34 @@ Area
 ----
 
 .. begin areas
+
+Written by ``python3 -m lias.datasheet`` from the clean-clone CI run of commit b53b24a.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 54
+
+   * - Block
+     - Area (um2)
+     - Source
+   * - Reference
+     - 3193
+     - drawn, lias_reference.area_um2 of the sign-off run
+   * - Amplifier
+     - 9557
+     - drawn, lias_amplifier.area_um2 of the sign-off run
+   * - Divider
+     - 2791
+     - drawn, lias_divider.area_um2 of the sign-off run
+   * - Pass device
+     - 566
+     - estimated, device footprint times 2.74, the mean ratio of the drawn blocks
+   * - Power-good comparator
+     - 848
+     - estimated, device footprint times 2.74, the mean ratio of the drawn blocks
+   * - LIAS
+     - 16955
+     - sum of the blocks, without the wiring between them
 
 .. end areas
 

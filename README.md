@@ -68,7 +68,7 @@ has its wells and substrate taps inside it and labels every port on metal in its
 | lias_amplifier | input pair dummy ABBA dummy, load mirror and detector replicas common-centroid over two rows, folding sources with their diode and detector sources common-centroid about a tap, boost and lift mirrors split about their diodes, four MIM units as one 2 x 2 array | 9557 |
 | lias_divider | twenty units in string order in one row between dummies, FB and PGS taps wired alike | 2791 |
 
-The areas are signoff's CELL.area_um2 from the CI run on commit 3a8da06.
+The areas are signoff's CELL.area_um2 from the CI run on commit b53b24a.
 `/opt/eda/bin/python layout/picture.py CELL` draws doc/layout_CELL.png from the GDS.
 
 ![Reference layout](doc/layout_lias_reference.png)
@@ -80,7 +80,7 @@ The areas are signoff's CELL.area_um2 from the CI run on commit 3a8da06.
 ## Results
 
 Every figure below was printed by `make check` in the clean-clone run of `.ci/run` on commit
-3a8da06, with an empty HOME, which took 19 minutes on 8 cores. The Extracted column is the
+b53b24a, with an empty HOME, which took 16 minutes on 8 cores. The Extracted column is the
 signing run, `signoff run`, with the reference, amplifier and divider simulated from their
 extracted layouts and the pass device and comparator from their schematics. The Schematic column
 is `signoff sim --schematic` on every bench in the same run, with 10 mismatch samples where the
@@ -97,33 +97,34 @@ Whole regulator, signoff/lias.toml:
 | Output at 0.1 and 2 mA, supply 1.7 and 1.95 V | at least 1.15, at most 1.25 V | 1.2027 | fast vdd=1.95 | 1.2014 | fast vdd=1.95 | met on the schematic |
 | Output under mismatch, untrimmed, 0.1 and 2 mA, supply 1.7 and 1.95 V | at least 1.15, at most 1.25 V | 1.2102 | fast vdd=1.95 sample 2 | 1.2082 | fast vdd=1.95 sample 12 | met on the schematic |
 | Start-up from enable, then output at 2 mA, dose corner | at least 1.15, at most 1.25 V | 1.1957 | dose | 1.1956 | dose | met on the schematic |
-| Enable to within 2% of final, 1 mA, 1 nF | at most 5 us | 3.2908 | slow | 3.7273 | slow | met on the schematic |
-| Enable to within 2% of final, 1 mA, 1 nF | at most 1 us | 3.2908 | slow | 3.7273 | slow | missed on the schematic (stretch) |
+| Enable to within 2% of final, 1 mA, 1 nF | at most 5 us | 3.2917 | slow | 3.7279 | slow | met on the schematic |
+| Enable to within 2% of final, 1 mA, 1 nF | at most 1 us | 3.2917 | slow | 3.7279 | slow | missed on the schematic (stretch) |
 | Undershoot for a 0.1 to 2 mA step with 2 us edges, 1 nF | at most 200 mV | 114.55 | fast | 124.58 | fast | met on the schematic |
 | Loop phase margin at 0.1 and 2 mA, 1 nF | at least 45 deg | 55.085 | fast | 55.77 | fast | met on the schematic |
 | Current reference start-up, from enable and from a supply ramp | at most 5 us | 0.38878 | slow | 0.47534 | slow | met on the schematic |
-| Input current less load current, enabled, 0.1 and 2 mA | at most 50 uA | 18.139 | tt | 18.202 | tt | met on the schematic |
+| Input current less load current, enabled, 0.1 and 2 mA | at most 50 uA | 18.145 | tt | 18.21 | tt | met on the schematic |
 | Input current in shutdown, 85 C, 1.95 V | at most 1 uA | 0.034308 | fast temp=85 vdd=1.95 | 0.034224 | fast temp=85 vdd=1.95 | met on the schematic |
 | Supply rejection at 10 kHz, 1 mA | at least 40 dB | 19.329 | slow | 18.964 | slow | missed on the schematic (stretch) |
-| Model against transistors, load-step undershoot | at most 20 mV |  |  |  |  | not measured |
+| Model against transistors, load-step undershoot | at most 20 mV | 4.2439 | fast | 8.5671 | fast | met on the schematic |
 | Lowest PG through the 0.1 to 2 mA load step and its release | at least 0.975 V | 1.6851 | slow | 1.6851 | slow | met on the schematic |
 | Highest VOUT on a 2 us supply ramp with EN tied high, 0.1 mA | at most 1.3 V | 1.3641 | fast | 1.3858 | fast | missed on the schematic |
 | Highest VOUT after enable at 0.1 mA | at most 1.3 V | 1.41 | fast | 1.413 | fast | missed on the schematic |
 | Slew boost current with the input pair switched, typical | at least 40 uA | 49.774 | tt | 49.774 | tt | met on the schematic |
 | Slew boost current with the input pair switched, slow corner | at least 28 uA | 38.32 | slow | 38.32 | slow | met on the schematic |
 | Input pair tail-node voltage, slow corner | at least 0.15 V | 0.34902 | slow | 0.34902 | slow | met on the schematic |
-| Boost current available once settled, 0.1 and 2 mA, under mismatch | at most 1 uA | 0.015295 | fast vdd=1.7 sample 9 | 0.026476 | slow vdd=1.95 sample 7 | met on the schematic |
-| Gate lift current available once settled, 0.1 and 2 mA, under mismatch | at most 1 uA | 0.0041032 | fast vdd=1.95 sample 10 | 0.0058438 | fast vdd=1.95 sample 24 | met on the schematic |
+| Boost current available once settled, 0.1 and 2 mA, under mismatch | at most 1 uA | 0.010839 | fast vdd=1.7 sample 9 | 0.018663 | slow vdd=1.95 sample 7 | met on the schematic |
+| Gate lift current available once settled, 0.1 and 2 mA, under mismatch | at most 1 uA | 0.0038757 | fast vdd=1.7 sample 9 | 0.0058955 | fast vdd=1.95 sample 24 | met on the schematic |
 | Highest PG after enable until VOUT reaches 1.1 V | at most 0.2 V | 0.00214 | tt | 0.0016749 | fast | met on the schematic |
-| VOUT at which PG rises, forced VOUT rising at 2 mV/us | at least 1.1, at most 1.15 V | 1.1275 | slow | 1.1275 | slow | met on the schematic |
+| VOUT at which PG rises, forced VOUT rising at 2 mV/us | at least 1.1, at most 1.15 V | 1.1274 | slow | 1.1274 | slow | met on the schematic |
 | VOUT at which PG falls, forced VOUT falling at 2 mV/us | at least 1.05, at most 1.1 V | 1.0837 | slow | 1.0837 | slow | met on the schematic |
-| Enable to within 2% of final, 1 mA, 1 nF, under mismatch | at most 5 us | 4.1868 | slow sample 7 | 5.5953 | slow sample 25 | missed on the schematic |
-| VOUT at which PG rises, forced VOUT rising at 2 mV/us, under mismatch | at least 1.1, at most 1.15 V | 1.1187 | tt sample 9 | 1.1346 | tt sample 25 | met on the schematic |
+| Enable to within 2% of final, 1 mA, 1 nF, under mismatch | at most 5 us | 4.1882 | slow sample 7 | 5.5957 | slow sample 25 | missed on the schematic |
+| VOUT at which PG rises, forced VOUT rising at 2 mV/us, under mismatch | at least 1.1, at most 1.15 V | 1.1188 | tt sample 9 | 1.1346 | tt sample 25 | met on the schematic |
 | VOUT at which PG falls, forced VOUT falling at 2 mV/us, under mismatch | at least 1.05, at most 1.1 V | 1.0844 | tt sample 4 | 1.0904 | tt sample 25 | met on the schematic |
+| Amplifier unity-gain frequency into its Miller capacitor and the pass gate, from the model fit | at most 300 kHz | 223.16 | fast | 211.29 | fast | met on the schematic |
 | Undershoot for a 0.1 to 2 mA step with 2 us edges, 1 nF, slow process at 85 C and 1.7 V | at most 200 mV | 130.03 | slow temp=85 | 144.55 | slow temp=85 | met on the schematic |
-| Enable to within 2% of final, 1 mA, 1 nF, slow process at 85 C and 1.7 V | at most 5 us | 2.8377 | slow temp=85 | 3.1093 | slow temp=85 | met on the schematic |
+| Enable to within 2% of final, 1 mA, 1 nF, slow process at 85 C and 1.7 V | at most 5 us | 2.8378 | slow temp=85 | 3.1103 | slow temp=85 | met on the schematic |
 | Undershoot for a 0.1 to 2 mA step with 2 us edges, 1 nF, fast process at 85 C and 1.7 V | at most 200 mV | 115.83 | fast vdd=1.7 | 125.49 | fast vdd=1.7 | met on the schematic |
-| Boost current available once settled, 0.1 and 2 mA, slow process at 85 C and 1.7 V | at most 1 uA | 0.011061 | slow temp=85 | 0.020238 | slow temp=85 | met on the schematic |
+| Boost current available once settled, 0.1 and 2 mA, slow process at 85 C and 1.7 V | at most 1 uA | 0.0076462 | slow temp=85 | 0.013974 | slow temp=85 | met on the schematic |
 
 Reference alone, signoff/lias_reference.toml:
 
@@ -148,10 +149,21 @@ run draws 30 samples and the schematic run 10, since the extraction adds capacit
 resistance. Where the extraction moved a row by more than a quarter of its margin, the cause is
 in doc/failures.rst.
 
-The planted faults are both caught. The reference's start-up kick wired to the wrong node, in
-its schematic and its layout alike, fails reference_startup. The divider's layout with one
-strap missing between two units fails LVS. The rows still open, with their reasons and best
-figures, are in `signoff/pending`, which `make check` prints.
+The wake-up time and the phase margin now come from `lias/measure.py` through `lias/post.py`,
+in place of ngspice's own measures. Against the run on commit 3a8da06 the wake-up times moved by
+under 1 ns, because the exit from the band is now interpolated, and the phase margins did not
+move. The regulation bench's boost replica now has the 18 units of the amplifier's mirror in
+place of 26, so the settled boost reads about 30% lower than before. The regulation and
+power-good benches now take steps of at most 20 and 50 ns, which moved the PG threshold by
+0.1 mV.
+
+The planted faults are all caught. The reference's start-up kick wired to the wrong node, in
+its schematic and its layout alike, fails reference_startup. The Miller capacitor entered at
+11 x 11 um units in place of 35 x 35 um, also in schematic and layout alike, raises the
+amplifier's unity-gain frequency that the model fit prints about sevenfold and fails
+amplifier_unity. The divider's layout with one strap missing between two units fails LVS. The
+rows still open, with their reasons and best figures, are in `signoff/pending`, which
+`make check` prints.
 
 The crossings of the specification's ranges were run outside CI with `make crossings`, which
 writes doc/crossings.rst. At 85 C and 1.7 V the slow process gave a larger undershoot and more
@@ -162,14 +174,9 @@ command, in which that crossing left less wake-up margin than the CI corners. Th
 crossings met every row. They stay in the record only, because the locked corners cannot
 express them.
 
-The wake-up and load-step curves at typical below come from `python3 -m lias.plots`, which
-runs the wakeup and loadstep benches on the schematic and writes these two files. At 0.1 mA
-the output peaks near 1.32 V after wake-up, dips to about 1.10 V while the gate comes back down,
-and settles within 2% about 6 us after enable.
-
-![Wake-up at typical](doc/wakeup.png)
-
-![Load step at typical](doc/loadstep.png)
+The datasheet, doc/datasheet.rst, gives every row's worst figure with its corner and source,
+the area of each block, the typical curves and the model's long records. The records themselves
+are in doc/records.rst, made by `make records` on the model fitted at each corner.
 
 ## Sign-off
 
