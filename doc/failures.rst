@@ -203,3 +203,13 @@ The load-step deck starts with EN low, so VOUT sits near 0 V and the error term 
 The boost detector's soft ramp, written as ln(1 + exp(x)) with a knee of 0.3 mV, overflowed, and
 the transient's operating point failed with VOUT at nan. The model now writes the ramp as
 max(x, 0) + ln(1 + exp(-|x|)), which never overflows.
+
+Model's false operating point below ground
+------------------------------------------
+The model first softened the amplifier's whole signed current by the gate's voltage to VSS. Below
+ground that factor changes sign, so a current that should raise the gate pulled it further down.
+With the boost and lift off, a plain operating point put the gate at -8 to -19 V and VOUT near
+VIN, and only a transient from rest found the right point. The fitted cards were not affected,
+since their lift is stronger than the source current. The model now softens a sink toward VSS
+and a source toward VIN, each turning round beyond its own rail, and the model test and the
+records take a plain operating point.
