@@ -63,90 +63,149 @@ XCC2 GATE VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 XCC3 GATE VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 XCC4 GATE VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
-* Compare the left branch with two thresholds
-* The boost watches the branch that the loop balances, so it sees the loop's own balance
-* point and the static output error does not move its thresholds. Each replica sinks the
-* left branch current against a pfet source. The folding sources give 1.39 uA at their low
-* drain voltage, so the branch rests at 0.9 uA. XTD and XTU were sized for thresholds 0.25 uA
-* either side of that rest current.
-XRD_1 BD ML VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XRD_2 BD ML VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XTD BD PB VIN VIN sky130_fd_pr__pfet_01v8 w=7.25 l=4 ad=2.10 as=2.10 pd=15.08 ps=15.08
-XRU_1 BU ML VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XRU_2 BU ML VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XTU BU PB VIN VIN sky130_fd_pr__pfet_01v8 w=3.5 l=4 ad=1.02 as=1.02 pd=7.58 ps=7.58
+* Sense the pass current
+* The sense device and the clamp replica sit in the amplifier, which is drawn and extracted,
+* so the pass device keeps its three ports. The sense ratio need only hold to about 30%.
+* Two short pfets on the cascode bias cap the sense current at a few microamperes.
+XSL_1 SENSESOURCE PC VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL_2 SENSESOURCE PC VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Four fingers of the pass device's own size in series carry 1/500 to 1/1000 of its current.
+* A narrow single device would not do, because narrow pfets have a lower threshold and its
+* share of the current would swing fourfold between weak and strong inversion.
+XSN_1 SENSE GATE SENSESTACK1 VIN sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XSN_2 SENSESTACK1 GATE SENSESTACK2 VIN sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XSN_3 SENSESTACK2 GATE SENSESTACK3 VIN sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XSN_4 SENSESTACK3 GATE SENSESOURCE VIN sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* Sink the gate while the left branch exceeds its threshold
-* That is FB about 40 mV below VREF. The excess over the detector source reaches a few tenths
-* of a microampere with the pair fully switched. Mirrors of 10 and 18 make it about 50 uA at
-* typical, and the boost grows in proportion to the excess, so the loop is never slammed at
-* light load. A boost switched to a fixed size did that at the fast corner and 1.7 V, see the
-* design failure notes.
-XDD1 BD BD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD1_1 SD BD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD1_2 SD BD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD1_3 SD BD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD1_4 SD BD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD1_5 SD BD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD1_6 SD BD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD1_7 SD BD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD1_8 SD BD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD1_9 SD BD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD1_10 SD BD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Subtract 0.5 uA before the mirror
+* Two bias units in series sink half of the bias, so the tail grows only above about
+* 0.15 mA of load and the light-load phase margin is kept.
+XSS_1 SENSE IB SUBTRACT1 VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSS_2 SUBTRACT1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Mirror the boost by 18
-* Unit devices, each its own instance as drawn, so the mirror's mismatch averages over its units.
-* 18 rather than 26 units, because the drawn fingers' model bins give a larger excess, and the
-* light-load wake-up peak at the fast corner must stay where it was.
-XDD2 SD SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2_1 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2_2 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2_3 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2_4 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2_5 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2_6 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2_7 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2_8 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2_9 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2_10 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2_11 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2_12 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2_13 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2_14 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2_15 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2_16 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2_17 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2_18 STEER SD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Mirror a quarter of the excess into the tail and the folding sources
+* A half or more lowered the gain into the gate to 40 dB at the fast corner, because the load
+* mirror's output leaves saturation once the branches carry several microamperes.
+XSD_1 SENSE SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSD_2 SENSE SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSD_3 SENSE SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSD_4 SENSE SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTA_1 TAIL SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFA_1 ADAPT SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Equal to the adaptive tail on each side, so a branch never starves and grows by only half of it
+XPA_1 ADAPT ADAPT VIN VIN sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPA_2 ADAPT ADAPT VIN VIN sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPFA1_1 FL ADAPT VIN VIN sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPFA1_2 FL ADAPT VIN VIN sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPFA2_1 FR ADAPT VIN VIN sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPFA2_2 FR ADAPT VIN VIN sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* Steer the boost by VOUT itself
-* The detector above is slow, so a pair in strong inversion (overdrive near 0.2 V) shares the
-* boost between the gate and VIN by comparing VOUT with VREF. The boost tapers from full at
-* VOUT = 0.6 V to nothing near 1.18 V, so the wake-up ramp slows before the loop takes over.
-XSG GATE INP STEER VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
-XSV VIN VOUT STEER VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
+* Bias the switched sources
+* Small units of W/L = 1 at 0.5 uA, so this node settles within tens of nanoseconds of the bias.
+XNS PS IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS_1 PS PS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS_2 PS PS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Lift the gate while the left branch is under 0.65 uA
-* That is FB about 40 mV above VREF. The lift is kept near 9 uA, nine times the amplifier's own
-* slew current, because a lift that slams the gate to VIN sets up a relaxation oscillation at
-* light load with the slow boost detector.
-XDU1 BU BU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU1_1 SU BU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU1_2 SU BU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDU2 SU SU VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU2_1 GATE SU VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU2_2 GATE SU VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU2_3 GATE SU VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU2_4 GATE SU VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU2_5 GATE SU VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU2_6 GATE SU VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU2_7 GATE SU VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU2_8 GATE SU VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU2_9 GATE SU VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU2_10 GATE SU VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU2_11 GATE SU VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU2_12 GATE SU VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU2_13 GATE SU VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU2_14 GATE SU VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Replicate the pass device at its current floor
+* Four fingers of the pass device's own size, about 1/10 of its current, against a sink of a
+* quarter of the bias. REPLICA falls only while the pass device carries less than about 2.5 uA.
+XRP_1 REPLICA GATE VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRP_2 REPLICA GATE VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRP_3 REPLICA GATE VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRP_4 REPLICA GATE VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRS_1 REPLICA IB FLOOR1 VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRS_2 FLOOR1 IB FLOOR2 VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRS_3 FLOOR2 IB FLOOR3 VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRS_4 FLOOR3 IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Clamp the gate at the floor
+* A pfet switch steers 0.5 uA into a mirror of 16 while REPLICA is low. At the dose corner the
+* gate at the floor is too low for a clamp device with its source on the gate.
+XCL CLAMPSOURCE PS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCW CLAMP REPLICA CLAMPSOURCE VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCD CLAMP CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK_1 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK_2 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK_3 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK_4 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK_5 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK_6 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK_7 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK_8 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK_9 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK_10 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK_11 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK_12 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK_13 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK_14 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK_15 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK_16 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Detect FB some 20 to 40 mV below VREF
+* A 2 to 3 pair on a 2 uA tail against a 0.5 uA source. The folding node rises once the FB
+* side carries less than a quarter of the tail, and the rest folds into the boost diode.
+XBT1_1 TAILSMALL IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBT1_2 TAILSMALL IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBA1_1 FOLDSMALL INN TAILSMALL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBA1_2 FOLDSMALL INN TAILSMALL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBB1_1 VIN INP TAILSMALL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBB1_2 VIN INP TAILSMALL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBB1_3 VIN INP TAILSMALL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBF1 FOLDSMALL PS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBC1 BOOSTSMALL PC FOLDSMALL VIN sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBD1 BOOSTSMALL BOOSTSMALL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Sink the small boost
+* Three short units, about 2 uA at typical. A larger step here raised the light-load wake-up
+* peak at the fast corner past 1.3 V, since the pass current left when it ends must be shed
+* by the Miller capacitor alone.
+XBS_1 GATE BOOSTSMALL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBS_2 GATE BOOSTSMALL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBS_3 GATE BOOSTSMALL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Detect FB about 200 mV below VREF
+* The VREF side's source sits 87 kOhm above the tail, so the 2 uA that it carries at the trip
+* point shifts it by about 175 mV less the pair's own imbalance. The drop scales with the bias
+* as the reference's own resistor voltage does, and it spreads the taper over some 150 mV.
+XBT2_1 TAILLARGE IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBT2_2 TAILLARGE IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBT2_3 TAILLARGE IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBA2_1 FOLDLARGE INN TAILLARGE VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBA2_2 FOLDLARGE INN TAILLARGE VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBB2_1 VIN INP SHIFT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBB2_2 VIN INP SHIFT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBR_1 SHIFT SHIFT1 VSS sky130_fd_pr__res_high_po w=1.41 l=45.5
+XBR_2 SHIFT1 SHIFT2 VSS sky130_fd_pr__res_high_po w=1.41 l=45.5
+XBR_3 SHIFT2 SHIFT3 VSS sky130_fd_pr__res_high_po w=1.41 l=45.5
+XBR_4 SHIFT3 SHIFT4 VSS sky130_fd_pr__res_high_po w=1.41 l=45.5
+XBR_5 SHIFT4 SHIFT5 VSS sky130_fd_pr__res_high_po w=1.41 l=45.5
+XBR_6 SHIFT5 SHIFT6 VSS sky130_fd_pr__res_high_po w=1.41 l=45.5
+XBR_7 SHIFT6 SHIFT7 VSS sky130_fd_pr__res_high_po w=1.41 l=45.5
+XBR_8 SHIFT7 TAILLARGE VSS sky130_fd_pr__res_high_po w=1.41 l=45.5
+XBF2_1 FOLDLARGE PS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBF2_2 FOLDLARGE PS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBC2 BOOSTLARGE PC FOLDLARGE VIN sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBD2 BOOSTLARGE BOOSTLARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Sink the large boost
+* Sixteen short units, about 22 uA at typical, short so that the diode node is small and the
+* boost stops within tens of nanoseconds of its comparator.
+XBL_1 GATE BOOSTLARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL_2 GATE BOOSTLARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL_3 GATE BOOSTLARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL_4 GATE BOOSTLARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL_5 GATE BOOSTLARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL_6 GATE BOOSTLARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL_7 GATE BOOSTLARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL_8 GATE BOOSTLARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL_9 GATE BOOSTLARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL_10 GATE BOOSTLARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL_11 GATE BOOSTLARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL_12 GATE BOOSTLARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL_13 GATE BOOSTLARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL_14 GATE BOOSTLARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL_15 GATE BOOSTLARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL_16 GATE BOOSTLARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Detect that the bias is present
 * Two pfets of L = 20 um in series pull READY high with no bias. They draw 0.2 to 0.4 uA once
