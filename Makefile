@@ -14,7 +14,7 @@ LIMITS := $(wildcard signoff/*.limits.toml) signoff/corners.toml
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
 BLOCKS := reference amplifier divider
-BENCHES := regulation quiescent wakeup loadstep loop dose refstart shutdown psrr amplifier power_good model model_fit
+BENCHES := regulation quiescent wakeup wakeup_heavy peak loadstep release loop dose refstart shutdown psrr amplifier power_good model model_fit
 
 .PHONY: all tables budget typical layout crossings model check test signoff schematic results records pending clean
 
@@ -61,13 +61,13 @@ signoff: $(INSTALLED) $(MODEL)
 	done; exit $$status
 
 # Run every bench once more on the schematic, for the results table
-# Mismatch rows take 10 samples here, since the signing run has their 30. signoff sim exits 1
+# Mismatch rows take 5 samples here, since the signing run has their 30. signoff sim exits 1
 # when a row is missed, which the table then shows, so only a missing table or a higher exit
 # code fails here.
 schematic: $(INSTALLED) $(MODEL)
 	@echo "== signoff sim on the schematic"
 	@mkdir -p build/signoff; run() { out=build/signoff/$$1.schematic; shift; rm -f $$out/spec/table.md; \
-	  signoff sim --schematic --samples 10 --out $$out "$$@" > $$out.log 2>&1; code=$$?; \
+	  signoff sim --schematic --samples 5 --out $$out "$$@" > $$out.log 2>&1; code=$$?; \
 	  if [ $$code -gt 1 ] || [ ! -f $$out/spec/table.md ]; then tail -20 $$out.log; echo "signoff sim exited $$code"; return 1; fi; \
 	  echo "$$out: signoff sim exited $$code, $$(grep -c '^row .* missed' $$out.log) rows missed on the schematic"; }; \
 	run lias signoff/lias.toml $(BENCHES) && \

@@ -10,7 +10,7 @@ import tomllib
 from . import hand, kit
 
 # Shortest bench of each block, and the top-level benches
-BENCHES = ["reference_block", "amplifier", "power_good_block", "regulation", "wakeup", "loadstep", "loop"]
+BENCHES = ["reference_block", "amplifier", "power_good_block", "regulation", "wakeup", "loadstep", "release", "loop"]
 
 # CI corners and the crossings that the ranges allow
 # The passives crossings swap only res and cap, which signoff's locked corners cannot express.

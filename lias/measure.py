@@ -189,6 +189,24 @@ def settling_time(t, y, final, band, start=0.0):
     return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
 
 
+def lowest_after_rise(t, y, low, high, start=0.0):
+    """Return the smallest y once it has entered low to high after start and stopped rising.
+
+    The search starts at the first sample after the entry from which y falls, so a clean
+    rise gives its settled value and an overshoot gives the dip that follows it. A record
+    that never enters the window after start raises ValueError.
+    """
+    t = np.asarray(t, float)
+    y = np.asarray(y, float)
+    inside = np.flatnonzero((t >= start) & (y >= low) & (y <= high))
+    if inside.size == 0:
+        raise ValueError(f"y never enters {low} to {high} after {start}")
+    entry = inside[0]
+    falling = np.flatnonzero(np.diff(y[entry:]) < 0)
+    top = entry + (falling[0] if falling.size else y.size - 1 - entry)
+    return float(y[top:].min())
+
+
 def crossing(t, y, level, rising=True, start=0.0):
     """Return the first time after start at which y crosses level in the given direction."""
     t = np.asarray(t, float)

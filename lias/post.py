@@ -12,44 +12,84 @@ from . import measure
 BAND = 0.02
 FINAL_START, FINAL_STOP = 11e-6, 12e-6
 
-# Loop bench loads, in the order the deck sweeps them
+# Output window after wake-up, the output row's limits
+WINDOW = (1.15, 1.25)
+
+# Loop bench loads, the ends of the load range and two between
 LOADS = ("0.1m", "2m")
+MIDDLE_LOADS = ("0.5m", "1m")
+
+
+def _enable_and_final(plot, outputs):
+    """Return the time of EN at half of VIN's first sample, rising, and each output's final value."""
+    time = measure.scale(plot)
+    try:
+        enabled = measure.crossing(time, measure.vector(plot, "en"), measure.vector(plot, "vin")[0] / 2, rising=True)
+    except ValueError as error:
+        raise ValueError(f"EN at half of VIN: {error}") from None
+    finals = [measure.mean_between(time, output, FINAL_START, FINAL_STOP) for output in outputs]
+    return enabled, finals
+
+
+def _settling(name, time, output, final, enabled):
+    """Return the last exit of an output from 2% of its final value after enable, in us."""
+    try:
+        return measure.settling_time(time, output, final, BAND * final, start=enabled) * 1e6
+    except ValueError as error:
+        raise ValueError(f"{name}: {error}") from None
 
 
 def wakeup(folder):
-    """Return the wake-up time from the wakeup bench's raw file, as [(name, value)].
+    """Return the wake-up times and the light-load dip from the wakeup bench's raw file, as [(name, value)].
 
-    The time runs from EN crossing half of VIN's first sample, rising, to the
-    last exit of VOUT from 2% of its final value, the mean from 11 us to 12 us.
+    Each time runs from EN crossing half of VIN's first sample, rising, to the
+    last exit of its output from 2% of its final value, the mean from 11 us to
+    12 us: VOUT at 1 mA and VOUTLIGHT at 0.1 mA. vout_min_light is the lowest
+    VOUTLIGHT once it has entered the output window and stopped rising.
     """
     path = Path(folder) / "wakeup.raw"
     print(f"post wakeup: reading {path}", file=sys.stderr)
     plot = measure.read_raw(path)
     time = measure.scale(plot)
-    supply = measure.vector(plot, "vin")
-    enable = measure.vector(plot, "en")
     output = measure.vector(plot, "vout")
+    light = measure.vector(plot, "voutlight")
 
-    # Find the enable edge and the final value
+    # Find the enable edge and the final values
+    enabled, (final, final_light) = _enable_and_final(plot, (output, light))
+    print(f"post wakeup: EN at {enabled * 1e6:.4f} us, final VOUT {final:.5f} V, VOUTLIGHT {final_light:.5f} V",
+          file=sys.stderr)
+
+    # Measure each last exit from the band
+    figures = [("t_wake_us", _settling("t_wake_us", time, output, final, enabled)),
+               ("t_wake_light_us", _settling("t_wake_light_us", time, light, final_light, enabled))]
+
+    # Find the light-load dip after the output has entered its window
     try:
-        enabled = measure.crossing(time, enable, supply[0] / 2, rising=True)
+        lowest = measure.lowest_after_rise(time, light, *WINDOW, start=enabled)
     except ValueError as error:
-        raise ValueError(f"EN at half of VIN: {error}") from None
-    final = measure.mean_between(time, output, FINAL_START, FINAL_STOP)
+        raise ValueError(f"VOUTLIGHT: {error}") from None
+    return figures + [("vout_min_light", lowest)]
 
-    # Measure the last exit from the band
-    settle = measure.settling_time(time, output, final, BAND * final, start=enabled)
-    print(f"post wakeup: EN at {enabled * 1e6:.4f} us, final VOUT {final:.5f} V", file=sys.stderr)
-    return [("t_wake_us", settle * 1e6)]
+
+def wakeup_heavy(folder):
+    """Return the wake-up time at 2 mA from the wakeup_heavy bench's raw file, measured as wakeup's."""
+    path = Path(folder) / "wakeup_heavy.raw"
+    print(f"post wakeup_heavy: reading {path}", file=sys.stderr)
+    plot = measure.read_raw(path)
+    output = measure.vector(plot, "vout")
+    enabled, (final,) = _enable_and_final(plot, (output,))
+    print(f"post wakeup_heavy: EN at {enabled * 1e6:.4f} us, final VOUT {final:.5f} V", file=sys.stderr)
+    return [("t_wake_heavy_us", _settling("t_wake_heavy_us", measure.scale(plot), output, final, enabled))]
 
 
 def loop(folder):
     """Return the phase margin and unity-gain frequency at each load from the loop bench's raw files.
 
-    The loop is broken at INN, so the return ratio is T = -v(fb)/v(inn).
+    The loop is broken at INN, so the return ratio is T = -v(fb)/v(inn). pm_deg
+    and unity_khz are at the ends of the load range, pm_middle_deg between.
     """
     figures = []
-    for load in LOADS:
+    for load in LOADS + MIDDLE_LOADS:
         path = Path(folder) / f"loop_{load}.raw"
         print(f"post loop: reading {path}", file=sys.stderr)
         plot = measure.read_raw(path)
@@ -57,12 +97,15 @@ def loop(folder):
             raise ValueError(f"{path}: plot {plot['plotname']!r} is not an AC analysis")
         frequency = measure.scale(plot)
         gain = -measure.vector(plot, "fb") / measure.vector(plot, "inn")
-        figures.append(("pm_deg", measure.phase_margin(frequency, gain)))
-        figures.append(("unity_khz", measure.unity_frequency(frequency, gain) / 1e3))
+        if load in LOADS:
+            figures.append(("pm_deg", measure.phase_margin(frequency, gain)))
+            figures.append(("unity_khz", measure.unity_frequency(frequency, gain) / 1e3))
+        else:
+            figures.append(("pm_middle_deg", measure.phase_margin(frequency, gain)))
     return figures
 
 
-BENCHES = {"wakeup": wakeup, "loop": loop}
+BENCHES = {"wakeup": wakeup, "wakeup_heavy": wakeup_heavy, "loop": loop}
 
 
 def report(bench, folder):

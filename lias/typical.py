@@ -11,7 +11,10 @@ from . import hand, kit
 PLAIN = [
     ("regulation", {}),
     ("wakeup", {}),
+    ("wakeup_heavy", {}),
+    ("peak", {}),
     ("loadstep", {}),
+    ("release", {}),
     ("loop", {}),
     ("shutdown", {"temp": 85, "vdd": 1.95}),
     ("psrr", {}),
@@ -19,7 +22,8 @@ PLAIN = [
     ("power_good", {}),
 ]
 COMMANDS = [("dose", "tt"), ("dose", "dose"), ("refstart", "tt"), ("refstart", "dose")]
-SHOWN = {"vout", "iq_ua", "boost_ua", "lift_ua", "t_wake_us", "vout_peak", "vout_peak_light", "undershoot_mv",
+SHOWN = {"vout", "iq_ua", "boost_ua", "floor_ua", "clamp_ua", "t_wake_us", "t_wake_light_us", "t_wake_heavy_us", "vout_min_light",
+         "vout_peak", "vout_peak_light", "vout_release", "pm_middle_deg", "undershoot_mv",
          "overshoot_mv", "pg_min", "pm_deg", "ishdn_ua", "psrr_db", "offset_mv", "tail_v", "a0_db", "p1_hz",
          "p2_hz", "fu_hz", "pg_early_max", "pg_rise_vout", "pg_fall_vout", "t_start_us", "dose_pfets_altered"}
 

@@ -21,28 +21,32 @@ BINN INNOPEN 0 V=0.9+v(SERVO)+v(TEST)
 VTEST TEST 0 dc 0 ac 1
 RPGOPEN IBPGOPEN 0 100k
 
-* Boost, pair switched low and VOUT low so the steering passes it all
+* Boost, FB far below VREF so that both stages conduct fully
+* The gate sits 0.9 V below VIN, where the pass device carries well over its floor and the
+* clamp is off.
 Xreference_boost VIN 0 EN IBBOOST IBPGBOOST lias_reference
 Xboost VIN 0 EN IBBOOST INP INNBOOST GATEBOOST VOUTBOOST lias_amplifier
 VINNBOOST INNBOOST 0 0.4
-VGATEBOOST GATEBOOST 0 1.0
+VGATEBOOST GATEBOOST 0 {vdd-0.9}
 VOUTBOOST VOUTBOOST 0 0.5
 RPGBOOST IBPGBOOST 0 100k
 
-* Lift, pair switched high
-Xreference_lift VIN 0 EN IBLIFT IBPGLIFT lias_reference
-Xlift VIN 0 EN IBLIFT INP INNLIFT GATELIFT VOUT lias_amplifier
-VINNLIFT INNLIFT 0 1.1
-VGATELIFT GATELIFT 0 1.0
-RPGLIFT IBPGLIFT 0 100k
+* Clamp, FB far above VREF so that the amplifier lifts the gate with all its current
+* The clamp alone holds the gate, so the pass device carries its floor into VOUT at 1.2 V.
+Xreference_clamp VIN 0 EN IBCLAMP IBPGCLAMP lias_reference
+Xclamp VIN 0 EN IBCLAMP INP INNCLAMP GATECLAMP VOUTCLAMP lias_amplifier
+Xpass_clamp VIN GATECLAMP VOUTCLAMP lias_pass
+VINNCLAMP INNCLAMP 0 1.1
+VOUTCLAMP VOUTCLAMP 0 1.2
+RPGCLAMP IBPGCLAMP 0 100k
 
 .control
 op
 let offset_mv = (v(innopen) - 0.9)*1000
 let tail_v = v(xopen.tail)
 let boost_ua = -i(vgateboost)*1e6
-let lift_ua = i(vgatelift)*1e6
-print offset_mv tail_v boost_ua lift_ua
+let floor_ua = i(voutclamp)*1e6
+print offset_mv tail_v boost_ua floor_ua
 
 * Gain and poles of the open amplifier into its compensation and pass gate
 ac dec 20 1 1g

@@ -21,8 +21,17 @@ BLOAD SINK 0 I=v(ILOAD)*min(1, max(v(SINK), 0)/0.2)
 CPG PG 0 50f
 RPG PG 0 1meg
 
+* Clamp, FB far above VREF so that the amplifier lifts the gate with all its current
+* The clamp alone holds the gate, so the pass device carries its floor into VOUTCLAMP at 1.2 V.
+Xreference_clamp VIN 0 EN IBCLAMP IBPGCLAMP lias_reference
+Xamplifier_clamp VIN 0 EN IBCLAMP VREF INNCLAMP GATECLAMP VOUTCLAMP lias_amplifier
+Xpass_clamp VIN GATECLAMP VOUTCLAMP lias_pass
+VINNCLAMP INNCLAMP 0 1.1
+VOUTCLAMP VOUTCLAMP 0 1.2
+RPGCLAMP IBPGCLAMP 0 100k
+
 .control
-save v(vout) v(pg)
+save v(vout) v(pg) i(voutclamp)
 tran 5n 30u
 
 * Lowest and highest VOUT over the last 6 us at 2 mA
@@ -31,5 +40,10 @@ meas tran vout_max max v(vout) from=24u to=30u
 echo "vout = $&vout_min"
 echo "vout = $&vout_max"
 meas tran pg_end find v(pg) at=30u
+
+* Pass current at the clamp
+meas tran iclamp avg i(voutclamp) from=24u to=30u
+let floor_ua = iclamp*1e6
+print floor_ua
 .endc
 .end

@@ -26,14 +26,14 @@ CPG PG 0 50f
 RPG PG 0 1meg
 
 .control
-* Measure at 0.1 mA and at 2 mA
-foreach load 0.1m 2m
+* Measure at the ends of the load range and between
+foreach load 0.1m 2m 0.5m 1m
   alter ILOAD dc = $load
   op
   ac dec 20 10 100meg
 
   * Write one raw file a load
-  * python3 -m lias.post loop reads them and prints pm_deg and unity_khz. The braces end the
+  * python3 -m lias.post loop reads them and prints pm_deg, unity_khz and pm_middle_deg. The braces end the
   * variable's name, which ngspice would otherwise run on into the suffix.
   write loop_{$load}.raw v(fb) v(inn)
 

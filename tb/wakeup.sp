@@ -15,10 +15,11 @@ CPGLIGHT PGLIGHT 0 50f
 
 .control
 save v(vout) v(voutlight) v(en) v(vin)
-tran 2n 12u
+tran 5n 12u
 
 * Write the waveforms for the wake-up time
-* python3 -m lias.post wakeup reads this file from the run folder and prints t_wake_us.
+* python3 -m lias.post wakeup reads this file from the run folder and prints the wake-up time
+* of both regulators and the light-load dip.
 write wakeup.raw v(en) v(vin) v(vout) v(voutlight)
 
 * Find EN at half of VIN

@@ -187,6 +187,18 @@ def test_settling_bad_records_fail():
 
 # Crossings
 
+def test_lowest_after_rise():
+    t = np.linspace(0, 10, 1001)
+    overshoot = np.where(t < 2, 0.65 * t, 1.3 - 0.15 * np.sin(np.pi * (t - 2) / 4) * (t < 6))
+    print(f"dip {measure.lowest_after_rise(t, overshoot, 1.15, 1.25):.4f}")
+    assert measure.lowest_after_rise(t, overshoot, 1.15, 1.25) == pytest.approx(1.15, abs=1e-3)
+    assert measure.lowest_after_rise(t, np.minimum(t, 1.2), 1.15, 1.25) == pytest.approx(1.2)
+    with pytest.raises(ValueError):
+        measure.lowest_after_rise(t, np.minimum(t, 1.1), 1.15, 1.25)
+    with pytest.raises(ValueError):
+        measure.lowest_after_rise(t, np.minimum(t, 1.2), 1.15, 1.25, start=20)
+
+
 def test_crossing_direction_and_start():
     t = np.linspace(0, 2, 2001)
     y = np.sin(2 * np.pi * t)

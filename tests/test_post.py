@@ -29,11 +29,19 @@ def settling(time, start):
     return np.where(time < start, 0.0, TARGET * (1 - np.exp(-(time - start) / TAU)))
 
 
-def write_wakeup(folder, enable_start=1e-6, output_start=1.2e-6, output=None):
+def write_wakeup(folder, enable_start=1e-6, output_start=1.2e-6, output=None, light_start=None):
+    """Write a wake-up record, the light output starting later where asked."""
     time = np.arange(0, 12e-6 + STEP / 2, STEP)
     output = settling(time, output_start) if output is None else output(time)
+    light = output if light_start is None else settling(time, light_start)
     write_raw(Path(folder) / "wakeup.raw", ["time", "v(en)", "v(vin)", "v(vout)", "v(voutlight)"],
-              [time, enable_edge(time, enable_start), np.full_like(time, SUPPLY), output, output])
+              [time, enable_edge(time, enable_start), np.full_like(time, SUPPLY), output, light])
+
+
+def write_wakeup_heavy(folder, enable_start=1e-6, output_start=1.2e-6):
+    time = np.arange(0, 12e-6 + STEP / 2, STEP)
+    write_raw(Path(folder) / "wakeup_heavy.raw", ["time", "v(en)", "v(vin)", "v(vout)"],
+              [time, enable_edge(time, enable_start), np.full_like(time, SUPPLY), settling(time, output_start)])
 
 
 def exact_wakeup(enable_start, output_start):
@@ -45,7 +53,8 @@ def exact_wakeup(enable_start, output_start):
 
 # Loop records
 # Each load gives a two-pole return ratio T, written as v(fb) = -T v(inn) with v(inn) = 1/(1 + T).
-LOOPS = {"0.1m": (5000.0, 2 * np.pi * 20, 2 * np.pi * 150e3), "2m": (3000.0, 2 * np.pi * 40, 2 * np.pi * 1e6)}
+LOOPS = {"0.1m": (5000.0, 2 * np.pi * 20, 2 * np.pi * 150e3), "2m": (3000.0, 2 * np.pi * 40, 2 * np.pi * 1e6),
+         "0.5m": (4000.0, 2 * np.pi * 30, 2 * np.pi * 400e3), "1m": (3500.0, 2 * np.pi * 35, 2 * np.pi * 600e3)}
 
 
 def write_loop(folder, loads=LOOPS):
@@ -89,11 +98,54 @@ def test_wakeup_exponential(tmp_path, enable_start, output_start):
     assert figures["t_wake_us"] == pytest.approx(expected, abs=1e-3)
 
 
+def test_wakeup_each_output(tmp_path):
+    write_wakeup(tmp_path, light_start=1.5e-6)
+    write_wakeup_heavy(tmp_path, output_start=2e-6)
+    figures = kit.values(post.report("wakeup", tmp_path) + post.report("wakeup_heavy", tmp_path))
+    for name, start in (("t_wake_us", 1.2e-6), ("t_wake_light_us", 1.5e-6), ("t_wake_heavy_us", 2e-6)):
+        print(f"{name} {figures[name]:.5f}, closed form {exact_wakeup(1e-6, start):.5f}")
+        assert figures[name] == pytest.approx(exact_wakeup(1e-6, start), abs=1e-3)
+
+
+def test_wakeup_heavy_without_enable_edge_fails(tmp_path):
+    write_wakeup_heavy(tmp_path, enable_start=20e-6)
+    done = run_post("wakeup_heavy", tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "never crosses" in done.stderr
+
+
+def test_wakeup_light_dip(tmp_path):
+    # Rise through the window to 1.24 V, dip to 1.17 V, and settle at 1.2 V
+    def output(time):
+        rise = np.clip((time - 1.5e-6) / 1e-6, 0, 1) * 1.24
+        dip = -0.07 * np.exp(-((time - 4e-6) / 0.5e-6) ** 2)
+        late = np.where(time > 4e-6, -0.04 * (1 - np.exp(-(time - 4e-6) / 0.5e-6)), 0.0)
+        return rise + dip + late
+    write_wakeup(tmp_path, output=output)
+    figures = kit.values(post.report("wakeup", tmp_path))
+    time = np.arange(0, 12e-6 + STEP / 2, STEP)
+    expected = output(time)[time > 3e-6].min()
+    print(f"vout_min_light {figures['vout_min_light']:.5f}, expected {expected:.5f}")
+    assert figures["vout_min_light"] == pytest.approx(expected, abs=1e-4)
+    assert figures["vout_min_light"] < 1.2
+
+
+def test_wakeup_clean_rise_gives_the_settled_value(tmp_path):
+    write_wakeup(tmp_path)
+    figures = kit.values(post.report("wakeup", tmp_path))
+    print(f"vout_min_light {figures['vout_min_light']:.5f}")
+    assert figures["vout_min_light"] == pytest.approx(TARGET, abs=1e-3)
+
+
 def test_wakeup_from_signoff_dir(tmp_path):
     write_wakeup(tmp_path)
     done = run_post("wakeup", environment={"SIGNOFF_DIR": str(tmp_path)})
     assert done.returncode == 0
-    assert kit.all_values(done.stdout) == {"t_wake_us": [pytest.approx(exact_wakeup(1e-6, 1.2e-6), abs=1e-3)]}
+    expected = pytest.approx(exact_wakeup(1e-6, 1.2e-6), abs=1e-3)
+    figures = kit.all_values(done.stdout)
+    assert list(figures) == ["t_wake_us", "t_wake_light_us", "vout_min_light"]
+    assert figures["t_wake_us"] == figures["t_wake_light_us"] == [expected]
 
 
 def test_wakeup_without_enable_edge_fails(tmp_path):
@@ -119,13 +171,17 @@ def test_loop_two_pole(tmp_path):
     done = run_post("loop", tmp_path)
     assert done.returncode == 0
     figures = kit.all_values(done.stdout)
-    assert list(figures) == ["pm_deg", "unity_khz"]
-    for index, (load, poles) in enumerate(LOOPS.items()):
-        unity, margin = exact_loop(*poles)
+    assert list(figures) == ["pm_deg", "unity_khz", "pm_middle_deg"]
+    for index, load in enumerate(("0.1m", "2m")):
+        unity, margin = exact_loop(*LOOPS[load])
         print(f"load {load}: pm_deg {figures['pm_deg'][index]:.3f}, closed form {margin:.3f}, "
               f"unity_khz {figures['unity_khz'][index]:.3f}, closed form {unity:.3f}")
         assert figures["pm_deg"][index] == pytest.approx(margin, abs=0.5)
         assert figures["unity_khz"][index] == pytest.approx(unity, rel=0.01)
+    for index, load in enumerate(("0.5m", "1m")):
+        _, margin = exact_loop(*LOOPS[load])
+        print(f"load {load}: pm_middle_deg {figures['pm_middle_deg'][index]:.3f}, closed form {margin:.3f}")
+        assert figures["pm_middle_deg"][index] == pytest.approx(margin, abs=0.5)
 
 
 def test_loop_without_unity_crossing_fails(tmp_path):
@@ -148,7 +204,7 @@ def test_truncated_raw_fails(tmp_path):
     assert "truncated" in done.stderr
 
 
-@pytest.mark.parametrize("bench", ["wakeup", "loop"])
+@pytest.mark.parametrize("bench", ["wakeup", "wakeup_heavy", "loop"])
 def test_missing_file_fails(tmp_path, bench):
     done = run_post(bench, tmp_path)
     assert done.returncode != 0
