@@ -19,10 +19,19 @@ TOP = kit.ROOT / "cells" / "lias.spice"
 BENCHES = kit.ROOT / "tb"
 
 # Conditions of the model decks
-GATE_REST = 0.85
 REFERENCE = 0.9
 STEP_TIME = 4e-6
-STEER_INN = (0.75, 0.86)
+PASS_DRAIN = 1.2
+PASS_DRAINS = np.arange(0.8, 1.5 + 1e-9, 0.1)
+SWEEP_INN = np.arange(0.25, 1.25 + 1e-9, 0.01)
+SOURCE_GATES = np.arange(0.5, 1.5 + 1e-9, 0.1)
+
+# Amplifier sweeps that the fit leaves out, below a pass current and below a gate voltage
+LIGHTEST = 10e-6
+GATE_FLOOR = 0.3
+
+# Full load, at which the fit reports the grown bias
+FULL_LOAD = 2e-3
 
 # Load step windows, as tb/loadstep.sp measures them
 BEFORE = (12e-6, 14e-6)
@@ -98,12 +107,6 @@ def ramp(value, threshold, scale, knee):
     return np.tanh(knee * softplus((value - threshold) / knee) / scale)
 
 
-def amplifier_current(drive, transconductance, sink, source):
-    """Gate sink current of the amplifier alone, saturating at its slew currents."""
-    drive = transconductance * np.asarray(drive, float)
-    return np.where(drive > 0, sink * np.tanh(drive / sink), source * np.tanh(drive / source))
-
-
 def logistic(value):
     return 0.5 * (1 + np.tanh(value / 2))
 
@@ -117,8 +120,54 @@ def first_below(x, y, level):
     return float(x[k] + (level - y[k]) / (y[k + 1] - y[k]) * (x[k + 1] - x[k]))
 
 
+def pass_currents(device, source_gate, source_drain, temp):
+    """Return the pass device's current and its saturated current, as the model's EKV expression."""
+    thermal = BOLTZMANN_OVER_CHARGE * (temp + 273.15)
+    slope = device["pass_slope"]
+    threshold = device["pass_threshold"] - device["pass_dibl"] * source_drain
+    forward = softplus((source_gate - threshold) / (2 * slope * thermal))
+    reverse = softplus((source_gate - threshold - slope * source_drain) / (2 * slope * thermal))
+    degradation = 1 + device["pass_degradation"] * forward
+    specific = device["pass_specific_current"]
+    return specific * (forward ** 2 - reverse ** 2) / degradation, specific * forward ** 2 / degradation
+
+
+def growth(parameters, saturated):
+    """Return the load-adaptive bias as a multiple of the light-load bias."""
+    return 1 + parameters["adaptive_growth"] * np.tanh(saturated / parameters["adaptive_span"])
+
+
+def transconductance_at(parameters, saturated):
+    """Return the amplifier's transconductance at a saturated pass current."""
+    share = growth(parameters, saturated)
+    return parameters["transconductance"] * share / (1 + parameters["input_widening"] * (share - 1))
+
+
+def clamp_current(parameters, source_gate):
+    return parameters["clamp_current"] * logistic((parameters["clamp_voltage"] - source_gate) / parameters["clamp_width"])
+
+
+def sink_current(parameters, error, saturated, gate):
+    """Return the current that the amplifier sinks from the gate, less its clamp, as the model's static equations.
+
+    The rails' softening is left out, since the sweeps keep the gate clear of both rails.
+    """
+    share = growth(parameters, saturated)
+    drive = transconductance_at(parameters, saturated) * (error + parameters["offset"])
+    sink, source = share * parameters["sink_current"], share * parameters["source_current"]
+    amplifier = np.where(drive > 0, sink * np.tanh(drive / sink), source * np.tanh(drive / source))
+    modulation = 0.01 * softplus((1 + parameters["boost_slope"] * (gate - parameters["gate_rest"])) / 0.01)
+    boost = modulation * (
+        parameters["small_boost_current"] * ramp(error, parameters["small_boost_threshold"],
+                                                 parameters["small_boost_scale"], parameters["small_boost_knee"])
+        + parameters["large_boost_current"] * ramp(error, parameters["large_boost_threshold"],
+                                                   parameters["large_boost_scale"], parameters["large_boost_knee"]))
+    conductance = parameters["output_conductance"] * share * (gate - parameters["gate_rest"])
+    return amplifier + boost + conductance
+
+
 def fit_gain(folder, log):
-    """Fit gain, poles and supply share from the gain deck."""
+    """Fit gain, poles, supply share and the light-load operating point from the gain deck."""
     found = kit.values(log)
     plot = measure.read_raw(folder / "model_gain.raw")
     frequency = measure.scale(plot)
@@ -129,7 +178,7 @@ def fit_gain(folder, log):
     supply = measure.read_raw(folder / "model_supply.raw")
     share = measure.vector(supply, "gate") / measure.vector(supply, "vin")
     return {
-        "offset_mv": found["offset_mv"],
+        "offset_mv": found["offset_mv"], "gate_rest": found["gate_rest"], "pass_current": found["pass_current_ma"] * 1e-3,
         "a0": low,
         "p1_hz": math.exp(first_below(np.log(frequency), np.log(magnitude), math.log(low / math.sqrt(2)))),
         "p2_hz": math.exp(first_below(np.log(frequency), phase, -135.0)),
@@ -137,134 +186,145 @@ def fit_gain(folder, log):
     }
 
 
-def fit_amplifier(off, boost_on, steer):
-    """Fit the amplifier, lift, boost and steering to the drive sweeps.
+def fit_clamp(plot):
+    """Fit the clamp's current, its source-gate voltage and its width to the clamp sweep over a straight baseline."""
+    source_gate = np.asarray(measure.scale(plot), float)
+    sink = np.asarray(measure.vector(plot, "i(vgate)"), float)
+    steepest = int(np.argmax(-np.gradient(sink, source_gate)))
+    height = float(np.max(sink) - np.min(sink))
 
-    off and boost_on are (INN, sink current) with VOUT high and low, steer holds two (VOUT, sink
-    current) sweeps with INN at STEER_INN. The sink current is positive when the amplifier pulls the gate down.
+    def residual(values):
+        base, slope, current, voltage, width = values
+        model = base + slope * (source_gate - voltage) + current * logistic((voltage - source_gate) / width)
+        return (model - sink) / height
+
+    values = optimize.least_squares(residual, [float(sink[-1]), 0.0, height, float(source_gate[steepest]), 0.005],
+                                    bounds=([-height, -1e-3, 0, 0, 5e-4], [height, 1e-3, 2 * height, 2, 0.1])).x
+    _, _, current, voltage, width = values
+    return ({"clamp_current": current, "clamp_voltage": voltage, "clamp_width": width},
+            {"clamp_fit_error_ua": 1e6 * height * float(np.max(np.abs(residual(values))))})
+
+
+# Amplifier parameters in the order of the fit, with their lower and upper bounds
+AMPLIFIER_BOUNDS = {
+    "transconductance": (1e-7, 1e-3), "sink_current": (1e-8, 1e-4), "source_current": (1e-8, 1e-4),
+    "offset": (-0.05, 0.05), "adaptive_growth": (0, 20), "adaptive_span": (1e-5, 0.1), "input_widening": (0, 2),
+    "small_boost_current": (0, 1e-4), "small_boost_threshold": (-0.1, 0.3), "small_boost_scale": (1e-3, 0.5),
+    "small_boost_knee": (1e-4, 0.05), "large_boost_current": (0, 1e-3), "large_boost_threshold": (0, 0.6),
+    "large_boost_scale": (1e-3, 1), "large_boost_knee": (1e-4, 0.05), "boost_slope": (-1, 5),
+}
+
+
+def fit_amplifier(plot, device, clamp, gain, vdd, temp):
+    """Fit the amplifier's transfer, its adaptive bias and its boost to the nested drive sweeps.
+
+    Each sweep runs INN across SWEEP_INN at one source-gate voltage of SOURCE_GATES. Sweeps whose pass
+    current is under LIGHTEST, whose gate lies under GATE_FLOOR or whose clamp conducts are left out.
+    The output conductance follows from the transconductance and the gain deck's DC gain.
     """
-    inn, sink_off = off
-    error = REFERENCE - inn
+    inn = np.asarray(measure.scale(plot), float)
+    sink = np.asarray(measure.vector(plot, "i(vgate)"), float)
+    if inn.size != SOURCE_GATES.size * SWEEP_INN.size:
+        raise RuntimeError("the amplifier sweeps have an unexpected size")
+    error = (REFERENCE - inn).reshape(SOURCE_GATES.size, SWEEP_INN.size)
+    sink = sink.reshape(error.shape)
 
-    # Fit the boost above its threshold
-    boosted = boost_on[1] - sink_off
-    top = float(np.max(boosted))
+    # Pick the sweeps clear of the clamp and the rails
+    _, saturated = pass_currents(device, SOURCE_GATES, vdd - PASS_DRAIN, temp)
+    gate = vdd - SOURCE_GATES
+    keep = (saturated > LIGHTEST) & (gate > GATE_FLOOR) & (clamp_current(clamp, SOURCE_GATES) < 1e-3 * clamp["clamp_current"])
+    if keep.sum() < 3:
+        raise RuntimeError("fewer than three amplifier sweeps lie clear of the clamp and the rails")
+    print(f"model: fitting the amplifier to {keep.sum()} sweeps, source-gate {SOURCE_GATES[keep][0]:.2f} to "
+          f"{SOURCE_GATES[keep][-1]:.2f} V", file=sys.stderr)
+    error, sink = error[keep], sink[keep] - clamp_current(clamp, SOURCE_GATES[keep])[:, None]
+    saturated = np.repeat(saturated[keep][:, None], SWEEP_INN.size, axis=1)
+    gate = np.repeat(gate[keep][:, None], SWEEP_INN.size, axis=1)
 
-    def boost_residual(values):
-        height, threshold, scale, knee = values
-        return (height * ramp(error, threshold, scale, knee) - boosted) / top
-
-    boost = optimize.least_squares(boost_residual, [top, 0.025, 0.06, 0.003],
-                                   bounds=([0, -0.2, 1e-3, 1e-3], [10 * top, 0.3, 1.0, 0.05])).x
-    height, boost_threshold, boost_scale, knee = boost
-
-    # Take the offset and transconductance at the balance point
-    # The saturation is fitted apart, so that its weight far from balance cannot move them.
-    crossing_index = np.flatnonzero((sink_off[:-1] > 0) & (sink_off[1:] <= 0))
-    if crossing_index.size != 1:
-        raise RuntimeError("the drive sweep does not cross zero once")
-    k = crossing_index[0]
-    balance = error[k] + sink_off[k] / (sink_off[k] - sink_off[k + 1]) * (error[k + 1] - error[k])
-    offset = -float(balance)
-    near = np.abs(error - balance) <= 0.005
-    transconductance = float(np.polyfit(error[near], sink_off[near], 1)[0])
-    peak = float(np.max(sink_off))
-    lowest = float(np.min(sink_off))
-
-    # Fit the saturation and the lift, boost steered off
-    def amplifier_residual(values):
-        sink, source, lift, threshold, scale = values
-        model = amplifier_current(error + offset, transconductance, sink, source) - lift * ramp(-error, threshold, scale, knee)
-        return (model - sink_off) / peak
-
-    start = [peak, peak / 2, max(-lowest, 1e-7), 0.04, 0.06]
-    amplifier = optimize.least_squares(amplifier_residual, start, bounds=(
-        [peak / 5, peak / 50, 0, -0.2, 1e-3], [peak * 5, peak * 5, 1e-3, 0.3, 1.0])).x
-    sink, source, lift, lift_threshold, lift_scale = amplifier
-
-    # Fit the steering, boost fully and partly detected
-    # The steering pair's tail is the boost itself, so its transfer narrows as the square root
-    # of the boost's share, down to a floor in weak inversion. Errors are weighed in proportion,
-    # since the load step runs in the steering's tail.
-    curves = []
-    for (vout, sink_steer), inn in zip(steer, STEER_INN):
-        share = float(ramp(REFERENCE - inn, boost_threshold, boost_scale, knee))
-        rest = float(amplifier_current(REFERENCE - inn + offset, transconductance, sink, source)
-                     - lift * ramp(inn - REFERENCE, lift_threshold, lift_scale, knee))
-        curves.append((vout, sink_steer, share, rest))
-
-    def steer_residual(values):
-        full, middle, width, floor = values
-        parts = []
-        for vout, sink_steer, share, rest in curves:
-            spread = np.sqrt(floor ** 2 + width ** 2 * share)
-            model = rest + full * share * logistic((middle - vout) / spread)
-            parts.append((model - sink_steer) / (0.2 * np.abs(sink_steer) + 0.3e-6))
-        return np.concatenate(parts)
-
-    boost_current, middle, width, floor = optimize.least_squares(
-        steer_residual, [top, 0.9, 0.09, 0.02], bounds=([0, 0.3, 0.005, 0.002], [10 * top, 1.6, 0.5, 0.2])).x
-
-    fitted = {
-        "transconductance": transconductance, "sink_current": sink, "source_current": source, "offset": offset,
-        "boost_current": boost_current, "boost_threshold": boost_threshold, "boost_scale": boost_scale, "knee": knee,
-        "steer_voltage": middle, "steer_width": width, "steer_floor": floor,
-        "lift_current": lift, "lift_threshold": lift_threshold, "lift_scale": lift_scale,
+    # Estimate the start from the lightest and the heaviest sweep
+    lightest, heaviest = sink[0], sink[-1]
+    source = float(-np.min(lightest))
+    near = np.abs(error[0]) <= 0.01
+    middle = float(np.interp(0.18, error[0][::-1], lightest[::-1]))
+    full = float(np.max(lightest))
+    start = {
+        "transconductance": float(np.polyfit(error[0][near], lightest[near], 1)[0]), "sink_current": source,
+        "source_current": source, "offset": 0.0, "adaptive_growth": max(float(-np.min(heaviest)) / source - 1, 0.1),
+        "adaptive_span": 5e-3, "input_widening": 0.1, "small_boost_current": max(middle - source, 0.1 * source),
+        "small_boost_threshold": 0.03, "small_boost_scale": 0.05, "small_boost_knee": 0.005,
+        "large_boost_current": max(full - middle, source), "large_boost_threshold": 0.2, "large_boost_scale": 0.1,
+        "large_boost_knee": 0.01, "boost_slope": 0.5,
     }
-    errors = {
-        "drive_fit_error_ua": 1e6 * max(np.max(np.abs(amplifier_residual(amplifier))) * peak,
-                                        np.max(np.abs(boost_residual(boost))) * top),
-        "steer_fit_error_pct": 20 * float(np.max(np.abs(steer_residual([boost_current, middle, width, floor])))),
-    }
-    return fitted, errors
+
+    # Tie the output conductance to the gain deck's DC gain at its light load
+    names = list(AMPLIFIER_BOUNDS)
+    light = gain["pass_current"]
+
+    def parameters_of(values):
+        parameters = dict(zip(names, values), gate_rest=gain["gate_rest"])
+        parameters["output_conductance"] = (transconductance_at(parameters, light) / gain["a0"]
+                                            / growth(parameters, light))
+        return parameters
+
+    # Fit every sweep at once
+    def residual(values):
+        return ((sink_current(parameters_of(values), error, saturated, gate) - sink) / source).ravel()
+
+    lower, upper = np.array([AMPLIFIER_BOUNDS[name] for name in names], float).T
+    values = optimize.least_squares(residual, np.clip([start[name] for name in names], lower, upper),
+                                    bounds=(lower, upper), x_scale=upper - lower).x
+    parameters = parameters_of(values)
+    del parameters["gate_rest"]
+    return parameters, {"drive_fit_error_ua": 1e6 * source * float(np.max(np.abs(residual(values))))}
 
 
 def fit_pass(plot, vdd, temp):
     """Fit the pass device's EKV current to its sweep, 30 uA to 5 mA, source-drain over 0.25 V."""
     gates = measure.scale(plot)
     current = measure.vector(plot, "i(voutpass)")
-    drains = np.arange(0.8, 1.5 + 1e-9, 0.1)
-    if current.size != gates.size or current.size % drains.size:
+    if current.size != gates.size or current.size % PASS_DRAINS.size:
         raise RuntimeError("the pass device sweep has an unexpected size")
-    points = current.size // drains.size
-    gate = np.asarray(gates, float).reshape(drains.size, points)
-    drain = np.repeat(drains[:, None], points, axis=1)
-    current = np.asarray(current, float).reshape(drains.size, points)
+    points = current.size // PASS_DRAINS.size
+    gate = np.asarray(gates, float).reshape(PASS_DRAINS.size, points)
+    drain = np.repeat(PASS_DRAINS[:, None], points, axis=1)
+    current = np.asarray(current, float).reshape(PASS_DRAINS.size, points)
     source_gate, source_drain = (vdd - gate).ravel(), (vdd - drain).ravel()
     current = current.ravel()
     keep = (current > 30e-6) & (current < 5e-3) & (source_drain > 0.25)
     if keep.sum() < 20:
         raise RuntimeError("too few pass device points to fit")
-    thermal = BOLTZMANN_OVER_CHARGE * (temp + 273.15)
-
-    def model(values, source_gate, source_drain):
-        specific, threshold, slope, dibl, degradation = values
-        threshold = threshold - dibl * source_drain
-        forward = softplus((source_gate - threshold) / (2 * slope * thermal))
-        reverse = softplus((source_gate - threshold - slope * source_drain) / (2 * slope * thermal))
-        return specific * (forward ** 2 - reverse ** 2) / (1 + degradation * forward)
+    names = ["pass_specific_current", "pass_threshold", "pass_slope", "pass_dibl", "pass_degradation"]
 
     def residual(values):
-        return np.log(model(values, source_gate[keep], source_drain[keep]) / current[keep])
+        total, _ = pass_currents(dict(zip(names, values)), source_gate[keep], source_drain[keep], temp)
+        return np.log(total / current[keep])
 
     values = optimize.least_squares(residual, [2e-3, 0.7, 1.5, 0.05, 0.5],
                                     bounds=([1e-7, -0.5, 0.8, 0, 0], [1, 1.5, 4, 0.5, 10])).x
-    specific, threshold, slope, dibl, degradation = values
-    return ({"pass_specific_current": specific, "pass_threshold": threshold, "pass_slope": slope,
-             "pass_dibl": dibl, "pass_degradation": degradation},
+    return (dict(zip(names, values)),
             {"pass_fit_error_pct": 100 * float(np.max(np.abs(np.expm1(residual(values)))))})
+
+
+def floor_current(plot, vdd, source_gate):
+    """Return the pass device's current at VOUT = 1.2 V and a source-gate voltage, from its sweep."""
+    gates = np.asarray(measure.scale(plot), float)
+    current = np.asarray(measure.vector(plot, "i(voutpass)"), float)
+    points = current.size // PASS_DRAINS.size
+    row = int(np.argmin(np.abs(PASS_DRAINS - PASS_DRAIN)))
+    gate, current = gates[row * points:(row + 1) * points], current[row * points:(row + 1) * points]
+    order = np.argsort(vdd - gate)
+    return float(np.exp(np.interp(source_gate, (vdd - gate)[order], np.log(np.maximum(current[order], 1e-15)))))
 
 
 def fit_delays(plot, vdd):
     """Return the wake-up delay (EN to the gate's release) and the boost's delay to half its step."""
     time = measure.scale(plot)
-    gate = measure.vector(plot, "i(vgate)")
+    sink = measure.vector(plot, "i(vgate)")
     enable = measure.crossing(time, measure.vector(plot, "en"), vdd / 2, rising=True)
-    held = float(np.interp(enable - 10e-9, time, gate))
+    held = -float(np.interp(enable - 10e-9, time, sink))
     if held <= 0:
         raise RuntimeError("the gate is not held before enable")
-    release = measure.crossing(time, gate, 0.1 * held, rising=False, start=enable)
-    sink = -gate
+    release = measure.crossing(time, -sink, 0.1 * held, rising=False, start=enable)
     before = float(np.interp(STEP_TIME - 10e-9, time, sink))
     after = float(sink[-1])
     half = measure.crossing(time, sink, (before + after) / 2, rising=True, start=STEP_TIME)
@@ -275,44 +335,54 @@ def fit(context):
     """Run the gain and drive decks on the transistors and return the model's parameters and the fit's figures."""
     gain_log, gain_folder = transistors(context, "gain", (BENCHES / "model_gain.sp").read_text())
     drive_log, drive_folder = transistors(context, "drive", (BENCHES / "model_drive.sp").read_text())
+    return fit_runs(context, gain_log, gain_folder, drive_log, drive_folder)
+
+
+def fit_runs(context, gain_log, gain_folder, drive_log, drive_folder):
+    """Fit the model to the gain and drive decks' runs and return its parameters and the fit's figures."""
     print(f"model: fitting at {context.corner}", file=sys.stderr)
     gain = fit_gain(gain_folder, gain_log)
     found = kit.values(drive_log)
 
-    # Fit the static drive
-    def sweep(name):
-        plot = measure.read_raw(drive_folder / f"model_drive_{name}.raw")
-        return np.asarray(measure.scale(plot), float), -np.asarray(measure.vector(plot, "i(vgate)"), float)
-
-    drive, drive_errors = fit_amplifier(sweep("off"), sweep("on"), [sweep("steer"), sweep("steer_part")])
-    device, pass_errors = fit_pass(measure.read_raw(drive_folder / "model_drive_pass.raw"), context.vdd, context.temp)
+    # Fit the pass device, the clamp and the amplifier
+    pass_plot = measure.read_raw(drive_folder / "model_drive_pass.raw")
+    device, pass_errors = fit_pass(pass_plot, context.vdd, context.temp)
+    clamp, clamp_errors = fit_clamp(measure.read_raw(drive_folder / "model_drive_clamp.raw"))
+    drive, drive_errors = fit_amplifier(measure.read_raw(drive_folder / "model_drive_amplifier.raw"), device, clamp,
+                                        gain, context.vdd, context.temp)
     wake_delay, boost_delay = fit_delays(measure.read_raw(drive_folder / "model_drive_tran.raw"), context.vdd)
 
     # Split the gate capacitance
     # The gain deck holds VOUT, so its gate sees the Miller capacitor, the amplifier's own
     # output and the pass device's whole gate. The amplifier's own part is lumped into Cc.
-    output_conductance = drive["transconductance"] / gain["a0"]
-    total = output_conductance / (2 * math.pi * gain["p1_hz"])
+    light = gain["pass_current"]
+    light_transconductance = transconductance_at(drive, light)
+    total = light_transconductance / gain["a0"] / (2 * math.pi * gain["p1_hz"])
     gate_total = found["gate_capacitance_pf"] * 1e-12
     gate_drain = found["drain_capacitance_pf"] * 1e-12
 
     parameters = {
         "ratio": found["divider_ratio"], "divider_resistance": found["divider_resistance"],
-        **drive, "output_conductance": output_conductance, "second_pole": gain["p2_hz"],
-        "gate_rest": GATE_REST, "supply_share": gain["supply_share"], "fit_supply": context.vdd,
-        "boost_delay": boost_delay, **device,
-        "miller_capacitance": total - gate_total, "gate_source_capacitance": gate_total - gate_drain,
+        **drive, "second_pole": gain["p2_hz"], "gate_rest": gain["gate_rest"],
+        "supply_share": gain["supply_share"], "fit_supply": context.vdd, **clamp, "boost_delay": boost_delay,
+        **device, "miller_capacitance": total - gate_total, "gate_source_capacitance": gate_total - gate_drain,
         "gate_drain_capacitance": gate_drain, "wake_delay": wake_delay,
     }
     figures = {
-        "offset_mv": drive["offset"] * 1e3, "gm_us": drive["transconductance"] * 1e6,
+        "offset_mv": drive["offset"] * 1e3, "gm_us": light_transconductance * 1e6,
         "a0_db": 20 * math.log10(gain["a0"]), "p1_hz": gain["p1_hz"], "p2_hz": gain["p2_hz"],
-        "cc_pf": (total - gate_total) * 1e12, "unity_khz": drive["transconductance"] / (2 * math.pi * total) / 1e3,
+        "cc_pf": (total - gate_total) * 1e12, "unity_khz": light_transconductance / (2 * math.pi * total) / 1e3,
         "slew_sink_ua": drive["sink_current"] * 1e6, "slew_source_ua": drive["source_current"] * 1e6,
-        "boost_ua": drive["boost_current"] * 1e6, "boost_threshold_mv": drive["boost_threshold"] * 1e3,
-        "boost_delay_us": boost_delay * 1e6, "steer_v": drive["steer_voltage"], "lift_ua": drive["lift_current"] * 1e6,
-        "wake_delay_us": wake_delay * 1e6, "pass_threshold_v": device["pass_threshold"],
-        **drive_errors, **pass_errors,
+        "gm_heavy_us": transconductance_at(drive, FULL_LOAD) * 1e6,
+        "slew_source_heavy_ua": growth(drive, FULL_LOAD) * drive["source_current"] * 1e6,
+        "clamp_ua": clamp["clamp_current"] * 1e6,
+        "clamp_floor_ua": floor_current(pass_plot, context.vdd, clamp["clamp_voltage"]) * 1e6,
+        "small_boost_ua": drive["small_boost_current"] * 1e6,
+        "small_boost_threshold_mv": drive["small_boost_threshold"] * 1e3,
+        "large_boost_ua": drive["large_boost_current"] * 1e6,
+        "large_boost_threshold_mv": drive["large_boost_threshold"] * 1e3,
+        "boost_delay_us": boost_delay * 1e6, "wake_delay_us": wake_delay * 1e6,
+        "pass_threshold_v": device["pass_threshold"], **drive_errors, **clamp_errors, **pass_errors,
     }
     return parameters, figures
 

@@ -10,35 +10,44 @@
 module lias_model(vin, vss, en, vref, vout);
     inout vin, vss, en, vref, vout;
     electrical vin, vss, en, vref, vout;
-    electrical gate, error, boost_first, boost_second, lift_first, lift_second, enable;
+    electrical gate, error, small_boost, large_boost, enable;
 
     // Divider
     parameter real ratio = 0.75 from (0:1);
     parameter real divider_resistance = 7.3e5 from (0:inf);
 
-    // Amplifier
+    // Amplifier at light load
     parameter real transconductance = 11e-6 from (0:inf);
-    parameter real output_conductance = 3.1e-8 from (0:inf);
+    parameter real output_conductance = 3.4e-8 from (0:inf);
     parameter real offset = 0.0;
-    parameter real sink_current = 0.9e-6 from (0:inf);
-    parameter real source_current = 0.9e-6 from (0:inf);
-    parameter real second_pole = 2e7 from (0:inf);
-    parameter real gate_rest = 0.85;
+    parameter real sink_current = 1e-6 from (0:inf);
+    parameter real source_current = 1e-6 from (0:inf);
+    parameter real second_pole = 2e6 from (0:inf);
+    parameter real gate_rest = 1.0;
     parameter real supply_share = 0.0;
     parameter real fit_supply = 1.8;
 
-    // Boost and lift
-    parameter real boost_current = 50e-6 from [0:inf);
-    parameter real boost_threshold = 0.025;
-    parameter real boost_scale = 0.06 from (0:inf);
-    parameter real boost_delay = 0.25e-6 from (0:inf);
-    parameter real steer_voltage = 0.92;
-    parameter real steer_width = 0.09 from (0:inf);
-    parameter real steer_floor = 0.02 from (0:inf);
-    parameter real lift_current = 9e-6 from [0:inf);
-    parameter real lift_threshold = 0.04;
-    parameter real lift_scale = 0.06 from (0:inf);
-    parameter real knee = 0.003 from (0:inf);
+    // Load-adaptive bias
+    parameter real adaptive_growth = 1.8 from [0:inf);
+    parameter real adaptive_span = 6e-3 from (0:inf);
+    parameter real input_widening = 0.1 from [0:inf);
+
+    // Gate clamp
+    parameter real clamp_current = 9e-6 from [0:inf);
+    parameter real clamp_voltage = 0.5;
+    parameter real clamp_width = 0.003 from (0:inf);
+
+    // Boost
+    parameter real small_boost_current = 2e-6 from [0:inf);
+    parameter real small_boost_threshold = 0.04;
+    parameter real small_boost_scale = 0.06 from (0:inf);
+    parameter real small_boost_knee = 0.004 from (0:inf);
+    parameter real large_boost_current = 22e-6 from [0:inf);
+    parameter real large_boost_threshold = 0.23;
+    parameter real large_boost_scale = 0.12 from (0:inf);
+    parameter real large_boost_knee = 0.013 from (0:inf);
+    parameter real boost_slope = 0.7;
+    parameter real boost_delay = 40e-9 from (0:inf);
 
     // Pass device
     parameter real pass_specific_current = 1e-3 from (0:inf);
@@ -66,12 +75,23 @@ module lias_model(vin, vss, en, vref, vout);
         end
     endfunction
 
-    real supply, feedback, drive, amplifier, bias, boost, lift, steer, spread, lag, pull, sinking;
-    real source_gate, source_drain, threshold, forward, reverse, thermal;
+    // Detector shape, zero below threshold, rising with a rounded knee and saturating at 1
+    analog function real ramp;
+        input x, threshold, scale, knee;
+        real x, threshold, scale, knee;
+        begin
+            ramp = tanh(knee * softplus((x - threshold) / knee) / scale);
+        end
+    endfunction
+
+    real supply, feedback, bias, thermal, source_gate, source_drain, threshold, forward, reverse, saturated;
+    real growth, gain, drive, amplifier, clamp, modulation, boost, pull, sinking;
 
     analog begin
         supply = V(vin, vss);
         thermal = $vt;
+        source_gate = V(vin, gate);
+        source_drain = V(vin, vout);
 
         // Divide the output
         feedback = ratio * V(vout, vss);
@@ -87,45 +107,57 @@ module lias_model(vin, vss, en, vref, vout);
         I(error, vss) <+ V(error, vss) - (V(vref, vss) - feedback);
         I(error, vss) <+ ddt(V(error, vss) / (`M_TWO_PI * second_pole));
 
+        // Find the pass device's saturated current
+        // EKV interpolation from weak to strong inversion, with the threshold lowered by the
+        // source-drain voltage and the mobility degraded by the forward inversion.
+        threshold = pass_threshold - pass_dibl * source_drain;
+        forward = softplus((source_gate - threshold) / (2 * pass_slope * thermal));
+        reverse = softplus((source_gate - threshold - pass_slope * source_drain) / (2 * pass_slope * thermal));
+        saturated = pass_specific_current * forward * forward / (1 + pass_degradation * forward);
+
+        // Grow the bias with the pass current
+        // The sense stack sees the pass device's source and gate but not its drain, so the bias
+        // follows the saturated current. The growth saturates where the sense current is capped,
+        // and the input pair widens its input range as it leaves weak inversion.
+        growth = 1 + adaptive_growth * tanh(saturated / adaptive_span);
+        gain = transconductance * growth / (1 + input_widening * (growth - 1));
+
         // Saturate the transconductance at the slew currents
-        drive = transconductance * (V(error, vss) + offset);
+        drive = gain * (V(error, vss) + offset);
         if (drive > 0)
-            amplifier = sink_current * tanh(drive / sink_current);
+            amplifier = growth * sink_current * tanh(drive / (growth * sink_current));
         else
-            amplifier = source_current * tanh(drive / source_current);
+            amplifier = growth * source_current * tanh(drive / (growth * source_current));
 
-        // Detect the boost and the lift through their slow mirror
-        // Each ramps up from its threshold with a rounded knee and saturates at its current.
-        // Two equal lags reach half of a step after 1.678 time constants, which boost_delay sets.
-        lag = boost_delay / 1.678;
-        I(boost_first, vss) <+ V(boost_first, vss)
-            - tanh(knee * softplus((V(error, vss) - boost_threshold) / knee) / boost_scale);
-        I(boost_first, vss) <+ ddt(lag * V(boost_first, vss));
-        I(boost_second, vss) <+ V(boost_second, vss) - V(boost_first, vss);
-        I(boost_second, vss) <+ ddt(lag * V(boost_second, vss));
-        I(lift_first, vss) <+ V(lift_first, vss)
-            - tanh(knee * softplus((-V(error, vss) - lift_threshold) / knee) / lift_scale);
-        I(lift_first, vss) <+ ddt(lag * V(lift_first, vss));
-        I(lift_second, vss) <+ V(lift_second, vss) - V(lift_first, vss);
-        I(lift_second, vss) <+ ddt(lag * V(lift_second, vss));
+        // Clamp the gate while the pass current is under its floor
+        clamp = clamp_current * 0.5 * (1 + tanh((clamp_voltage - source_gate) / (2 * clamp_width)));
 
-        // Steer the boost away as VOUT nears its level
-        // The steering pair's tail is the boost, so its transfer narrows as the square root of
-        // the boost's share, down to a floor in weak inversion.
-        spread = sqrt(steer_floor * steer_floor + steer_width * steer_width * max(V(boost_second, vss), 0));
-        steer = 0.5 * (1 + tanh((steer_voltage - V(vout, vss)) / (2 * spread)));
-        boost = boost_current * V(boost_second, vss) * steer;
-        lift = lift_current * V(lift_second, vss);
+        // Detect the two boost stages through a lag each
+        I(small_boost, vss) <+ V(small_boost, vss)
+            - ramp(V(error, vss), small_boost_threshold, small_boost_scale, small_boost_knee);
+        I(small_boost, vss) <+ ddt(boost_delay / ln(2.0) * V(small_boost, vss));
+        I(large_boost, vss) <+ V(large_boost, vss)
+            - ramp(V(error, vss), large_boost_threshold, large_boost_scale, large_boost_knee);
+        I(large_boost, vss) <+ ddt(boost_delay / ln(2.0) * V(large_boost, vss));
+
+        // Scale the boost with the gate voltage
+        // The boost mirrors are short, so their current grows steeply with their drain, the gate.
+        // The factor is floored softly at zero, so it never turns negative far below ground.
+        modulation = 0.01 * softplus((1 + boost_slope * (V(gate, vss) - gate_rest)) / 0.01);
+        boost = (small_boost_current * V(small_boost, vss) + large_boost_current * V(large_boost, vss))
+            * modulation;
 
         // Drive the gate, softened at the rail it drives toward
         // A sink fades at VSS and a source at VIN. Each turns round beyond its rail, so the gate
         // is pulled back from either side and the operating point has no false solution there.
-        pull = amplifier + boost;
+        pull = amplifier + clamp + boost;
         sinking = 0.5 * (1 + tanh(pull / 1e-8));
         I(gate, vss) <+ bias * pull
             * (sinking * tanh(V(gate, vss) / rail_width) + (1 - sinking) * tanh(V(vin, gate) / rail_width));
-        I(vin, gate) <+ bias * lift * tanh(V(vin, gate) / rail_width);
-        I(gate, vss) <+ bias * output_conductance
+
+        // Leak through the output conductance
+        // It grows with the branch currents, so the balance point moves with the load.
+        I(gate, vss) <+ bias * output_conductance * growth
             * (V(gate, vss) - gate_rest - supply_share * (supply - fit_supply));
 
         // Hold the gate at VIN until the bias is present
@@ -136,13 +168,6 @@ module lias_model(vin, vss, en, vref, vout);
         I(vin, gate) <+ ddt(gate_source_capacitance * V(vin, gate));
 
         // Conduct through the pass device
-        // EKV interpolation from weak to strong inversion, with the threshold lowered by the
-        // source-drain voltage and the mobility degraded by the forward inversion.
-        source_gate = V(vin, gate);
-        source_drain = V(vin, vout);
-        threshold = pass_threshold - pass_dibl * source_drain;
-        forward = softplus((source_gate - threshold) / (2 * pass_slope * thermal));
-        reverse = softplus((source_gate - threshold - pass_slope * source_drain) / (2 * pass_slope * thermal));
         I(vin, vout) <+ pass_specific_current * (forward * forward - reverse * reverse)
             / (1 + pass_degradation * forward);
     end

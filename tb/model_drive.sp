@@ -9,13 +9,15 @@ VEN ENSOURCE 0 dc {vdd} PWL(0 0 1u 0 1.01u {vdd})
 REN ENSOURCE EN 1k
 VINP INP 0 0.9
 
-* Amplifier with its gate held at 0.85 V
-* INN steps 0.15 V low at 4 us in the transient, with VOUT at 0.6 V.
+* Amplifier with its gate held below VIN
+* VGATE sets the source-gate voltage that the sense stack and the clamp replica see, so each
+* sweep reads the amplifier at one pass current. It runs from VIN to GATE, so i(vgate) is the
+* current that the amplifier sinks. INN steps 0.5 V low at 4 us in the transient.
 Xreference VIN 0 EN IBOUT IBPG lias_reference
 VIB IBOUT IB 0
 Xamplifier VIN 0 EN IB INP INN GATE VOUT lias_amplifier
-VGATE GATE 0 0.85
-VINN INN 0 dc 0.9 PWL(0 0.9 4u 0.9 4.01u 0.75)
+VGATE VIN GATE 0.8
+VINN INN 0 dc 0.9 PWL(0 0.9 4u 0.9 4.01u 0.4)
 VOUT VOUT 0 1.2
 RPG IBPG 0 100k
 
@@ -44,22 +46,15 @@ let gate_capacitance_pf = imag(-i(vgatepass))/(2*pi*1meg)*1e12
 let drain_capacitance_pf = imag(i(voutpass))/(2*pi*1meg)*1e12
 print gate_capacitance_pf drain_capacitance_pf
 
-* Gate current against INN, boost steered off and on
+* Gate current against INN, from deep boost to full source, at each source-gate voltage
 echo "model_drive: amplifier sweeps"
-alter VOUT dc = 1.3
-dc VINN 0.6 1.2 0.002
-write model_drive_off.raw i(vgate)
-alter VOUT dc = 0.6
-dc VINN 0.6 1.2 0.002
-write model_drive_on.raw i(vgate)
+dc VINN 0.25 1.25 0.01 VGATE 0.5 1.5 0.1
+write model_drive_amplifier.raw i(vgate)
 
-* Gate current against VOUT, boost fully and partly detected
-alter VINN dc = 0.75
-dc VOUT 0.5 1.35 0.01
-write model_drive_steer.raw i(vgate)
-alter VINN dc = 0.86
-dc VOUT 0.5 1.35 0.01
-write model_drive_steer_part.raw i(vgate)
+* Gate current against the source-gate voltage through the clamp, INN at VREF
+echo "model_drive: clamp sweep"
+dc VGATE 0.2 1.1 0.005
+write model_drive_clamp.raw i(vgate)
 
 * Pass device current against gate and drain
 echo "model_drive: pass device sweep"

@@ -7,14 +7,15 @@ VIN VIN 0 {vdd}
 REN VIN EN 1k
 VINP INP 0 0.9
 
-* Open amplifier, held at a gate of 0.85 V by a slow servo on INN
-* The servo integrates the gate error on CSERVO for the operating point and is open for ac.
+* Open amplifier, held at 0.1 mA of pass current by a slow servo on INN
+* The servo integrates the pass current's excess on CSERVO for the operating point and is open
+* for ac. At 0.1 mA the load-adaptive bias has barely started, so the gain is the light-load one.
 Xreference VIN 0 EN IB IBPG lias_reference
 Xamplifier VIN 0 EN IB INP INN GATE VOUT lias_amplifier
 Xpass VIN GATE VOUT lias_pass
 VOUT VOUT 0 1.2
-GSERVO SERVO 0 GATE TARGET 1m
-VTARGET TARGET 0 0.85
+FSERVO 0 SERVO VOUT 1
+ISERVO SERVO 0 0.1m
 CSERVO SERVO 0 1
 RSERVO SERVO 0 1T
 BINN INN 0 V=0.9+v(SERVO)+v(TEST)
@@ -22,11 +23,13 @@ VTEST TEST 0 dc 0 ac 1
 RPG IBPG 0 100k
 
 .control
-* Offset at the gate's rest voltage
+* Offset and gate at the light-load operating point
 echo "model_gain: operating point"
 op
 let offset_mv = (v(inn) - 0.9)*1000
-print offset_mv
+let gate_rest = v(gate)
+let pass_current_ma = i(vout)*1000
+print offset_mv gate_rest pass_current_ma
 
 * Gain from INN, then from VIN
 echo "model_gain: ac sweeps"

@@ -9,14 +9,16 @@ from scipy import optimize, signal
 from lias import kit, measure, model
 
 # Set known parameters
-# Boost and lift are off, so the loop is linear about its operating point. The output
-# conductance leaves the loop a gain near 100, so that its DC error shows well above 0.1 mV.
+# Boost and clamp are off, so the loop is linear about its operating point. The adaptive bias
+# is on, so the gate current also depends on the source-gate and source-drain voltages. The
+# output conductance leaves the loop a gain near 100, so that its DC error shows well above 0.1 mV.
 PARAMETERS = {
     "ratio": 0.75, "divider_resistance": 2.4e5,
     "transconductance": 10e-6, "output_conductance": 1e-7, "offset": 1e-3,
     "sink_current": 2e-6, "source_current": 2e-6, "second_pole": 2e7,
     "gate_rest": 0.6, "supply_share": 0.05, "fit_supply": 1.7,
-    "boost_current": 0.0, "lift_current": 0.0,
+    "adaptive_growth": 1.5, "adaptive_span": 4e-3, "input_widening": 0.1,
+    "clamp_current": 0.0, "small_boost_current": 0.0, "large_boost_current": 0.0,
     "pass_specific_current": 3.7e-3, "pass_threshold": 0.97, "pass_slope": 2.07,
     "pass_dibl": 0.05, "pass_degradation": 0.88,
     "miller_capacitance": 10e-12, "gate_source_capacitance": 0.3e-12, "gate_drain_capacitance": 0.1e-12,
@@ -52,29 +54,38 @@ def softplus(value):
     return np.logaddexp(0.0, value)
 
 
-def pass_current(parameters, source_gate, source_drain):
-    """Pass device current from VIN to VOUT, as the model's EKV expression."""
+def pass_currents(parameters, source_gate, source_drain):
+    """Pass device current from VIN to VOUT and its saturated current, as the model's EKV expression."""
     slope = parameters["pass_slope"]
     threshold = parameters["pass_threshold"] - parameters["pass_dibl"] * source_drain
     forward = softplus((source_gate - threshold) / (2 * slope * THERMAL))
     reverse = softplus((source_gate - threshold - slope * source_drain) / (2 * slope * THERMAL))
-    return parameters["pass_specific_current"] * (forward ** 2 - reverse ** 2) / (1 + parameters["pass_degradation"] * forward)
+    degradation = 1 + parameters["pass_degradation"] * forward
+    specific = parameters["pass_specific_current"]
+    return specific * (forward ** 2 - reverse ** 2) / degradation, specific * forward ** 2 / degradation
+
+
+def pass_current(parameters, source_gate, source_drain):
+    return pass_currents(parameters, source_gate, source_drain)[0]
 
 
 def bias(enable=SUPPLY):
     return 0.5 * (1 + np.tanh((enable - 0.5 * SUPPLY) / (0.05 * SUPPLY)))
 
 
-def gate_current(parameters, gate, error):
+def gate_current(parameters, gate, error, vout):
     """Current leaving the gate node into the amplifier, its output conductance and the hold, at rest."""
-    drive = parameters["transconductance"] * (error + parameters["offset"])
-    limit = parameters["sink_current"] if drive > 0 else parameters["source_current"]
+    _, saturated = pass_currents(parameters, SUPPLY - gate, SUPPLY - vout)
+    growth = 1 + parameters["adaptive_growth"] * np.tanh(saturated / parameters["adaptive_span"])
+    gain = parameters["transconductance"] * growth / (1 + parameters["input_widening"] * (growth - 1))
+    drive = gain * (error + parameters["offset"])
+    limit = growth * (parameters["sink_current"] if drive > 0 else parameters["source_current"])
     pull = limit * np.tanh(drive / limit)
     sinking = 0.5 * (1 + np.tanh(pull / 1e-8))
     amplifier = pull * (sinking * np.tanh(gate / parameters["rail_width"])
                         + (1 - sinking) * np.tanh((SUPPLY - gate) / parameters["rail_width"]))
     rest = parameters["gate_rest"] + parameters["supply_share"] * (SUPPLY - parameters["fit_supply"])
-    conductance = parameters["output_conductance"] * (gate - rest)
+    conductance = parameters["output_conductance"] * growth * (gate - rest)
     hold = (1 - bias()) * parameters["hold_conductance"] * (gate - SUPPLY)
     return bias() * (amplifier + conductance) + hold
 
@@ -86,7 +97,7 @@ def operating_point(parameters):
         vout, gate = values
         error = REFERENCE - parameters["ratio"] * vout
         output = pass_current(parameters, SUPPLY - gate, SUPPLY - vout) - LOAD - vout / parameters["divider_resistance"]
-        return [output * 1e3, gate_current(parameters, gate, error) * 1e6]
+        return [output * 1e3, gate_current(parameters, gate, error, vout) * 1e6]
 
     solution = optimize.least_squares(residual, [REFERENCE / parameters["ratio"], 0.8], xtol=1e-15, ftol=1e-15, gtol=1e-15)
     if not solution.success or np.max(np.abs(solution.fun)) > 1e-9:
@@ -106,8 +117,9 @@ def step_system(parameters, vout, gate):
     lag = 1 / (2 * np.pi * parameters["second_pole"])
 
     # Differentiate the static currents
-    by_gate = derivative(lambda value: gate_current(parameters, value, error), gate)
-    by_error = derivative(lambda value: gate_current(parameters, gate, value), error)
+    by_gate = derivative(lambda value: gate_current(parameters, value, error, vout), gate)
+    by_output = derivative(lambda value: gate_current(parameters, gate, error, value), vout)
+    by_error = derivative(lambda value: gate_current(parameters, gate, value, vout), error)
     pass_gm = derivative(lambda value: pass_current(parameters, value, SUPPLY - vout), SUPPLY - gate)
     pass_gds = derivative(lambda value: pass_current(parameters, SUPPLY - gate, value), SUPPLY - vout)
 
@@ -115,12 +127,12 @@ def step_system(parameters, vout, gate):
     mass = np.array([[source + miller, -miller, 0.0],
                      [-miller, LOAD_CAPACITANCE + miller, 0.0],
                      [0.0, 0.0, lag]])
-    drive = np.array([[-by_gate, 0.0, -by_error],
+    drive = np.array([[-by_gate, -by_output, -by_error],
                       [-pass_gm, -(pass_gds + 1 / parameters["divider_resistance"]), 0.0],
                       [0.0, -parameters["ratio"], -1.0]])
     load = np.array([[0.0], [-1.0], [0.0]])
     inverse = np.linalg.inv(mass)
-    print(f"linearised: a_g {by_gate:.4g} S, a_e {by_error:.4g} S, pass gm {pass_gm * 1e3:.4g} mS, "
+    print(f"linearised: a_g {by_gate:.4g} S, a_v {by_output:.4g} S, a_e {by_error:.4g} S, pass gm {pass_gm * 1e3:.4g} mS, "
           f"pass gds {pass_gds * 1e6:.4g} uS")
     return signal.StateSpace(inverse @ drive, inverse @ load, np.array([[0.0, 1.0, 0.0]]), np.zeros((1, 1)))
 
@@ -207,8 +219,10 @@ def test_load_step_matches_linear_response(run):
 
     The states are the gate g, VOUT v and the lagged error x, all as deviations. With
     Cm = miller + gate-drain and Cgs the gate-source capacitance, the gate node obeys
-        (Cgs + Cm) g' - Cm v' = -a_g g - a_e x,
-    where a_g and a_e are the central differences of the gate current by the gate and by the error.
+        (Cgs + Cm) g' - Cm v' = -a_g g - a_v v - a_e x,
+    where a_g, a_v and a_e are the central differences of the gate current by the gate, by VOUT
+    and by the error. VOUT enters through the adaptive bias, whose saturated pass current has
+    its threshold lowered by the source-drain voltage.
     The output node obeys
         (CL + Cm) v' - Cm g' = -gm_p g - (g_ds + 1/R) v - i,
     with gm_p and g_ds the central differences of the EKV pass current by the source-gate and
