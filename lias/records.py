@@ -1,11 +1,13 @@
 """Long records on the model"""
 
+import argparse
 import math
 import re
 import subprocess
 import sys
 import textwrap
 import traceback
+from concurrent.futures import ThreadPoolExecutor
 
 import matplotlib
 import numpy as np
@@ -13,7 +15,7 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from . import kit, measure, model
+from . import hand, kit, measure, model
 
 DOC = kit.ROOT / "doc"
 DOCUMENT = DOC / "records.rst"
@@ -258,10 +260,10 @@ def train_figures(time, vout, edges, stop):
 
 # Run record
 
-def revision():
+def revision(sources=SOURCES):
     """Return the commit the run started from, and the sources that differ from it."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=kit.ROOT, capture_output=True, text=True)
-    status = subprocess.run(["git", "status", "--porcelain", "--", *SOURCES], cwd=kit.ROOT, capture_output=True, text=True)
+    status = subprocess.run(["git", "status", "--porcelain", "--", *sources], cwd=kit.ROOT, capture_output=True, text=True)
     if head.returncode != 0 or status.returncode != 0:
         return "an unknown commit", []
     return head.stdout.strip(), [line[3:] for line in status.stdout.splitlines()]
@@ -343,14 +345,17 @@ def table(header, rows, widths=None):
 
 
 FIT_NAMES = {
-    "offset_mv": ("Input offset", "mV"), "gm_us": ("Transconductance", "uS"), "a0_db": ("DC gain", "dB"),
+    "offset_mv": ("Input offset", "mV"), "gm_us": ("Transconductance at 0.1 mA", "uS"), "a0_db": ("DC gain", "dB"),
     "p1_hz": ("First pole", "Hz"), "p2_hz": ("Second pole", "Hz"), "cc_pf": ("Miller capacitance", "pF"),
-    "unity_khz": ("Amplifier unity frequency", "kHz"), "slew_sink_ua": ("Sink slew current", "uA"),
-    "slew_source_ua": ("Source slew current", "uA"), "boost_ua": ("Boost current", "uA"),
-    "boost_threshold_mv": ("Boost threshold", "mV"), "boost_delay_us": ("Boost delay", "us"),
-    "steer_v": ("Steering voltage", "V"), "lift_ua": ("Lift current", "uA"), "wake_delay_us": ("Wake-up delay", "us"),
-    "pass_threshold_v": ("Pass device threshold", "V"), "drive_fit_error_ua": ("Drive fit error", "uA"),
-    "steer_fit_error_pct": ("Steering fit error", "%"), "pass_fit_error_pct": ("Pass device fit error", "%"),
+    "unity_khz": ("Amplifier unity frequency", "kHz"), "slew_sink_ua": ("Sink slew current at light load", "uA"),
+    "slew_source_ua": ("Source slew current at light load", "uA"), "gm_heavy_us": ("Transconductance at 2 mA", "uS"),
+    "slew_source_heavy_ua": ("Source slew current at 2 mA", "uA"), "clamp_ua": ("Gate clamp current", "uA"),
+    "clamp_floor_ua": ("Pass current at the clamp's midpoint", "uA"), "small_boost_ua": ("Small boost current", "uA"),
+    "small_boost_threshold_mv": ("Small boost threshold", "mV"), "large_boost_ua": ("Large boost current", "uA"),
+    "large_boost_threshold_mv": ("Large boost threshold", "mV"), "boost_delay_us": ("Boost delay", "us"),
+    "wake_delay_us": ("Wake-up delay", "us"), "pass_threshold_v": ("Pass device threshold", "V"),
+    "drive_fit_error_ua": ("Drive fit error", "uA"), "clamp_fit_error_ua": ("Clamp fit error", "uA"),
+    "pass_fit_error_pct": ("Pass device fit error", "%"),
 }
 
 
@@ -504,7 +509,320 @@ def draw(results, run):
     plt.close(figure)
 
 
+# Adaptive bias loop
+
+BIAS_DECK = kit.ROOT / "tb" / "bias_loop.sp"
+BIAS_RAW = "bias_loop.raw"
+BIAS_PLOT = DOC / "bias_loop.png"
+BIAS_FOLDER = FOLDER / "bias"
+BIAS_COMMAND = f"{COMMAND} bias"
+BIAS_SOURCES = ("cells", "tb/bias_loop.sp", "tb/environment.spice", "tb/cells.spice", "lias/records.py",
+                "lias/hand.py", "lias/kit.py", "lias/measure.py")
+BIAS_WORKERS = 3
+
+# Level ends and judgement
+# The floor is a thousandth of the fixed tail. It judges the levels whose tail barely moves,
+# where a share of the step would be a share of almost nothing.
+BIAS_WINDOW = 5e-6
+BIAS_BAND = 1e-3
+RIPPLE_SHARE = 0.1
+RIPPLE_FLOOR = 1e-9
+SHORTEST_LEVEL = 2 * BIAS_WINDOW
+
+# Section markers in the records
+BIAS_BEGIN = ".. Adaptive bias loop record begins"
+BIAS_END = ".. Adaptive bias loop record ends"
+
+
+def say(message):
+    """Print one progress line in a single write, so that lines from the corners' threads do not mix."""
+    sys.stdout.write(f"records: bias {message}\n")
+    sys.stdout.flush()
+
+
+def load_levels(time, load, shortest=SHORTEST_LEVEL):
+    """Return the stretches where the load holds still, as (start, stop, load), in time order."""
+    time = np.asarray(time, float)
+    load = np.asarray(load, float)
+    still = np.abs(np.diff(load)) <= 1e-6 * max(float(np.abs(load).max()), 1e-12)
+
+    # Gather runs of still intervals
+    levels = []
+    index = 0
+    while index < still.size:
+        if not still[index]:
+            index += 1
+            continue
+        first = index
+        while index < still.size and still[index]:
+            index += 1
+        start, stop = float(time[first]), float(time[index])
+        if stop - start >= shortest:
+            levels.append((start, stop, float(load[first])))
+    return levels
+
+
+def ring_down(time, signal, edge, stop, window=BIAS_WINDOW, share=RIPPLE_SHARE, floor=RIPPLE_FLOOR):
+    """Judge whether a signal settles after an edge, from its ripple at the end against its step.
+
+    The step is the mean over the last window before stop less the mean over
+    the window before the edge. The ripple is the peak-to-peak over the last
+    window. The signal rings down when the ripple is at most share of the
+    step, or at most floor.
+    """
+    before = measure.mean_between(time, signal, edge - window, edge)
+    after = measure.mean_between(time, signal, stop - window, stop)
+    low, high = measure.extremes_between(time, signal, stop - window, stop)
+    step, ripple = after - before, high - low
+    return {"before": before, "after": after, "step": step, "ripple": ripple,
+            "rings_down": bool(ripple <= max(share * abs(step), floor))}
+
+
+def bias_figures(plot):
+    """Measure every load step of the bias loop deck's raw plot."""
+    time = np.asarray(measure.scale(plot), float)
+    load = np.asarray(measure.vector(plot, "iload"), float)
+    vout = np.asarray(measure.vector(plot, "vout"), float)
+    adaptive = np.asarray(measure.vector(plot, "tail_adaptive"), float)
+    fixed = np.asarray(measure.vector(plot, "tail_fixed"), float)
+    levels = load_levels(time, load)
+    if len(levels) < 2:
+        raise Failure(f"the load profile has {len(levels)} level of {SHORTEST_LEVEL * 1e6:g} us or more, not two")
+
+    # Judge each step against the level before
+    steps = []
+    for (_, edge, before), (_, stop, after) in zip(levels, levels[1:]):
+        judged = ring_down(time, adaptive, edge, stop)
+        final = measure.mean_between(time, vout, stop - BIAS_WINDOW, stop)
+        keep = time <= stop
+        settling = measure.settling_time(time[keep], vout[keep], final, BIAS_BAND, start=edge)
+        fixed_low, fixed_high = measure.extremes_between(time, fixed, stop - BIAS_WINDOW, stop)
+        steps.append({"edge": edge, "stop": stop, "load_before": before, "load_after": after, "vout": final,
+                      "settling": settling, "fixed_low": fixed_low, "fixed_high": fixed_high, **judged})
+    return steps
+
+
+def bias_corner(corner):
+    """Run the bias loop deck at a corner in its own folder and measure its raw file."""
+    folder = BIAS_FOLDER / corner
+
+    # Remove an earlier run's raw file
+    # A failed run would otherwise be measured on the waveforms of the one before.
+    (folder / BIAS_RAW).unlink(missing_ok=True)
+    say(f"{corner}: running {BIAS_DECK.name} in {folder}")
+    hand.run(BIAS_DECK, corner, folder=folder)
+    return read_bias(folder)
+
+
+def read_bias(folder):
+    """Return the raw plot of a bias loop run folder and the figures measured on it."""
+    path = folder / BIAS_RAW
+    if not path.is_file():
+        raise Failure(f"{path} is missing")
+    plot = measure.read_raw(path)
+    return plot, bias_figures(plot)
+
+
+def run_bias():
+    """Run the bias loop deck at every corner, three at a time, and return results by corner."""
+    def attempt(corner):
+        try:
+            plot, steps = bias_corner(corner)
+        except (Failure, RuntimeError, ValueError, KeyError, OSError) as error:
+            message = f"bias loop at {corner} failed: {error}"
+            say(f"{corner}: {message}")
+            return {"corner": corner, "failure": message}
+        for step in steps:
+            say(f"{corner}: {step['load_before'] * 1e3:g} to {step['load_after'] * 1e3:g} mA, "
+                f"VOUT settles in {step['settling'] * 1e6:.2f} us, tail ripple {step['ripple'] * 1e12:.3g} pA "
+                f"on a step of {step['step'] * 1e9:.3g} nA, "
+                f"{'rings down' if step['rings_down'] else 'does not ring down'}")
+        return {"corner": corner, "plot": plot, "steps": steps}
+
+    with ThreadPoolExecutor(max_workers=BIAS_WORKERS) as pool:
+        return list(pool.map(attempt, CORNERS))
+
+
+def bias_document(results, run):
+    """Return the bias loop section of the records, between its markers."""
+    head, changed = run["revision"]
+    source = f"commit {head}" + (f" with uncommitted changes in {', '.join(changed)}" if changed else "")
+    parts = [BIAS_BEGIN + "\n", heading("Adaptive bias loop"), paragraph("""
+        The amplifier's input pair takes a fixed tail of 1 uA from XNT and an adaptive tail that
+        grows with the load. A stack of four pass-device fingers in series, XSN_1 to XSN_4, with its
+        gates on GATE, carries a small share of the pass current into node SENSE. XSS subtracts
+        0.5 uA from it, and the excess flows in the diode XSD_1 to XSD_4, whose quarter XTA_1
+        mirrors into the tail and XFA_1 into the folding sources. The bias therefore closes
+        a loop of its own from GATE through SENSE and the tail and back through the amplifier to
+        GATE. This record shows whether that loop settles after a load step or oscillates."""),
+        paragraph(f"""
+        Unlike the records above, this one runs the transistors of the schematic cells, not the
+        model, and none of its figures comes from an extracted layout. ``{BIAS_COMMAND}`` runs it
+        alone and ``make records`` runs it after the model's records. The run that wrote it started
+        from {source}, with {run['ngspice']}.""")]
+
+    # Describe the bench and the judgement
+    parts += [heading("Bench", "~"), paragraph("""
+        The deck tb/bias_loop.sp runs the whole regulator on the environment of the other benches
+        (tb/environment.spice), with EN rising at 1 us, VREF 0.9 V through 10 kOhm, 1 nF and the load
+        sink. The load holds 0.1 mA for 30 us, then steps from 0.1 to 0.15 mA and back, from 0.5 to
+        0.6 mA and back, from 2 to 1.8 mA and back, and from 0.1 to 2 mA and back, with steps up to
+        0.5 and 2 mA between the groups. Every edge takes 1 us and every level holds 30 us after it.
+        The transient takes steps of at most 20 ns. The deck writes VOUT, GATE, the load, the
+        adaptive tail and the fixed tail to bias_loop.raw. The adaptive tail is the drain current of
+        XTA_1, the fixed tail the drain current of XNT, both read as ngspice's
+        device vectors such as ``@m.xdut.xamplifier.xta_1.msky130_fd_pr__nfet_01v8[id]``."""),
+        paragraph(f"""
+        Each step is judged on the adaptive tail, which you can read as the bias loop's own state.
+        Its step is its mean over the last {BIAS_WINDOW * 1e6:g} us of the new level less its mean
+        over the last {BIAS_WINDOW * 1e6:g} us of the level before. Its ripple is its peak-to-peak
+        over the last {BIAS_WINDOW * 1e6:g} us of the new level. The loop rings down at a step when
+        that ripple is at most {RIPPLE_SHARE:.0%} of the tail's step, or at most
+        {RIPPLE_FLOOR * 1e9:g} nA, a thousandth of the fixed tail, where the tail barely moves. A
+        loop that oscillated on its own would keep a ripple of the order of its step to the end of
+        every level. VOUT settles when it last enters a band of {BIAS_BAND * 1e3:g} mV about its
+        mean over the same last {BIAS_WINDOW * 1e6:g} us, and its settling time counts from the
+        start of the edge.""")]
+
+    # Sum up the corners
+    parts.append(heading("Results", "~"))
+    rows = []
+    for result in results:
+        process, vdd, temp = (kit.CORNERS[result["corner"]][key] for key in ("process", "vdd", "temp"))
+        if "steps" not in result:
+            rows.append([result["corner"], process, f"{vdd:g} V", f"{temp:g} C", *["failed"] * 4])
+            continue
+        steps = result["steps"]
+        worst = max(steps, key=lambda step: step["ripple"] / max(abs(step["step"]), RIPPLE_FLOOR))
+        rings = sum(step["rings_down"] for step in steps)
+        rows.append([result["corner"], process, f"{vdd:g} V", f"{temp:g} C",
+                     f"{min(step['fixed_low'] for step in steps) * 1e6:.4f} to "
+                     f"{max(step['fixed_high'] for step in steps) * 1e6:.4f}",
+                     f"{max(step['settling'] for step in steps) * 1e6:.2f}",
+                     f"{worst['ripple'] * 1e12:.3g} pA on {abs(worst['step']) * 1e9:.3g} nA",
+                     f"{rings} of {len(steps)}"])
+    parts += [paragraph(f"""
+        The first table gives each corner's conditions, the fixed tail over the last
+        {BIAS_WINDOW * 1e6:g} us of every level, the longest VOUT settling, the tail ripple at the
+        step where it is largest against its step, and the number of steps that ring down."""),
+        table(["Corner", "Process", "Supply", "Temperature", "Fixed tail (uA)", "Longest settling (us)",
+               "Largest ripple on its step", "Steps that ring down"], rows)]
+
+    # Tabulate every step at each corner
+    for result in results:
+        if "steps" not in result:
+            continue
+        parts.append(paragraph(f"Each step at {result['corner']}, with the tail and VOUT at the end of the new level."))
+        parts.append(table(
+            ["Step (mA)", "Adaptive tail (uA)", "Tail step (uA)", "VOUT (V)", "VOUT settling (us)",
+             "Tail ripple (pA)", "Ripple on step", "Rings down"],
+            [[f"{step['load_before'] * 1e3:g} to {step['load_after'] * 1e3:g}", f"{step['after'] * 1e6:.4f}",
+              f"{step['step'] * 1e6:+.4f}", f"{step['vout']:.4f}", f"{step['settling'] * 1e6:.2f}",
+              f"{step['ripple'] * 1e12:.3g}", f"{step['ripple'] / abs(step['step']):.2g}" if step["step"] else "no step",
+              "yes" if step["rings_down"] else "no"] for step in result["steps"]]))
+    # Name the steps that leave the tail still
+    still = [f"{result['corner']}, {step['load_before'] * 1e3:g} to {step['load_after'] * 1e3:g} mA"
+             for result in results for step in result.get("steps", []) if abs(step["step"]) < RIPPLE_FLOOR]
+    if still:
+        parts.append(paragraph(f"""
+            The adaptive tail moves by less than {RIPPLE_FLOOR * 1e9:g} nA at these steps, because the
+            sensed current stays under the subtracted 0.5 uA on both levels. They exercise the
+            regulation loop alone and say nothing about the bias loop: {'; '.join(still)}."""))
+
+    # Show the run at tt
+    parts += [".. image:: bias_loop.png\n   :alt: Adaptive tail current and VOUT against time at tt\n", paragraph("""
+        The figure shows the load, VOUT and both tail currents at tt from the same run, on the
+        schematic.""")]
+
+    # List the failures
+    failures = [result["failure"] for result in results if "failure" in result]
+    unsettled = [f"{result['corner']}, {step['load_before'] * 1e3:g} to {step['load_after'] * 1e3:g} mA"
+                 for result in results for step in result.get("steps", []) if not step["rings_down"]]
+    if unsettled:
+        parts.append(paragraph(f"The tail does not ring down at these steps: {', '.join(unsettled)}."))
+    if failures:
+        parts.append(paragraph("These runs failed, and their rows read failed above."))
+        parts.append("\n".join(f"* {failure}" for failure in failures) + "\n")
+    parts.append(BIAS_END + "\n")
+    return "\n".join(parts)
+
+
+def splice_bias(section, path=DOCUMENT):
+    """Put the bias loop section into the records, in place of an earlier one or at the end."""
+    text = path.read_text() if path.is_file() else heading("Records", "=")
+    begin, end = text.find(BIAS_BEGIN), text.find(BIAS_END)
+    if begin >= 0 and end > begin:
+        text = text[:begin] + section + text[end + len(BIAS_END):].lstrip("\n")
+    else:
+        text = text.rstrip("\n") + "\n\n" + section
+    path.write_text(text)
+
+
+def draw_bias(results, run, corner="tt"):
+    """Draw the load, VOUT and both tail currents against time at one corner."""
+    result = next((result for result in results if result["corner"] == corner and "plot" in result), None)
+    if result is None:
+        raise Failure(f"no bias loop run at {corner} to draw")
+    plot = result["plot"]
+    time = np.asarray(measure.scale(plot), float) * 1e6
+    figure, axes = plt.subplots(3, 1, figsize=(5.6, 4.6), dpi=100, sharex=True,
+                                gridspec_kw={"height_ratios": (1, 2, 2)})
+    axes[0].plot(time, measure.vector(plot, "iload") * 1e3, color="tab:grey", linewidth=1.0)
+    axes[0].set(ylabel="load (mA)")
+    axes[1].plot(time, measure.vector(plot, "vout"), color="tab:blue", linewidth=1.0)
+    axes[1].set(ylabel="VOUT (V)", ylim=(1.05, 1.35))
+    axes[2].plot(time, measure.vector(plot, "tail_adaptive") * 1e6, color="tab:orange", linewidth=1.0,
+                 label="adaptive, XTA_1")
+    axes[2].plot(time, measure.vector(plot, "tail_fixed") * 1e6, "--", color="tab:green", linewidth=1.0,
+                 label="fixed, XNT")
+    top = 1.4 * max(float(np.max(measure.vector(plot, "tail_adaptive"))), float(np.max(measure.vector(plot, "tail_fixed"))))
+    axes[2].set(ylabel="tail (uA)", xlabel="time (us)", xlim=(0, time[-1]), ylim=(-0.05 * top * 1e6, top * 1e6))
+    axes[2].legend(fontsize=7, loc="upper left", ncol=2)
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    head, changed = run["revision"]
+    axes[0].set_title(f"Adaptive bias loop at {corner}, transistors of the schematic\n"
+                      f"run {BIAS_COMMAND} at {head}" + (" with uncommitted changes" if changed else ""),
+                      fontsize=8)
+    figure.tight_layout()
+    figure.savefig(BIAS_PLOT, dpi=100, pil_kwargs={"optimize": True})
+    plt.close(figure)
+
+
+def bias_record(run=None):
+    """Run the bias loop record, write its section and plot, and return its failures."""
+    run = dict(run or {"ngspice": ngspice_version()}, revision=revision(BIAS_SOURCES))
+    say(f"starting from commit {run['revision'][0]} with {run['ngspice']}")
+    results = run_bias()
+    failures = [result["failure"] for result in results if "failure" in result]
+    failures += [f"bias loop at {result['corner']} does not ring down from {step['load_before'] * 1e3:g} to "
+                 f"{step['load_after'] * 1e3:g} mA" for result in results for step in result.get("steps", [])
+                 if not step["rings_down"]]
+
+    # Write what the run has
+    try:
+        say(f"drawing {BIAS_PLOT}")
+        draw_bias(results, run)
+    except (Failure, ValueError, KeyError, OSError) as error:
+        failures.append(f"drawing {BIAS_PLOT.name} failed: {error}")
+    splice_bias(bias_document(results, run))
+    say(f"wrote its section into {DOCUMENT}")
+    return failures
+
+
 def main():
+    parser = argparse.ArgumentParser(description="Run the long records and write doc/records.rst.")
+    parser.add_argument("part", nargs="?", default="all", choices=["all", "bias"],
+                        help="bias runs the adaptive bias loop record alone")
+    arguments = parser.parse_args()
+
+    # Run the bias loop record alone
+    if arguments.part == "bias":
+        failures = bias_record()
+        for failure in failures:
+            print(f"records: failed: {failure}", flush=True)
+        return 1 if failures else 0
+
     if not model.OSDI.is_file():
         print(f"records: {model.OSDI} is missing; run make model", file=sys.stderr)
         return 1
@@ -521,6 +839,7 @@ def main():
         failures.append(f"drawing {PLOT.name} failed: {error}")
     DOCUMENT.write_text(document(results, run, failures))
     print(f"records: wrote {DOCUMENT}", flush=True)
+    failures += bias_record(run)
     for failure in failures:
         print(f"records: failed: {failure}", flush=True)
     return 1 if failures else 0
