@@ -1,8 +1,8 @@
 """Layout pictures
 
 Generates doc/layout_CELL.png from build/gds/CELL.gds for each cell named on the
-command line. Run it from the repository's root with a Python that has klayout,
-such as /opt/eda/bin/python layout/picture.py lias_divider.
+command line. Run it from the repository's root with the Python that has klayout,
+which the environment names in PYTHON_EXE: $PYTHON_EXE layout/picture.py lias_divider.
 """
 
 import pathlib

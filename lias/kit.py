@@ -8,7 +8,19 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+
+
+def library():
+    """Return the kit's combined model library under PDK_ROOT.
+
+    Stops with a message where PDK_ROOT is unset, since no kit path is assumed.
+    """
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SystemExit("error: PDK_ROOT is not set; point it at the folder that holds sky130A")
+    return Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 # Leaf cells, as signoff/lias.toml lists them
 CELLS = ("lias_reference", "lias_amplifier", "lias_pass", "lias_divider", "lias_power_good")
@@ -60,7 +72,7 @@ def header(process="tt", res="typ", mismatch=False):
     The kit's .lib call takes about 12 s in ngspice, so the section is
     expanded into plain includes, which load in well under a second.
     """
-    lines = "\n".join(_section(LIBRARY, process + ("_mm" if mismatch else "")))
+    lines = "\n".join(_section(library(), process + ("_mm" if mismatch else "")))
     if res != "typ":
         lines = lines.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{res}")
         lines = lines.replace("res_typical__cap_typical", f"res_{res}__cap_{res}")

@@ -48,3 +48,11 @@ def test_hand_runner_follows_the_corner_file():
             assert f"{name}={value}" in text
         passive = entry.get("res", "nom")
         assert f"res_{passive}" in text or passive == "nom"
+
+
+def test_missing_kit_root_stops(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SystemExit) as stopped:
+        kit.library()
+    print(f"message: {stopped.value}")
+    assert "PDK_ROOT is not set" in str(stopped.value)
