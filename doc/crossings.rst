@@ -75,128 +75,128 @@ passives crossing can be recorded here but cannot become a row.
      - Verdict
    * - output
      - slow_hot
-     - 1.201, 1.2
-     - 0.04902 (CI 0.04726)
+     - 1.202, 1.2
+     - 0.04816 (CI 0.04661)
      - no worse
    * - output
      - fast_cold
-     - 1.201, 1.201
-     - 0.04856 (CI 0.04726)
+     - 1.202, 1.201
+     - 0.04794 (CI 0.04661)
      - no worse
    * - output
      - fast_hot_low
      - 1.202, 1.2
-     - 0.04843 (CI 0.04726)
+     - 0.04766 (CI 0.04661)
      - no worse, a case of the row itself
    * - output
      - slow_passives_low
      - 1.2, 1.199
-     - 0.0492 (CI 0.04726)
+     - 0.04929 (CI 0.04661)
      - no worse
    * - output
      - fast_passives_high
-     - 1.202, 1.201
-     - 0.04795 (CI 0.04726)
-     - no worse
+     - 1.204, 1.202
+     - 0.04576 (CI 0.04661)
+     - worse
    * - output_mismatch
      - slow_hot
-     - 1.201, 1.2
-     - 0.04902 (CI 0.04726)
+     - 1.202, 1.2
+     - 0.04816 (CI 0.04661)
      - no worse
    * - output_mismatch
      - fast_cold
-     - 1.201, 1.201
-     - 0.04856 (CI 0.04726)
+     - 1.202, 1.201
+     - 0.04794 (CI 0.04661)
      - no worse
    * - output_mismatch
      - fast_hot_low
      - 1.202, 1.2
-     - 0.04843 (CI 0.04726)
+     - 0.04766 (CI 0.04661)
      - no worse, a case of the row itself
    * - output_mismatch
      - slow_passives_low
      - 1.2, 1.199
-     - 0.0492 (CI 0.04726)
+     - 0.04929 (CI 0.04661)
      - no worse
    * - output_mismatch
      - fast_passives_high
-     - 1.202, 1.201
-     - 0.04795 (CI 0.04726)
-     - no worse
+     - 1.204, 1.202
+     - 0.04576 (CI 0.04661)
+     - worse
    * - wakeup
      - slow_hot
-     - 2.838
-     - 2.162 (CI 1.709)
+     - 2.978
+     - 2.022 (CI 0.9309)
      - no worse
    * - wakeup
      - fast_cold
-     - 1.187
-     - 3.813 (CI 1.709)
+     - 1.636
+     - 3.364 (CI 0.9309)
      - no worse
    * - wakeup
      - fast_hot_low
-     - 1.903
-     - 3.097 (CI 1.709)
+     - 1.419
+     - 3.581 (CI 0.9309)
      - no worse
    * - wakeup
      - slow_passives_low
-     - 1.481
-     - 3.519 (CI 1.709)
+     - 2.431
+     - 2.569 (CI 0.9309)
      - no worse
    * - wakeup
      - fast_passives_high
-     - 2.771
-     - 2.229 (CI 1.709)
+     - 2.191
+     - 2.809 (CI 0.9309)
      - no worse
    * - undershoot
      - slow_hot
-     - 130
-     - 69.97 (CI 85.45)
+     - 122.4
+     - 77.61 (CI 95.7)
      - worse
    * - undershoot
      - fast_cold
-     - 83.65
-     - 116.3 (CI 85.45)
+     - 73.26
+     - 126.7 (CI 95.7)
      - no worse
    * - undershoot
      - fast_hot_low
-     - 115.8
-     - 84.17 (CI 85.45)
+     - 106.1
+     - 93.88 (CI 95.7)
      - worse
    * - undershoot
      - slow_passives_low
-     - 86.64
-     - 113.4 (CI 85.45)
+     - 77.11
+     - 122.9 (CI 95.7)
      - no worse
    * - undershoot
      - fast_passives_high
-     - 126.2
-     - 73.75 (CI 85.45)
+     - 116.5
+     - 83.51 (CI 95.7)
      - worse
    * - phase_margin
      - slow_hot
-     - 65.26, 85.19
-     - 20.26 (CI 10.08)
+     - 66.15, 84.57
+     - 21.15 (CI 11.32)
      - no worse
    * - phase_margin
      - fast_cold
-     - 63.57, 83.92
-     - 18.57 (CI 10.08)
+     - 64.95, 83.66
+     - 19.95 (CI 11.32)
      - no worse
    * - phase_margin
      - fast_hot_low
-     - 55.64, 83.1
-     - 10.64 (CI 10.08)
+     - 56.87, 82.54
+     - 11.87 (CI 11.32)
      - no worse
    * - phase_margin
      - slow_passives_low
-     - 63.82, 83.77
-     - 18.82 (CI 10.08)
+     - 65.05, 83.28
+     - 20.05 (CI 11.32)
      - no worse
    * - phase_margin
      - fast_passives_high
-     - 64.99, 85.28
-     - 19.99 (CI 10.08)
+     - 65.99, 84.77
+     - 20.99 (CI 11.32)
      - no worse
    * - pg_through_loadstep
      - slow_hot
@@ -217,7 +217,7 @@ passives crossing can be recorded here but cannot become a row.
      - slow_passives_low
      - 1.685
      - 0.7101 (CI 0.7101)
-     - no worse
+     - worse
    * - pg_through_loadstep
      - fast_passives_high
      - 1.938
@@ -225,68 +225,43 @@ passives crossing can be recorded here but cannot become a row.
      - no worse
    * - vout_peak_wakeup_light
      - slow_hot
-     - 1.335
-     - -0.03516 (CI -0.11)
-     - missed
+     - 1.226
+     - 0.07418 (CI 0.01311)
+     - no worse
    * - vout_peak_wakeup_light
      - fast_cold
-     - 1.285
-     - 0.01459 (CI -0.11)
+     - 1.227
+     - 0.07347 (CI 0.01311)
      - no worse
    * - vout_peak_wakeup_light
      - fast_hot_low
-     - 1.4
-     - -0.09986 (CI -0.11)
-     - missed
+     - 1.264
+     - 0.03582 (CI 0.01311)
+     - no worse
    * - vout_peak_wakeup_light
      - slow_passives_low
-     - 1.278
-     - 0.02211 (CI -0.11)
+     - 1.213
+     - 0.08671 (CI 0.01311)
      - no worse
    * - vout_peak_wakeup_light
      - fast_passives_high
-     - 1.343
-     - -0.0433 (CI -0.11)
-     - missed
-   * - boost_current_slow
-     - slow_hot
-     - 43.76
-     - 15.76 (CI 10.32)
-     - no worse
-   * - boost_current_slow
-     - fast_cold
-     - 56.37
-     - 28.37 (CI 10.32)
-     - no worse
-   * - boost_current_slow
-     - fast_hot_low
-     - 59.64
-     - 31.64 (CI 10.32)
-     - no worse
-   * - boost_current_slow
-     - slow_passives_low
-     - 45.98
-     - 17.98 (CI 10.32)
-     - no worse
-   * - boost_current_slow
-     - fast_passives_high
-     - 52.81
-     - 24.81 (CI 10.32)
+     - 1.245
+     - 0.05545 (CI 0.01311)
      - no worse
    * - tail_headroom_slow
      - slow_hot
-     - 0.4078
-     - 0.2578 (CI 0.199)
+     - 0.395
+     - 0.245 (CI 0.199)
      - no worse
    * - tail_headroom_slow
      - fast_cold
-     - 0.3741
-     - 0.2241 (CI 0.199)
+     - 0.3533
+     - 0.2033 (CI 0.199)
      - no worse
    * - tail_headroom_slow
      - fast_hot_low
-     - 0.4302
-     - 0.2802 (CI 0.199)
+     - 0.4115
+     - 0.2615 (CI 0.199)
      - no worse
    * - tail_headroom_slow
      - slow_passives_low
@@ -295,83 +270,283 @@ passives crossing can be recorded here but cannot become a row.
      - worse
    * - tail_headroom_slow
      - fast_passives_high
-     - 0.4441
-     - 0.2941 (CI 0.199)
+     - 0.3993
+     - 0.2493 (CI 0.199)
      - no worse
    * - boost_settled
      - slow_hot
-     - 0.01106, 0.005149
-     - 0.9889 (CI 0.9908)
-     - worse
+     - 0.00227, 0.0004973
+     - 0.9977 (CI 0.9964)
+     - no worse
    * - boost_settled
      - fast_cold
-     - 0.005797, 0.003461
-     - 0.9942 (CI 0.9908)
+     - 0.001742, 0.000386
+     - 0.9983 (CI 0.9964)
      - no worse
    * - boost_settled
      - fast_hot_low
-     - 0.009252, 0.005073
-     - 0.9907 (CI 0.9908)
+     - 0.003723, 0.0009638
+     - 0.9963 (CI 0.9964)
      - worse, a case of the row itself
    * - boost_settled
      - slow_passives_low
-     - 0.00603, 0.003321
-     - 0.994 (CI 0.9908)
+     - 0.001191, 0.0002257
+     - 0.9988 (CI 0.9964)
      - no worse
    * - boost_settled
      - fast_passives_high
-     - 0.01032, 0.00536
-     - 0.9897 (CI 0.9908)
+     - 0.003821, 0.0009851
+     - 0.9962 (CI 0.9964)
      - worse
-   * - lift_settled
+   * - clamp_settled
      - slow_hot
-     - 0.001741, 0.0007233
-     - 0.9983 (CI 0.9978)
-     - no worse
-   * - lift_settled
+     - 0.001167, 0.0003114
+     - 0.04883 (CI 0.04883)
+     - worse
+   * - clamp_settled
      - fast_cold
-     - 0.001191, 0.0004576
-     - 0.9988 (CI 0.9978)
+     - 0.0007538, 0.0001864
+     - 0.04925 (CI 0.04883)
      - no worse
-   * - lift_settled
+   * - clamp_settled
      - fast_hot_low
-     - 0.002132, 0.00105
-     - 0.9979 (CI 0.9978)
-     - no worse, a case of the row itself
-   * - lift_settled
+     - 0.001177, 0.0003162
+     - 0.04882 (CI 0.04883)
+     - worse, a case of the row itself
+   * - clamp_settled
      - slow_passives_low
-     - 0.001181, 0.0004327
-     - 0.9988 (CI 0.9978)
+     - 0.0007407, 0.0001811
+     - 0.04926 (CI 0.04883)
      - no worse
-   * - lift_settled
+   * - clamp_settled
      - fast_passives_high
-     - 0.002004, 0.0009977
-     - 0.998 (CI 0.9978)
+     - 0.001198, 0.0003222
+     - 0.0488 (CI 0.04883)
+     - worse
+   * - wakeup_light
+     - slow_hot
+     - 3.617
+     - 1.383 (CI 1.476)
+     - worse
+   * - wakeup_light
+     - fast_cold
+     - 2.363
+     - 2.637 (CI 1.476)
      - no worse
+   * - wakeup_light
+     - fast_hot_low
+     - 3.545
+     - 1.455 (CI 1.476)
+     - worse
+   * - wakeup_light
+     - slow_passives_low
+     - 2.002
+     - 2.998 (CI 1.476)
+     - no worse
+   * - wakeup_light
+     - fast_passives_high
+     - 4.293
+     - 0.7066 (CI 1.476)
+     - worse
+   * - wakeup_heavy
+     - slow_hot
+     - 3.061
+     - 1.939 (CI 0.9409)
+     - no worse
+   * - wakeup_heavy
+     - fast_cold
+     - 1.727
+     - 3.273 (CI 0.9409)
+     - no worse
+   * - wakeup_heavy
+     - fast_hot_low
+     - 1.615
+     - 3.385 (CI 0.9409)
+     - no worse
+   * - wakeup_heavy
+     - slow_passives_low
+     - 2.487
+     - 2.513 (CI 0.9409)
+     - no worse
+   * - wakeup_heavy
+     - fast_passives_high
+     - 2.339
+     - 2.661 (CI 0.9409)
+     - no worse
+   * - wakeup_light_mismatch
+     - slow_hot
+     - 3.617
+     - 1.383 (CI 1.476)
+     - worse
+   * - wakeup_light_mismatch
+     - fast_cold
+     - 2.363
+     - 2.637 (CI 1.476)
+     - no worse
+   * - wakeup_light_mismatch
+     - fast_hot_low
+     - 3.545
+     - 1.455 (CI 1.476)
+     - worse
+   * - wakeup_light_mismatch
+     - slow_passives_low
+     - 2.002
+     - 2.998 (CI 1.476)
+     - no worse
+   * - wakeup_light_mismatch
+     - fast_passives_high
+     - 4.293
+     - 0.7066 (CI 1.476)
+     - worse
+   * - vout_low_after_wakeup_light
+     - slow_hot
+     - 1.201
+     - 0.05147 (CI 0.04304)
+     - no worse
+   * - vout_low_after_wakeup_light
+     - fast_cold
+     - 1.202
+     - 0.05179 (CI 0.04304)
+     - no worse
+   * - vout_low_after_wakeup_light
+     - fast_hot_low
+     - 1.196
+     - 0.04569 (CI 0.04304)
+     - no worse
+   * - vout_low_after_wakeup_light
+     - slow_passives_low
+     - 1.2
+     - 0.05016 (CI 0.04304)
+     - no worse
+   * - vout_low_after_wakeup_light
+     - fast_passives_high
+     - 1.204
+     - 0.05364 (CI 0.04304)
+     - no worse
+   * - phase_margin_middle
+     - slow_hot
+     - 81.18, 83.44
+     - 36.18 (CI 32.23)
+     - no worse
+   * - phase_margin_middle
+     - fast_cold
+     - 80.36, 82.6
+     - 35.36 (CI 32.23)
+     - no worse
+   * - phase_margin_middle
+     - fast_hot_low
+     - 77.22, 80.73
+     - 32.22 (CI 32.23)
+     - worse
+   * - phase_margin_middle
+     - slow_passives_low
+     - 79.94, 82.19
+     - 34.94 (CI 32.23)
+     - no worse
+   * - phase_margin_middle
+     - fast_passives_high
+     - 81.42, 83.67
+     - 36.42 (CI 32.23)
+     - no worse
+   * - clamp_floor
+     - slow_hot
+     - 2.314
+     - 7.686 (CI 5.776)
+     - no worse
+   * - clamp_floor
+     - fast_cold
+     - 2.036
+     - 7.964 (CI 5.776)
+     - no worse
+   * - clamp_floor
+     - fast_hot_low
+     - 3.384
+     - 6.616 (CI 5.776)
+     - no worse
+   * - clamp_floor
+     - slow_passives_low
+     - 1.413
+     - 8.587 (CI 5.776)
+     - no worse
+   * - clamp_floor
+     - fast_passives_high
+     - 3.198
+     - 6.802 (CI 5.776)
+     - no worse
+   * - clamp_floor_mismatch
+     - slow_hot
+     - 2.314
+     - 7.686 (CI 5.776)
+     - no worse
+   * - clamp_floor_mismatch
+     - fast_cold
+     - 2.036
+     - 7.964 (CI 5.776)
+     - no worse
+   * - clamp_floor_mismatch
+     - fast_hot_low
+     - 3.384
+     - 6.616 (CI 5.776)
+     - no worse
+   * - clamp_floor_mismatch
+     - slow_passives_low
+     - 1.413
+     - 8.587 (CI 5.776)
+     - no worse
+   * - clamp_floor_mismatch
+     - fast_passives_high
+     - 3.198
+     - 6.802 (CI 5.776)
+     - no worse
+   * - output_after_release
+     - slow_hot
+     - 1.201
+     - 0.04878 (CI 0.04722)
+     - no worse
+   * - output_after_release
+     - fast_cold
+     - 1.202
+     - 0.04832 (CI 0.04722)
+     - no worse
+   * - output_after_release
+     - fast_hot_low
+     - 1.202
+     - 0.04822 (CI 0.04722)
+     - no worse
+   * - output_after_release
+     - slow_passives_low
+     - 1.2
+     - 0.04997 (CI 0.04722)
+     - no worse
+   * - output_after_release
+     - fast_passives_high
+     - 1.203
+     - 0.04689 (CI 0.04722)
+     - worse
    * - wakeup_mismatch
      - slow_hot
-     - 2.838
-     - 2.162 (CI 1.709)
+     - 2.978
+     - 2.022 (CI 0.9309)
      - no worse
    * - wakeup_mismatch
      - fast_cold
-     - 1.187
-     - 3.813 (CI 1.709)
+     - 1.636
+     - 3.364 (CI 0.9309)
      - no worse
    * - wakeup_mismatch
      - fast_hot_low
-     - 1.903
-     - 3.097 (CI 1.709)
+     - 1.419
+     - 3.581 (CI 0.9309)
      - no worse
    * - wakeup_mismatch
      - slow_passives_low
-     - 1.481
-     - 3.519 (CI 1.709)
+     - 2.431
+     - 2.569 (CI 0.9309)
      - no worse
    * - wakeup_mismatch
      - fast_passives_high
-     - 2.771
-     - 2.229 (CI 1.709)
+     - 2.191
+     - 2.809 (CI 0.9309)
      - no worse
 
 Every figure
@@ -571,77 +746,77 @@ amplifier
      - slow_passives_low
      - fast_passives_high
    * - a0_db
-     - 51.04
-     - 50.61
-     - 50.72
-     - 51.74
-     - 50.07
-     - 50.35
-     - 51.15
-     - 50.26
+     - 49.98
+     - 50.59
+     - 49.07
+     - 50.59
+     - 49.64
+     - 49.45
+     - 51.14
+     - 48.81
    * - boost_ua
-     - 49.77
-     - 38.32
-     - 61.09
-     - 43.76
-     - 56.37
-     - 59.64
-     - 45.98
-     - 52.81
+     - 22.9
+     - 13.69
+     - 37.08
+     - 20.74
+     - 26.35
+     - 29.8
+     - 18.51
+     - 27.97
+   * - floor_ua
+     - 2.209
+     - 1.042
+     - 4.224
+     - 2.314
+     - 2.036
+     - 3.384
+     - 1.413
+     - 3.198
    * - fu_hz
-     - 1.68e+05
-     - 1.261e+05
-     - 2.223e+05
-     - 1.357e+05
-     - 2.114e+05
-     - 2.193e+05
-     - 2.102e+05
-     - 1.364e+05
-   * - lift_ua
-     - 8.682
-     - 7.084
-     - 10.65
-     - 7.67
-     - 9.894
-     - 10.25
-     - 9.004
-     - 8.38
+     - 2.282e+05
+     - 1.258e+05
+     - 4.407e+05
+     - 1.732e+05
+     - 3.482e+05
+     - 3.04e+05
+     - 2.098e+05
+     - 2.963e+05
    * - offset_mv
-     - 0.4088
-     - 0.3864
-     - 0.3014
-     - 0.3479
-     - 0.4485
-     - 0.359
-     - 0.2964
-     - 0.3998
-   * - p1_hz
-     - 471.1
-     - 372.1
-     - 649
-     - 351.3
-     - 663
-     - 667.7
-     - 582.6
-     - 418.7
-   * - p2_hz
-     - 1.916e+07
-     - 1.446e+07
-     - 2.433e+07
-     - 1.78e+07
-     - 2.038e+07
-     - 2.345e+07
-     - 1.959e+07
-     - 1.842e+07
-   * - tail_v
+     - 0.3277
+     - 0.3943
+     - 0.2254
+     - 0.3081
+     - 0.3299
+     - 0.3443
+     - 0.2997
      - 0.3952
+   * - p1_hz
+     - 710.5
+     - 366
+     - 1510
+     - 501.2
+     - 1131
+     - 992
+     - 572.7
+     - 1045
+   * - p2_hz
+     - 1.226e+07
+     - 7.28e+06
+     - 2.529e+07
+     - 1.087e+07
+     - 1.503e+07
+     - 1.596e+07
+     - 9.832e+06
+     - 1.785e+07
+   * - tail_v
+     - 0.3805
      - 0.349
-     - 0.4305
-     - 0.4078
-     - 0.3741
-     - 0.4302
+     - 0.3879
+     - 0.395
+     - 0.3533
+     - 0.4115
      - 0.3384
-     - 0.4441
+     - 0.3993
 
 power_good_block
 ~~~~~~~~~~~~~~~~
@@ -882,32 +1057,41 @@ regulation
      - slow_passives_low
      - fast_passives_high
    * - boost_ua
-     - 0.007907, 0.004295
-     - 0.003921, 0.003832
-     - 0.009195, 0.005095
-     - 0.01106, 0.005149
-     - 0.005797, 0.003461
-     - 0.009252, 0.005073
-     - 0.00603, 0.003321
-     - 0.01032, 0.00536
+     - 0.002109, 0.0004625
+     - 0.001293, 0.0002353
+     - 0.00364, 0.0009553
+     - 0.00227, 0.0004973
+     - 0.001742, 0.000386
+     - 0.003723, 0.0009638
+     - 0.001191, 0.0002257
+     - 0.003821, 0.0009851
+   * - clamp_ua
+     - 0.000968, 0.0002481
+     - 0.000765, 0.000184
+     - 0.001166, 0.0003181
+     - 0.001167, 0.0003114
+     - 0.0007538, 0.0001864
+     - 0.001177, 0.0003162
+     - 0.0007407, 0.0001811
+     - 0.001198, 0.0003222
    * - iboost
-     - -7.907e-09, -4.295e-09
-     - -3.921e-09, -3.832e-09
-     - -9.195e-09, -5.095e-09
-     - -1.106e-08, -5.149e-09
-     - -5.797e-09, -3.461e-09
-     - -9.252e-09, -5.073e-09
-     - -6.03e-09, -3.321e-09
-     - -1.032e-08, -5.36e-09
-   * - ilift
-     - 1.363e-09, 5.318e-10
-     - 9.78e-10, 4.09e-10
-     - 2.229e-09, 1.124e-09
-     - 1.741e-09, 7.233e-10
-     - 1.191e-09, 4.576e-10
-     - 2.132e-09, 1.05e-09
-     - 1.181e-09, 4.327e-10
-     - 2.004e-09, 9.977e-10
+     - -2.109e-09, -4.625e-10
+     - -1.293e-09, -2.353e-10
+     - -3.64e-09, -9.553e-10
+     - -2.27e-09, -4.973e-10
+     - -1.742e-09, -3.86e-10
+     - -3.723e-09, -9.638e-10
+     - -1.191e-09, -2.257e-10
+     - -3.821e-09, -9.851e-10
+   * - iclamp
+     - -9.68e-10, -2.481e-10
+     - -7.65e-10, -1.84e-10
+     - -1.166e-09, -3.181e-10
+     - -1.167e-09, -3.114e-10
+     - -7.538e-10, -1.864e-10
+     - -1.177e-09, -3.162e-10
+     - -7.407e-10, -1.811e-10
+     - -1.198e-09, -3.222e-10
    * - iload
      - 0.0001, 0.002
      - 0.0001, 0.002
@@ -918,41 +1102,32 @@ regulation
      - 0.0001, 0.002
      - 0.0001, 0.002
    * - iq_ua
-     - 18.14, 17.93
-     - 13.95, 13.93
-     - 24.5, 23.13
-     - 16.38, 17.02
-     - 19.17, 19.14
-     - 23.76, 22.23
-     - 18.3, 18.24
-     - 17.5, 17.74
+     - 22.85, 27.64
+     - 17.64, 21.66
+     - 29.62, 34.85
+     - 21.91, 26.77
+     - 24.08, 28.41
+     - 28.65, 34.19
+     - 23.11, 27.61
+     - 22.68, 27.56
    * - ivin
-     - -0.0001181, -0.002018
-     - -0.0001139, -0.002014
-     - -0.0001245, -0.002023
-     - -0.0001164, -0.002017
-     - -0.0001192, -0.002019
-     - -0.0001238, -0.002022
-     - -0.0001183, -0.002018
-     - -0.0001175, -0.002018
-   * - lift_ua
-     - 0.001363, 0.0005318
-     - 0.000978, 0.000409
-     - 0.002229, 0.001124
-     - 0.001741, 0.0007233
-     - 0.001191, 0.0004576
-     - 0.002132, 0.00105
-     - 0.001181, 0.0004327
-     - 0.002004, 0.0009977
+     - -0.0001229, -0.002028
+     - -0.0001176, -0.002022
+     - -0.0001296, -0.002035
+     - -0.0001219, -0.002027
+     - -0.0001241, -0.002028
+     - -0.0001287, -0.002034
+     - -0.0001231, -0.002028
+     - -0.0001227, -0.002028
    * - vout
-     - 1.201, 1.2
-     - 1.2, 1.199
+     - 1.202, 1.2
+     - 1.201, 1.199
      - 1.203, 1.201
-     - 1.201, 1.2
-     - 1.201, 1.201
+     - 1.202, 1.2
+     - 1.202, 1.201
      - 1.202, 1.2
      - 1.2, 1.199
-     - 1.202, 1.201
+     - 1.204, 1.202
    * - vout_heavy
      - 1.2
      - 1.199
@@ -961,16 +1136,16 @@ regulation
      - 1.201
      - 1.2
      - 1.199
-     - 1.201
+     - 1.202
    * - vout_light
+     - 1.202
      - 1.201
-     - 1.2
      - 1.203
-     - 1.201
-     - 1.201
+     - 1.202
+     - 1.202
      - 1.202
      - 1.2
-     - 1.202
+     - 1.204
 
 wakeup
 ~~~~~~
@@ -987,15 +1162,33 @@ wakeup
      - fast_hot_low
      - slow_passives_low
      - fast_passives_high
+   * - t_wake_heavy_us
+     - 2.402
+     - 4.059
+     - 1.262
+     - 3.061
+     - 1.727
+     - 1.615
+     - 2.487
+     - 2.339
+   * - t_wake_light_us
+     - 2.991
+     - 3.459
+     - 3.524
+     - 3.617
+     - 2.363
+     - 3.545
+     - 2.002
+     - 4.293
    * - t_wake_us
-     - 2.179
-     - 3.291
-     - 1.788
-     - 2.838
-     - 1.187
-     - 1.903
-     - 1.481
-     - 2.771
+     - 2.311
+     - 4.069
+     - 1.044
+     - 2.978
+     - 1.636
+     - 1.419
+     - 2.431
+     - 2.191
    * - ten_half
      - 1.005e-06
      - 1.005e-06
@@ -1005,33 +1198,33 @@ wakeup
      - 1.005e-06
      - 1.005e-06
      - 1.005e-06
-   * - vfinal
-     - 1.2
-     - 1.199
-     - 1.202
-     - 1.2
+   * - vout_min_light
      - 1.201
      - 1.201
-     - 1.199
+     - 1.193
+     - 1.201
      - 1.202
+     - 1.196
+     - 1.2
+     - 1.204
    * - vout_peak
-     - 1.233
-     - 1.199
-     - 1.328
-     - 1.241
-     - 1.215
-     - 1.317
-     - 1.208
-     - 1.249
+     - 1.201
+     - 1.2
+     - 1.206
+     - 1.201
+     - 1.202
+     - 1.203
+     - 1.2
+     - 1.203
    * - vout_peak_light
-     - 1.316
-     - 1.228
-     - 1.41
-     - 1.335
-     - 1.285
-     - 1.4
-     - 1.278
-     - 1.343
+     - 1.226
+     - 1.202
+     - 1.287
+     - 1.226
+     - 1.227
+     - 1.264
+     - 1.213
+     - 1.245
 
 loadstep
 ~~~~~~~~
@@ -1049,14 +1242,14 @@ loadstep
      - slow_passives_low
      - fast_passives_high
    * - overshoot_mv
-     - 99.27
-     - 65.3
-     - 123
-     - 135.8
-     - 63.44
-     - 121.7
-     - 66.24
-     - 129.3
+     - 122.5
+     - 115.5
+     - 123.5
+     - 152.2
+     - 92.22
+     - 123.6
+     - 94.03
+     - 150.8
    * - pg_min
      - 1.787
      - 1.685
@@ -1067,23 +1260,23 @@ loadstep
      - 1.685
      - 1.938
    * - undershoot_mv
-     - 108
-     - 99.5
-     - 114.6
-     - 130
-     - 83.65
-     - 115.8
-     - 86.64
-     - 126.2
+     - 98.05
+     - 87.72
+     - 104.3
+     - 122.4
+     - 73.26
+     - 106.1
+     - 77.11
+     - 116.5
    * - vout_before
+     - 1.202
      - 1.201
-     - 1.2
      - 1.203
-     - 1.201
-     - 1.201
+     - 1.202
+     - 1.202
      - 1.202
      - 1.2
-     - 1.202
+     - 1.204
    * - vout_heavy
      - 1.2
      - 1.199
@@ -1092,25 +1285,59 @@ loadstep
      - 1.201
      - 1.2
      - 1.199
-     - 1.201
+     - 1.202
    * - vout_high
-     - 1.3
-     - 1.265
+     - 1.323
+     - 1.315
+     - 1.325
+     - 1.352
+     - 1.293
      - 1.324
-     - 1.336
-     - 1.264
-     - 1.322
-     - 1.265
-     - 1.331
+     - 1.293
+     - 1.352
    * - vout_low
-     - 1.093
-     - 1.1
-     - 1.088
-     - 1.071
-     - 1.118
-     - 1.086
+     - 1.104
      - 1.113
-     - 1.076
+     - 1.099
+     - 1.079
+     - 1.129
+     - 1.096
+     - 1.123
+     - 1.088
+
+release
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - slow_hot
+     - fast_cold
+     - fast_hot_low
+     - slow_passives_low
+     - fast_passives_high
+   * - vout_release
+     - 1.201
+     - 1.2
+     - 1.203
+     - 1.201
+     - 1.202
+     - 1.202
+     - 1.2
+     - 1.203
+   * - vout_release_high
+     - 1.323
+     - 1.315
+     - 1.326
+     - 1.353
+     - 1.293
+     - 1.325
+     - 1.294
+     - 1.353
 
 loop
 ~~~~
@@ -1128,47 +1355,38 @@ loop
      - slow_passives_low
      - fast_passives_high
    * - dc_gain_db
-     - 73.18, 72.82
-     - 73.27, 71.78
-     - 72, 72.57
-     - 73.57, 72.43
-     - 72.39, 72.5
-     - 71.53, 71.15
-     - 74.41, 72.8
-     - 71.32, 71.72
-   * - phase_unity
-     - -116.1, -95.41
-     - -107.6, -94.3
-     - -124.9, -97
-     - -114.7, -94.81
-     - -116.4, -96.08
-     - -124.4, -96.9
-     - -116.2, -96.23
-     - -115, -94.72
+     - 72, 72.47, 72.26, 72.56
+     - 72.8, 72.23, 73.65, 73.56
+     - 71.88, 71.82, 70.62, 71.07
+     - 72.39, 72.71, 72.95, 73.14
+     - 72.36, 71.93, 70.93, 71.36
+     - 71.43, 70.47, 70.65, 70.8
+     - 73.91, 73.37, 74.69, 74.59
+     - 71.17, 72.03, 69.93, 70.75
    * - pm_deg
-     - 63.92, 84.59
-     - 72.42, 85.7
-     - 55.08, 83
-     - 65.26, 85.19
-     - 63.57, 83.92
-     - 55.64, 83.1
-     - 63.82, 83.77
-     - 64.99, 85.28
-   * - unity
-     - 1.14e+05, 1.234e+05
-     - 8.932e+04, 9.167e+04
-     - 1.403e+05, 1.649e+05
-     - 9.246e+04, 9.881e+04
-     - 1.447e+05, 1.569e+05
-     - 1.383e+05, 1.604e+05
-     - 1.427e+05, 1.536e+05
-     - 9.278e+04, 1.001e+05
+     - 65.1, 84.09
+     - 73.04, 85.26
+     - 56.32, 82.59
+     - 66.15, 84.57
+     - 64.95, 83.66
+     - 56.87, 82.54
+     - 65.05, 83.28
+     - 65.99, 84.77
+   * - pm_middle_deg
+     - 80.6, 82.94
+     - 83.27, 84.63
+     - 77.23, 80.78
+     - 81.18, 83.44
+     - 80.36, 82.6
+     - 77.22, 80.73
+     - 79.94, 82.19
+     - 81.42, 83.67
    * - unity_khz
-     - 114, 123.4
-     - 89.32, 91.67
-     - 140.3, 164.9
-     - 92.46, 98.81
-     - 144.7, 156.9
-     - 138.3, 160.4
-     - 142.7, 153.6
-     - 92.78, 100.1
+     - 114.2, 189.4
+     - 92.32, 155.8
+     - 140.2, 231.7
+     - 92.92, 154.2
+     - 144.6, 235.8
+     - 138.1, 231.5
+     - 143.9, 238.1
+     - 92.64, 154

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work, and a second review of the plan added three cases.
 The first cut was then reviewed again, netlist by netlist and with its benches rerun, which
-added findings 11 to 18. Every case below was first an estimate or a single run. The table gives
+added findings 11 to 18. The plan of the second amplifier, which follows its load, was reviewed
+by reading and hand analysis before it was designed, which added findings 19 to 23. Every case below was first an estimate or a single run. The table gives
 each failing case, its severity, the fix that is in the design, and the row or test that now
 covers it. Rows are those of ``signoff/lias.toml`` and its included limits, and of the drawn
 blocks' configurations, run with the reference, amplifier and divider extracted.
@@ -27,7 +28,7 @@ First review
      - A slew boost of at least 40 uA at typical sinks the gate while FB is well below VREF,
        and is off in regulation. A steering pair compares VOUT with VREF and tapers the boost
        away as VOUT nears 1.18 V, so the ramp slows before the loop takes over.
-     - Rows wakeup, boost_current_typical and boost_current_slow (amplifier bench)
+     - Row wakeup. The boost of the second amplifier is covered by finding 21.
    * - 2
      - An adaptive tail from a pass-device replica starves the folding branches above about
        1.3 mA at the slow corner.
@@ -148,8 +149,11 @@ Review of the first cut
    * - 13
      - The light-load wake-up peak is over 1.3 V at the fast corner.
      - Costs margin
-     - Still open, to come back as a design change once the whole specification is built.
-     - Rows vout_peak_wakeup_light and vout_peak_supply_ramp, pending
+     - The second amplifier tapers its boost by FB against VREF and clamps the gate at a floor
+       of the pass current, so the gate no longer travels to VIN after the peak. The supply
+       ramp's peak is still over 1.3 V at the fast corner, see the design failure notes.
+     - Rows vout_peak_wakeup_light, vout_peak_wakeup_light_fast_temperature and
+       vout_low_after_wakeup_light; vout_peak_supply_ramp, pending
    * - 14
      - ``lias/kit.py`` repeated the corner table by hand.
      - Maintenance
@@ -183,3 +187,59 @@ Review of the first cut
        and the datasheet picks each worst corner with ``measure.worst``.
      - Rows wakeup, wakeup_mismatch, phase_margin and model_agreement, through the tests of
        ``tests/test_measure.py`` and ``tests/test_post.py``
+
+Review of the second amplifier
+------------------------------
+
+Finding 20 belongs to the 0.9 V range and is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - A gate clamp at the pass device's threshold would leave it carrying 70 to 110 uA, more
+       than the 0.1 mA load and the divider take, so VOUT would climb at light load.
+     - Blocks output at 0.1 mA
+     - A replica of four pass-device fingers compares the pass current with a floor set by a
+       quarter of the bias, about 2 uA at typical and 4 uA at the fast corner. A switched mirror
+       sinks the gate only while the pass current is below the floor, so the clamp takes
+       nanoamperes from the gate in regulation.
+     - Rows clamp_floor (amplifier bench at tt, slow and fast), clamp_floor_mismatch (30 samples
+       at the fast corner), clamp_floor_dose (dose bench), clamp_settled (the mismatch runs of
+       the regulation bench) and output_after_release (fast corner, 50 us after a 2 to 0.1 mA
+       step)
+   * - 21
+     - A boost that ramps VOUT at several volts a microsecond up to the hand-over leaves the
+       pass device carrying milliamperes when the loop takes over, so the light-load output
+       peaks well over 1.3 V.
+     - Keeps the peak rows pending
+     - Two comparators of FB against VREF set the boost. A degenerated pair tapers the large
+       stage away over about 150 mV, ending near 150 mV below VREF, and a small stage of a
+       tenth carries the ramp on until about 25 mV below. Both stages take their size from the
+       bias.
+     - Rows vout_peak_wakeup_light, vout_peak_wakeup_light_fast_temperature (fast process at
+       -40 and 85 C, 30 samples) and vout_low_after_wakeup_light
+   * - 22
+     - Wake-up at the slow corner with the bias-ready path and gate travel of the first
+       amplifier would leave little margin at 0.1 mA under mismatch.
+     - Costs margin
+     - The boost's comparators are biased from a small mirror that settles within tens of
+       nanoseconds of the bias, so the gate moves about 0.3 us after EN at typical where it
+       took about 0.9 us. The clamp also sinks the gate from VIN until the pass device conducts.
+     - Rows wakeup_light, wakeup_heavy, wakeup_mismatch and wakeup_light_mismatch (30 samples
+       at the slow corner)
+   * - 23
+     - An adaptive share of the tail at 0.1 mA would raise crossover toward the light-load output
+       pole at 85 C.
+     - Costs margin on phase_margin
+     - 0.5 uA is subtracted from the sense current before it is mirrored, so the tail stays at
+       its fixed 1 uA below about 0.15 mA. A quarter of the excess enters the tail.
+     - Rows phase_margin (0.1 and 2 mA), phase_margin_middle (0.5 and 1 mA) and
+       phase_margin_slow_hot (slow process at 85 C and 1.7 V), and the bias loop record in
+       doc/records.rst

@@ -72,8 +72,8 @@ The following were met on the power-good block bench and fixed in ``lias_power_g
 - With the bias absent for 2 ms, the first stage drifted and the timer crept up, so PG would
   eventually have risen. A missing-bias detector now holds the timer and second stage low.
 
-Light-load wake-up overshoot (open)
------------------------------------
+Light-load wake-up overshoot, first amplifier
+---------------------------------------------
 At 0.1 mA the output overshoots after wake-up, to 1.31 V at typical and 1.42 V at the fast
 corner (wakeup bench), and to 1.37 V at the fast corner on a supply ramp (refstart bench). The
 boost ramps VOUT at about 5 V/us, so the pass device carries about 5 mA, and the gate must then
@@ -150,8 +150,8 @@ row so long that four p diffusions lay more than 15 um from an n tap (Magic's LU
 added inside the row while that design stood. The row now holds only the folding sources and
 detector sources again.
 
-Wake-up spread under mismatch (open)
-------------------------------------
+Wake-up spread under mismatch, first amplifier
+----------------------------------------------
 At the slow corner with 1 mA the wake-up time spreads widely under mismatch, and the row
 wakeup_mismatch, 30 samples at the slow corner, stands in the pending list. Eight samples of the
 first cut gave 1.96 to 4.69 us. The waveforms of the samples show the cause. The boost's size is
@@ -213,3 +213,156 @@ VIN, and only a transient from rest found the right point. The fitted cards were
 since their lift is stronger than the source current. The model now softens a sink toward VSS
 and a source toward VIN, each turning round beyond its own rail, and the model test and the
 records take a plain operating point.
+
+Amplifier that follows its load
+-------------------------------
+The entries below were met while the second amplifier was designed, with its load-adaptive
+bias, gate clamp and tapered boost. Each figure comes from the schematic, run with
+``python3 -m lias.hand`` on the wakeup or amplifier bench at the corner named.
+
+Boost diode that discharged itself
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the first cut each boost comparator folded its current into a diode with 16 and 40 output
+units of w = 1 um, l = 0.5 um. Once a comparator turned off, nothing but the diode itself
+discharged its gate node, so the boost decayed over about half a microsecond and the 0.1 mA
+output peaked at 1.45 V at tt. The diode and its outputs are now l = 0.15 um units, whose node
+is a few femtofarads, and the boost stops within tens of nanoseconds.
+
+Boost too strong at the fast corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With 40 output units in the large stage the full boost was about 65 uA at tt and 87 uA at the
+fast corner, since it scales with the bias and the short mirror gains more there. The output
+ramped at 8 V/us with the pass device near 8 mA, and the gate could not rise fast enough once
+the boost ended, so the 0.1 mA output peaked at 1.53 V and the 1 mA output at 1.40 V at the fast
+corner. With 16 units the full boost is about 23 uA at tt and 38 uA at fast (amplifier bench).
+
+Narrow sense device
+~~~~~~~~~~~~~~~~~~~
+A single pfet of w = 0.5 um, l = 0.18 um was meant to carry 1/600 of the pass current. A dc
+sweep of the gate gave ratios from 80 in weak inversion to 440 in strong inversion at the fast
+corner, because narrow pfets in the kit have a lower threshold. At 0.1 mA it carried about
+1 uA, twice the subtracted current, so the tail grew at light load. The sense device is now four
+fingers of the pass device's own w = 5 um in series. Eight in series carried only about 1/1000
+at 2 mA, so four are used.
+
+Adaptive folding current and the load mirror
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With half of the sense excess mirrored into the tail and 1.5 times that into each folding
+side, the amplifier's gain into the gate fell from 50.6 to 33 dB at the fast corner (amplifier
+bench, gate held at 0.85 V). The load mirror's output device left saturation once each branch
+carried several microamperes, so the gate's current depended on the gate's own voltage through
+the sense device. Half of the excess into the tail, with the folding sources at the same ratio,
+still gave only 40.1 dB. A quarter into the tail, with each folding side carrying the same
+current as the adaptive tail, gives 49.1 dB at the fast corner. A branch still never starves,
+because each side's folding current grows by the whole adaptive tail.
+
+Light-load wake-up peak with the tapered boost
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The peak follows from the pass current left when the boost ends. Once the boost stops, only the
+Miller capacitor lifts the gate, by about 0.9 of each step of VOUT, so VOUT rises past the
+hand-over by the source-gate change that brings the pass current down to the load. At the fast
+corner and 85 C that change is about 90 to 100 mV for each decade of current. Three attempts
+of this design are recorded here, each run with the wakeup bench at the fast and slow corners.
+
+1. Sizes of the two stages. A large stage of 40, 20 and 16 units with a small stage of 10, 4,
+   3 and 2 units gave light-load peaks at the fast corner from 1.53 to 1.29 V. Each step down
+   in the small stage lengthened the slow corner's wake-up at 1 mA, from 2.4 to 3.7 us.
+2. The small stage's threshold moved from about 24 to about 37 mV below VREF. The fast corner's
+   peak moved by under 4 mV, because the pass current at the hand-over, not the hand-over's
+   level, sets it.
+3. The large stage's level shift grown from 8 to 10 resistor units, so that it ends lower and
+   the small stage has more of the ramp. The fast corner's peak fell from 1.287 to 1.279 V, but
+   the slow corner's wake-up at 1 mA rose from 4.07 to 4.26 us.
+
+The design keeps 16 and 3 units and 8 resistor units, which gave 1.287 V at the fast corner and
+4.07 us at the slow corner. A fourth trial added a lift, the mirror image of the small stage's
+detector, sourcing about 6 uA into the gate while FB was more than about 25 mV above VREF, with
+the clamp sinking more so that the gate stops at the floor. The fast corner's peak fell only
+from 1.287 to 1.277 V, since the lift acts after VOUT has already passed its window's middle,
+and the 0.1 mA output then dipped to 1.126 V at the fast corner, so the lift was dropped.
+
+In the signing run with the drawn blocks extracted, the peak at the fast corner is 1.3005 V, and
+under mismatch at the fast process it spreads from 1.202 to 1.507 V over 60 samples at -40 and
+85 C. The short boost mirrors and the comparators' thresholds move the pass current left at the
+hand-over, see the next entry.
+
+Wake-up spread under mismatch, second amplifier
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the signing run the wake-up at the slow corner spread over 30 samples from 1.56 to 6.03 us at
+1 mA and from 1.90 to 5.17 us at 0.1 mA, with the drawn blocks extracted. Eight fixed-seed samples
+of a trial on the schematic show three causes. The gate starts its travel up to 0.3 us later in
+some samples. The full boost spreads from about 27 to 48 uA at the fast corner (dc sweep of the
+amplifier with INN at 0.5 V), and the small stage from 4.3 to 9.3 uA at its plateau, because each
+stage's diode is one unit of w = 1 um and l = 0.15 um, whose threshold mismatch is about 13 mV.
+The small stage carries the slow corner's ramp for over a microsecond, so its size sets much of
+the time. Three attempts are recorded here.
+
+1. Diodes of two units of w = 2 um with the outputs scaled alike. The small stage's plateau then
+   spread only from 4.6 to 5.7 uA, but the wake-up at the slow corner still spread from 3.28 to
+   4.57 us at 1 mA and reached 5.33 us at 2 mA over eight samples, and the fast corner's nominal
+   peak rose to 1.30 to 1.34 V with the full boost's larger mirror ratio.
+2. A clamp mirror of 48 in place of 16, so that the clamp sinks the gate faster from VIN to the
+   floor. The slow corner's wake-up at 1 mA fell from 3.99 to 3.77 us, and the fast corner's
+   peak rose to 1.34 V.
+3. A larger small stage (8 or 10 units) with a large stage of 24 or 32 units. The slow corner's
+   nominal wake-up fell to 3.6 us and the fast corner's peak rose to 1.31 to 1.35 V.
+
+The rows wakeup_mismatch and wakeup_light_mismatch stay pending with these figures. The next
+attempt should draw the boost's diodes at a larger area while keeping their node small, and take
+the small stage's size from a current that varies less between the slow and fast corners.
+
+Supply ramp with EN tied high
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+On the refstart bench's 2 us supply ramp at the fast corner with 0.1 mA, VOUT still peaks at
+1.41 V. The gate is held at VIN until the bias is present, at about 1.46 V of supply, and the
+boost then ramps VOUT to its window while VIN is still rising. Once the boost ends, the gate
+follows VOUT through the Miller capacitor but not VIN, so the pass device's source-gate voltage
+grows with the rest of the supply ramp, about 11 uA of gate current at 1 V/us, against about
+1 uA that the amplifier can source. No attempt of this design has yet aimed at this case, and
+the row stays pending.
+
+Latch-up distance in the second amplifier's layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first draw of the second amplifier failed Magic's LU.3 rule in three places. The folding row
+held twelve 4 um long sources with n taps only at its ends and middle, and the weak pull-up was one
+41 um diffusion with two 20 um fingers, so some p diffusion lay more than 15 um from an n tap. The
+folding row now has a tap between its adaptive and fixed groups on each side, which keeps it
+symmetric, and XWK1 and XWK2 are two devices with a tap between them. Sharing the input pair's
+dummy with the small comparator then removed a tap from the bottom row, and Magic's LU.2 found the
+comparator's middle more than 15 um from a p tap. A tap now stands in the middle of the large
+comparator's pair in the row above, which clears both rows.
+
+Amplifier bench's operating point at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With half of the sense excess in the tail, the amplifier_block bench's operating point failed at
+the slow corner. Gmin and source stepping gave up, and the transient operating point left INN far
+from INP with the gate at VIN, while the bench still printed a gain. A sweep of INN showed that
+the clamp engages between INN of 0.900 and 0.902 V there, so the gate jumps from 0.74 to 0.95 V and
+the servo's 0.85 V target falls in the jump. The present amplifier converges there, but its clamp
+floor still lies close to that target at the slow corner.
+
+Model fit on the second amplifier
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first fit of the old model to the second amplifier stopped with "Each lower bound must be
+strictly less than each upper bound". The old drive deck isolated the boost by sweeping INN with
+VOUT at 1.3 V and at 0.6 V, and with nothing comparing VOUT any more the two sweeps were equal. The
+measured boost was zero and its fit bounds collapsed. The drive deck now sweeps INN at a set of
+source-gate voltages and the clamp on its own, and the model carries the adaptive bias, the clamp
+and two boost stages in place of the steering and the lift.
+
+Model bench run time
+~~~~~~~~~~~~~~~~~~~~
+The first nested drive sweep ran INN in 5 mV steps at twenty source-gate voltages, 4020 points,
+and took 220 s of the drive deck's 250 s at tt, because every point solves the whole amplifier
+and reference. Halving both grids changed no fitted parameter by more than 1%, and the drive fit
+error went from 0.79 to 0.76 uA at tt, so the deck now sweeps 10 mV steps at ten voltages.
+
+Model boost and adaptive shapes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+An exponential gate-voltage factor on the boost fitted worse than a straight line, 0.21 against
+0.13 uA rms at tt, because the short boost mirrors change their current by about 75% a volt of
+gate. The model uses the straight line, floored softly at zero so that it never turns negative.
+A fit of the adaptive bias with a start current and a rounded knee put the start at zero at
+every corner, since the growth is concave from about 0.1 mA on, so the model writes the growth as
+one tanh of the pass device's saturated current.
+

@@ -52,25 +52,27 @@ def waveforms(bench, vectors, corner="tt", name=None, edit=None):
 
 
 def wakeup():
-    """Draw VOUT after enable at 0.1, 1 and 2 mA, with EN."""
-    plot = waveforms("wakeup", ["v(en)", "v(vout)", "v(voutlight)"])
+    """Draw VOUT after enable at 0.1, 1 and 2 mA, with EN, at typical and at the slow corner."""
+    jobs = [("wakeup", ["v(en)", "v(vout)", "v(voutlight)"], corner) for corner in ("tt", "slow")]
+    jobs += [("wakeup_heavy", ["v(vout)"], corner) for corner in ("tt", "slow")]
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        runs = list(pool.map(lambda job: waveforms(*job), jobs))
+    plots = [("tt", runs[0], runs[2]), ("slow", runs[1], runs[3])]
 
-    # Run the first regulator again at 2 mA
-    # The bench loads it through VPROFILE, so the source's value is changed in the composed deck.
-    heavy = waveforms("wakeup", ["v(vout)"], name="wakeup_2ma",
-                      edit=lambda text: substitute(text, r"(?mi)^(VPROFILE\s+ILOAD\s+0\s+)\S+[ \t]*$", r"\g<1>2m",
-                                                   "tb/wakeup.sp"))
-
-    # Draw
-    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    time = measure.scale(plot) * 1e6
-    axes.plot(time, measure.vector(plot, "en"), color="0.6", label="EN")
-    axes.plot(time, measure.vector(plot, "voutlight"), label="VOUT, 0.1 mA")
-    axes.plot(time, measure.vector(plot, "vout"), label="VOUT, 1 mA")
-    axes.plot(measure.scale(heavy) * 1e6, measure.vector(heavy, "vout"), label="VOUT, 2 mA")
-    axes.set(xlabel="time (us)", ylabel="volts", title="Wake-up at typical (schematic, wakeup bench)", xlim=(0.5, 12))
-    axes.grid(alpha=0.3)
-    axes.legend(loc="lower right")
+    # Draw one panel a corner
+    figure, panels = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100, sharey=True)
+    for axes, (corner, plot, heavy) in zip(panels, plots):
+        time = measure.scale(plot) * 1e6
+        axes.plot(time, measure.vector(plot, "en"), color="0.6", label="EN")
+        axes.plot(time, measure.vector(plot, "voutlight"), label="VOUT, 0.1 mA")
+        axes.plot(time, measure.vector(plot, "vout"), label="VOUT, 1 mA")
+        axes.plot(measure.scale(heavy) * 1e6, measure.vector(heavy, "vout"), label="VOUT, 2 mA")
+        axes.axhspan(*WINDOW, color="0.9")
+        axes.set(xlabel="time (us)", title=f"Wake-up at {corner} (schematic, wakeup benches)", xlim=(0.5, 12))
+        axes.title.set_fontsize(10)
+        axes.grid(alpha=0.3)
+    panels[0].set_ylabel("volts")
+    panels[1].legend(loc="lower right", fontsize=8)
     figure.tight_layout()
     figure.savefig(DOC / "wakeup.png")
 
@@ -200,7 +202,7 @@ def dose(corner="dose"):
 
 
 def main():
-    print("plotting the wake-up at typical", file=sys.stderr)
+    print("plotting the wake-up at typical and at the slow corner", file=sys.stderr)
     wakeup()
     print("plotting the load step at typical", file=sys.stderr)
     loadstep()
