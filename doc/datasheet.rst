@@ -17,11 +17,18 @@ its own beyond the 1 nF that the load brings. A res_high_po divider feeds 0.75 o
 and 0.8 of it to the power-good comparator. A beta-multiplier reference with a start-up branch
 biases the amplifier with 1 uA and the comparator with 0.5 uA.
 
-The amplifier's tail is only 1 uA, for stability at light load, so a slew boost sinks the gate
-once FB is more than about 25 mV below VREF and grows to about 50 uA some 0.1 V below it (model
-fit at tt on the schematic). A steering pair tapers the boost away as VOUT approaches its level. A lift of about 9 uA raises the gate while FB is more than
-about 40 mV above VREF. The gate is held at VIN while EN is low and until the amplifier's own
-bias is present, so neither a supply ramp nor enable can turn the pass device on early.
+The amplifier's fixed tail is only 1 uA, for stability at light load. A pfet sense stack that
+shares the pass device's gate and source carries a small fraction of the pass current. Above
+about 0.15 mA of load, a quarter of its excess over 0.5 uA joins the tail, and as much joins
+each folding source, so the amplifier speeds up as the output pole rises with the load. Two
+comparators of FB against VREF set a tapered slew boost whose size comes from the bias. The
+large stage, about 22 uA at typical, sinks the gate while FB is more than about 400 mV below
+VREF and tapers away until about 200 mV below it. The small stage, about 2 uA, carries the ramp
+on until FB is some 20 to 40 mV below VREF, so the pass device carries little more than the load when the loop takes over. A
+replica of four pass-device fingers clamps the gate where the pass current falls to a floor of
+a few microamperes, so after an overshoot the gate is a short step from its operating point.
+The gate is held at VIN while EN is low and until the amplifier's own bias is present, so
+neither a supply ramp nor enable can turn the pass device on early.
 
 ::
 
@@ -121,7 +128,7 @@ targets beyond the specification and gate nothing.
 
 .. begin characteristics
 
-Written by ``python3 -m lias.datasheet`` from the clean-clone CI run of commit b53b24a.
+Written by ``python3 -m lias.datasheet`` from the CI run of commit 252527d.
 
 .. list-table::
    :header-rows: 1
@@ -136,91 +143,91 @@ Written by ``python3 -m lias.datasheet`` from the clean-clone CI run of commit b
      - Status
    * - Output at 0.1 and 2 mA, typical corner alone
      - at least 1.15, at most 1.25
-     - 1.2004
+     - 1.2022
      - V
      - tt
      - extracted
      - met
    * - Output at 0.1 and 2 mA, supply 1.7 and 1.95 V
      - at least 1.15, at most 1.25
-     - 1.2014
+     - 1.2042
      - V
      - fast vdd=1.95
      - extracted
      - met
    * - Output under mismatch, untrimmed, 0.1 and 2 mA, supply 1.7 and 1.95 V
      - at least 1.15, at most 1.25
-     - 1.2082
+     - 1.2133
      - V
-     - fast vdd=1.95 sample 12
+     - fast vdd=1.95 sample 3
      - extracted
      - met
    * - Start-up from enable, then output at 2 mA, dose corner
      - at least 1.15, at most 1.25
-     - 1.1956
+     - 1.1991
      - V
      - dose
      - extracted
      - met
    * - Enable to within 2% of final, 1 mA, 1 nF
      - at most 5
-     - 3.7279
+     - 4.2235
      - us
      - slow
      - extracted
      - met
    * - Enable to within 2% of final, 1 mA, 1 nF
      - at most 1
-     - 3.7279
+     - 4.2235
      - us
      - slow
      - extracted
      - missed (stretch)
    * - Undershoot for a 0.1 to 2 mA step with 2 us edges, 1 nF
      - at most 200
-     - 124.58
+     - 118.63
      - mV
      - fast
      - extracted
      - met
    * - Loop phase margin at 0.1 and 2 mA, 1 nF
      - at least 45
-     - 55.77
+     - 56.938
      - deg
      - fast
      - extracted
      - met
    * - Current reference start-up, from enable and from a supply ramp
      - at most 5
-     - 0.47534
+     - 0.47334
      - us
      - slow
      - extracted
      - met
    * - Input current less load current, enabled, 0.1 and 2 mA
      - at most 50
-     - 18.21
+     - 27.637
      - uA
      - tt
      - extracted
      - met
    * - Input current in shutdown, 85 C, 1.95 V
      - at most 1
-     - 0.034224
+     - 0.035043
      - uA
      - fast temp=85 vdd=1.95
      - extracted
      - met
    * - Supply rejection at 10 kHz, 1 mA
      - at least 40
-     - 18.964
+     - 22.063
      - dB
      - slow
      - extracted
      - missed (stretch)
    * - Model against transistors, load-step undershoot
      - at most 20
-     - 8.5671
+     - 3.4832
      - mV
      - fast
      - extracted
@@ -234,32 +241,18 @@ Written by ``python3 -m lias.datasheet`` from the clean-clone CI run of commit b
      - met
    * - Highest VOUT on a 2 us supply ramp with EN tied high, 0.1 mA
      - at most 1.3
-     - 1.3858
+     - 1.4444
      - V
      - fast
      - extracted
      - missed
    * - Highest VOUT after enable at 0.1 mA
      - at most 1.3
-     - 1.413
+     - 1.3005
      - V
      - fast
      - extracted
      - missed
-   * - Slew boost current with the input pair switched, typical
-     - at least 40
-     - 49.774
-     - uA
-     - tt
-     - extracted
-     - met
-   * - Slew boost current with the input pair switched, slow corner
-     - at least 28
-     - 38.32
-     - uA
-     - slow
-     - extracted
-     - met
    * - Input pair tail-node voltage, slow corner
      - at least 0.15
      - 0.34902
@@ -269,16 +262,9 @@ Written by ``python3 -m lias.datasheet`` from the clean-clone CI run of commit b
      - met
    * - Boost current available once settled, 0.1 and 2 mA, under mismatch
      - at most 1
-     - 0.018663
+     - 0.023434
      - uA
-     - slow vdd=1.95 sample 7
-     - extracted
-     - met
-   * - Gate lift current available once settled, 0.1 and 2 mA, under mismatch
-     - at most 1
-     - 0.0058955
-     - uA
-     - fast vdd=1.95 sample 24
+     - slow vdd=1.7 sample 3
      - extracted
      - met
    * - Highest PG after enable until VOUT reaches 1.1 V
@@ -290,7 +276,7 @@ Written by ``python3 -m lias.datasheet`` from the clean-clone CI run of commit b
      - met
    * - VOUT at which PG rises, forced VOUT rising at 2 mV/us
      - at least 1.1, at most 1.15
-     - 1.1274
+     - 1.1275
      - V
      - slow
      - extracted
@@ -302,58 +288,149 @@ Written by ``python3 -m lias.datasheet`` from the clean-clone CI run of commit b
      - slow
      - extracted
      - met
+   * - Gate clamp current available once settled, 0.1 and 2 mA, under mismatch
+     - at most 0.05
+     - 0.0021428
+     - uA
+     - fast vdd=1.95 sample 22
+     - extracted
+     - met
+   * - Enable to within 2% of final, 0.1 mA, 1 nF
+     - at most 5
+     - 3.7678
+     - us
+     - fast
+     - extracted
+     - met
+   * - Enable to within 2% of final, 2 mA, 1 nF
+     - at most 5
+     - 4.2298
+     - us
+     - slow
+     - extracted
+     - met
+   * - Enable to within 2% of final, 0.1 mA, 1 nF, under mismatch
+     - at most 5
+     - 5.1667
+     - us
+     - slow sample 18
+     - extracted
+     - missed
+   * - Lowest VOUT at 0.1 mA once it has entered 1.15 to 1.25 V after enable and stopped rising
+     - at least 1.15
+     - 1.1934
+     - V
+     - fast
+     - extracted
+     - met
+   * - Highest VOUT after enable at 0.1 mA, fast process at -40 and 85 C, 1.95 V, under mismatch
+     - at most 1.3
+     - 1.5073
+     - V
+     - fast temp=85 sample 3
+     - extracted
+     - missed
+   * - Loop phase margin at 0.5 and 1 mA, 1 nF
+     - at least 45
+     - 77.394
+     - deg
+     - fast
+     - extracted
+     - met
+   * - Loop phase margin at 0.1 and 2 mA, 1 nF, slow process at 85 C and 1.7 V
+     - at least 45
+     - 66.568
+     - deg
+     - slow temp=85
+     - extracted
+     - met
+   * - Pass current with the gate held by the clamp, VOUT at 1.2 V
+     - at most 10
+     - 4.2236
+     - uA
+     - fast
+     - extracted
+     - met
+   * - Pass current with the gate held by the clamp, VOUT at 1.2 V, fast corner under mismatch
+     - at most 10
+     - 4.8192
+     - uA
+     - fast sample 14
+     - extracted
+     - met
+   * - Pass current with the gate held by the clamp, VOUT at 1.2 V, dose corner
+     - at most 10
+     - 1.4039
+     - uA
+     - dose
+     - extracted
+     - met
+   * - Output at 0.1 mA, 50 us after a 2 to 0.1 mA step with a 2 us edge
+     - at least 1.15, at most 1.25
+     - 1.203
+     - V
+     - fast
+     - extracted
+     - met
    * - Enable to within 2% of final, 1 mA, 1 nF, under mismatch
      - at most 5
-     - 5.5957
+     - 6.0321
      - us
-     - slow sample 25
+     - slow sample 14
      - extracted
      - missed
    * - VOUT at which PG rises, forced VOUT rising at 2 mV/us, under mismatch
      - at least 1.1, at most 1.15
-     - 1.1346
+     - 1.1321
      - V
-     - tt sample 25
+     - tt sample 5
      - extracted
      - met
    * - VOUT at which PG falls, forced VOUT falling at 2 mV/us, under mismatch
      - at least 1.05, at most 1.1
-     - 1.0904
+     - 1.0852
      - V
-     - tt sample 25
+     - tt sample 5
      - extracted
      - met
    * - Amplifier unity-gain frequency into its Miller capacitor and the pass gate, from the model fit
      - at most 300
-     - 211.29
+     - 203.06
      - kHz
      - fast
      - extracted
      - met
    * - Undershoot for a 0.1 to 2 mA step with 2 us edges, 1 nF, slow process at 85 C and 1.7 V
      - at most 200
-     - 144.55
+     - 132.85
      - mV
      - slow temp=85
      - extracted
      - met
    * - Enable to within 2% of final, 1 mA, 1 nF, slow process at 85 C and 1.7 V
      - at most 5
-     - 3.1103
+     - 3.029
+     - us
+     - slow temp=85
+     - extracted
+     - met
+   * - Enable to within 2% of final, 0.1 mA, 1 nF, slow process at 85 C and 1.7 V
+     - at most 5
+     - 4.2366
      - us
      - slow temp=85
      - extracted
      - met
    * - Undershoot for a 0.1 to 2 mA step with 2 us edges, 1 nF, fast process at 85 C and 1.7 V
      - at most 200
-     - 125.49
+     - 118.06
      - mV
      - fast vdd=1.7
      - extracted
      - met
    * - Boost current available once settled, 0.1 and 2 mA, slow process at 85 C and 1.7 V
      - at most 1
-     - 0.013974
+     - 0.0047168
      - uA
      - slow temp=85
      - extracted
@@ -367,7 +444,7 @@ Written by ``python3 -m lias.datasheet`` from the clean-clone CI run of commit b
      - met
    * - Open-loop gain from INN to GATE at 1 Hz, gate held near 0.85 V, pass gate as load
      - at least 40
-     - 50.236
+     - 48.799
      - dB
      - fast
      - extracted
@@ -383,7 +460,7 @@ Written by ``python3 -m lias.datasheet`` from the clean-clone CI run of commit b
 .. end characteristics
 
 The figures below come from the model alone, because only the model can afford their length. The
-model was fitted at each corner on the schematic and run by ``make records`` from commit b397687.
+model was fitted at each corner on the schematic and run by ``make records`` from commit 51ec2f6.
 The full tables are in doc/records.rst.
 
 .. list-table::
@@ -397,29 +474,29 @@ The full tables are in doc/records.rst.
      - Worst corner
    * - Supply rejection at 10 Hz
      - 0.1, 1 and 2 mA
-     - 48.0
+     - 47.5
      - dB
      - slow
    * - Supply rejection at 1 kHz
      - 0.1, 1 and 2 mA
-     - 38.8
+     - 38.9
      - dB
      - slow
    * - Supply rejection, lowest from 10 Hz to 10 MHz
-     - 0.1, 1 and 2 mA, near 0.2 to 0.6 MHz
-     - -0.06
+     - 0.1, 1 and 2 mA, near 0.2 to 0.7 MHz
+     - -0.17
      - dB
      - slow
    * - Undershoot over a train of 200 load steps
      - 0.1 to 2 mA, 2 us edges, holds of 3 to 30 us, seed 130
-     - 120.4
+     - 154.1
      - mV
-     - fast
+     - tt
    * - Overshoot over the same train
      - 2 to 0.1 mA
-     - 117.5
+     - 130.8
      - mV
-     - fast
+     - tt and fast
 
 Near the loop's crossover the output follows the supply. The model rejects less than 10 dB from
 about 50 kHz to several megahertz, so you should keep ripple on VIN in that band small, or filter
@@ -430,7 +507,7 @@ Area
 
 .. begin areas
 
-Written by ``python3 -m lias.datasheet`` from the clean-clone CI run of commit b53b24a.
+Written by ``python3 -m lias.datasheet`` from the CI run of commit 252527d.
 
 .. list-table::
    :header-rows: 1
@@ -443,19 +520,19 @@ Written by ``python3 -m lias.datasheet`` from the clean-clone CI run of commit b
      - 3193
      - drawn, lias_reference.area_um2 of the sign-off run
    * - Amplifier
-     - 9557
+     - 12705
      - drawn, lias_amplifier.area_um2 of the sign-off run
    * - Divider
      - 2791
      - drawn, lias_divider.area_um2 of the sign-off run
    * - Pass device
-     - 566
-     - estimated, device footprint times 2.74, the mean ratio of the drawn blocks
+     - 587
+     - estimated, device footprint times 2.84, the mean ratio of the drawn blocks
    * - Power-good comparator
-     - 848
-     - estimated, device footprint times 2.74, the mean ratio of the drawn blocks
+     - 878
+     - estimated, device footprint times 2.84, the mean ratio of the drawn blocks
    * - LIAS
-     - 16955
+     - 20153
      - sum of the blocks, without the wiring between them
 
 .. end areas
@@ -500,8 +577,11 @@ model/lias.va is a Verilog-A model of the regulator between VIN, VSS, EN, VREF a
 power good. ``make model`` compiles it with OpenVAF into build/model/lias.osdi. It is written from
 continuous elements only. The divider is its ratio and resistance. The amplifier is a
 transconductance that saturates by tanh at its two slew currents, with an output conductance,
-an offset and a second pole. The boost and the lift are branches that rise from their
-thresholds, lag through their detector, and the boost is steered away by VOUT. The pass device
+an offset and a second pole. The adaptive bias multiplies the slew currents and the output
+conductance by a growth that rises as a tanh of the pass device's current, and the
+transconductance by a milder function of the same growth. The boost is two rounded ramps of the
+error, each with its threshold, its size and a first-order lag, scaled by a straight line of the
+gate voltage. The clamp is a logistic of the pass device's source-gate voltage. The pass device
 is an EKV current of its source-gate and source-drain voltages. The Miller capacitor and the pass
 gate's capacitances load the gate, and enable acts through a lag that stands for the reference's
 start.

@@ -25,10 +25,10 @@ First review
      - Wake-up at the slow corner with 1 mA. A tail small enough for light-load stability
        slews the gate at about 0.4 V/us, and the steps add to 5.5 to 6.4 us.
      - Blocks wakeup
-     - A slew boost of at least 40 uA at typical sinks the gate while FB is well below VREF,
-       and is off in regulation. A steering pair compares VOUT with VREF and tapers the boost
-       away as VOUT nears 1.18 V, so the ramp slows before the loop takes over.
-     - Row wakeup. The boost of the second amplifier is covered by finding 21.
+     - A slew boost sinks the gate while FB is below VREF and is off in regulation. In the
+       second amplifier it is two comparators of FB against VREF, sized from the bias and
+       tapered, see finding 21.
+     - Rows wakeup, wakeup_light and wakeup_heavy
    * - 2
      - An adaptive tail from a pass-device replica starves the folding branches above about
        1.3 mA at the slow corner.
@@ -71,8 +71,8 @@ First review
      - A linear model reads too little undershoot, because the amplifier slews.
      - Verification gap
      - The Verilog-A model saturates its transconductance at the measured slew currents and
-       adds the boost, its steering and its detector delay, all fitted at the corner from the
-       transistors' own amplifier and pass device decks.
+       adds the adaptive bias, the two boost stages with their delay and the clamp, all fitted
+       at the corner from the transistors' own amplifier and pass device decks.
      - Row model_agreement (model bench), and amplifier_unity on the same fit
    * - 10
      - Shutdown leakage of a pass device sized for the dose corner was not known.
@@ -97,10 +97,10 @@ Second review
      - Under mismatch the static FB error reaches the boost threshold, so the boost conducts
        in regulation and its gm spoils the phase margin.
      - Blocks phase_margin under mismatch
-     - The boost detector watches the amplifier's own left branch, which the loop balances,
-       so the static output error does not move its thresholds. They sit 0.25 uA either
-       side of the branch's balance current.
-     - Rows boost_settled and lift_settled, on the 180 runs of output_mismatch
+     - In the second amplifier the boost's comparators compare FB with VREF and start some
+       20 to 40 mV below it, beyond the loop's own static error under mismatch. The lift is
+       gone, and the clamp conducts only below the pass current's floor.
+     - Rows boost_settled and clamp_settled, on the 180 runs of output_mismatch
    * - 2
      - A PG output stuck high passes every row, since pg_min only reads a high PG.
      - Breaks power good
@@ -111,10 +111,11 @@ Second review
      - Wake-up at 0.1 mA overshoots to about 1.4 V, because only the small tail can raise the
        gate once the boost releases.
      - Costs margin, with PG already high
-     - Still open. The steering taper brings the peak to 1.31 V at typical and 1.22 V at the
-       slow corner, but 1.42 V at the fast corner. Three attempts are recorded in the design
-       failure notes, and the rows stand in the pending list.
-     - Rows vout_peak_wakeup_light (wakeup bench) and vout_peak_supply_ramp, both pending
+     - The second amplifier tapers its boost and clamps the gate at a floor, which brings the
+       peak to 1.3005 V at the fast corner with the drawn blocks extracted. The rows stand in
+       the pending list, with the attempts in the design failure notes.
+     - Rows vout_peak_wakeup_light (wakeup bench), vout_peak_wakeup_light_fast_temperature
+       (peak bench) and vout_peak_supply_ramp, pending
 
 Review of the first cut
 -----------------------

@@ -34,13 +34,17 @@ the poles. A divider of twenty res_high_po units, 1.41 um wide, feeds 0.75 of VO
 of it to the power-good comparator. A beta-multiplier reference biases the amplifier with 1 uA
 and the comparator with 0.5 uA.
 
-The amplifier's tail is only 1 uA, for light-load stability, so a slew boost of about 50 uA
-sinks the gate while FB is more than about 40 mV below VREF. It grows in proportion to the
-excess of the amplifier's own left branch over a detector source, so it is off in regulation
-under mismatch and never slams the loop at light load. A steering pair compares VOUT with VREF
-and tapers the boost away as VOUT approaches 1.18 V. A lift of about 9 uA raises the gate while
-FB is more than about 40 mV above VREF. The gate is held at VIN while EN is low and until the
-amplifier's own bias is present.
+The amplifier's fixed tail is only 1 uA, for stability at light load. A pfet sense stack that
+shares the pass device's gate and source carries a small fraction of the pass current. Above
+about 0.15 mA of load, a quarter of its excess over 0.5 uA joins the tail, and as much joins
+each folding source, so the amplifier speeds up as the output pole rises with the load. Two
+comparators of FB against VREF set a tapered slew boost whose size comes from the bias. The
+large stage, about 22 uA at typical, sinks the gate while FB is more than about 400 mV below
+VREF and tapers away until about 200 mV below it. The small stage, about 2 uA, carries the ramp
+on until FB is some 20 to 40 mV below VREF, so the pass device carries little more than the load when the loop takes over. A
+replica of four pass-device fingers clamps the gate where the pass current falls to a floor of
+a few microamperes, so after an overshoot the gate is a short step from its operating point.
+The gate is held at VIN while EN is low and until the amplifier's own bias is present.
 
 | Cell | File | Ports | View that sign-off simulates |
 |---|---|---|---|
@@ -65,11 +69,12 @@ has its wells and substrate taps inside it and labels every port on metal in its
 | Block | Matching | Area (um2) |
 |---|---|---|
 | lias_reference | 1:8 nfet pair as nine units with XN1 in the middle and a dummy at each end, pfet mirror units in one row with the core pair centred, seven resistor units in one row between dummies | 3193 |
-| lias_amplifier | input pair dummy ABBA dummy, load mirror and detector replicas common-centroid over two rows, folding sources with their diode and detector sources common-centroid about a tap, boost and lift mirrors split about their diodes, four MIM units as one 2 x 2 array | 9557 |
+| lias_amplifier | input pair dummy ABBA dummy with the small comparator's pair beside it, load mirror as a cross-quad over two rows, large comparator's pair dummy A B, tap, B A dummy, sense mirror symmetric about its middle, fixed and adaptive folding sources with their diodes common-centroid about a tap, clamp and boost sinks split about their diodes, sense stack and clamp replica side by side as fingers of the pass device's size, level-shift string in one row between dummies, four MIM units as one 2 x 2 array | 12705 |
 | lias_divider | twenty units in string order in one row between dummies, FB and PGS taps wired alike | 2791 |
 
-The areas are signoff's CELL.area_um2 from the CI run on commit b53b24a.
-`/opt/eda/bin/python layout/picture.py CELL` draws doc/layout_CELL.png from the GDS.
+The areas are signoff's CELL.area_um2 from the CI run on commit 252527d.
+`$PYTHON_EXE layout/picture.py CELL` draws doc/layout_CELL.png from the GDS, with the Python that the
+environment names in PYTHON_EXE, which has the klayout module.
 
 ![Reference layout](doc/layout_lias_reference.png)
 
@@ -80,10 +85,10 @@ The areas are signoff's CELL.area_um2 from the CI run on commit b53b24a.
 ## Results
 
 Every figure below was printed by `make check` in the clean-clone run of `.ci/run` on commit
-b53b24a, with an empty HOME, which took 16 minutes on 8 cores. The Extracted column is the
+252527d, with an empty HOME, which took 28 minutes on 8 cores. The Extracted column is the
 signing run, `signoff run`, with the reference, amplifier and divider simulated from their
 extracted layouts and the pass device and comparator from their schematics. The Schematic column
-is `signoff sim --schematic` on every bench in the same run, with 10 mismatch samples where the
+is `signoff sim --schematic` on every bench in the same run, with 5 mismatch samples where the
 signing run has 30. Each figure is the worst over the row's corners and samples, and Where names
 the corner (tt, slow is ss at 1.7 V and -40 C, fast is ff at 1.95 V and 85 C, dose is ss at
 1.7 V and 27 C with the pfets degraded). signoff writes "on the schematic" in the status of the
@@ -93,38 +98,48 @@ Whole regulator, signoff/lias.toml:
 
 | Row | Limit | Schematic | Where | Extracted | Where | Status in the signing run |
 |---|---|---|---|---|---|---|
-| Output at 0.1 and 2 mA, typical corner alone | at least 1.15, at most 1.25 V | 1.2008 | tt | 1.2004 | tt | met on the schematic |
-| Output at 0.1 and 2 mA, supply 1.7 and 1.95 V | at least 1.15, at most 1.25 V | 1.2027 | fast vdd=1.95 | 1.2014 | fast vdd=1.95 | met on the schematic |
-| Output under mismatch, untrimmed, 0.1 and 2 mA, supply 1.7 and 1.95 V | at least 1.15, at most 1.25 V | 1.2102 | fast vdd=1.95 sample 2 | 1.2082 | fast vdd=1.95 sample 12 | met on the schematic |
-| Start-up from enable, then output at 2 mA, dose corner | at least 1.15, at most 1.25 V | 1.1957 | dose | 1.1956 | dose | met on the schematic |
-| Enable to within 2% of final, 1 mA, 1 nF | at most 5 us | 3.2917 | slow | 3.7279 | slow | met on the schematic |
-| Enable to within 2% of final, 1 mA, 1 nF | at most 1 us | 3.2917 | slow | 3.7279 | slow | missed on the schematic (stretch) |
-| Undershoot for a 0.1 to 2 mA step with 2 us edges, 1 nF | at most 200 mV | 114.55 | fast | 124.58 | fast | met on the schematic |
-| Loop phase margin at 0.1 and 2 mA, 1 nF | at least 45 deg | 55.085 | fast | 55.77 | fast | met on the schematic |
-| Current reference start-up, from enable and from a supply ramp | at most 5 us | 0.38878 | slow | 0.47534 | slow | met on the schematic |
-| Input current less load current, enabled, 0.1 and 2 mA | at most 50 uA | 18.145 | tt | 18.21 | tt | met on the schematic |
-| Input current in shutdown, 85 C, 1.95 V | at most 1 uA | 0.034308 | fast temp=85 vdd=1.95 | 0.034224 | fast temp=85 vdd=1.95 | met on the schematic |
-| Supply rejection at 10 kHz, 1 mA | at least 40 dB | 19.329 | slow | 18.964 | slow | missed on the schematic (stretch) |
-| Model against transistors, load-step undershoot | at most 20 mV | 4.2439 | fast | 8.5671 | fast | met on the schematic |
+| Output at 0.1 and 2 mA, typical corner alone | at least 1.15, at most 1.25 V | 1.2019 | tt | 1.2022 | tt | met on the schematic |
+| Output at 0.1 and 2 mA, supply 1.7 and 1.95 V | at least 1.15, at most 1.25 V | 1.2034 | fast vdd=1.95 | 1.2042 | fast vdd=1.95 | met on the schematic |
+| Output under mismatch, untrimmed, 0.1 and 2 mA, supply 1.7 and 1.95 V | at least 1.15, at most 1.25 V | 1.2105 | fast vdd=1.95 sample 2 | 1.2133 | fast vdd=1.95 sample 3 | met on the schematic |
+| Start-up from enable, then output at 2 mA, dose corner | at least 1.15, at most 1.25 V | 1.1991 | dose | 1.1991 | dose | met on the schematic |
+| Enable to within 2% of final, 1 mA, 1 nF | at most 5 us | 4.0691 | slow | 4.2235 | slow | met on the schematic |
+| Enable to within 2% of final, 1 mA, 1 nF | at most 1 us | 4.0691 | slow | 4.2235 | slow | missed on the schematic (stretch) |
+| Undershoot for a 0.1 to 2 mA step with 2 us edges, 1 nF | at most 200 mV | 104.3 | fast | 118.63 | fast | met on the schematic |
+| Loop phase margin at 0.1 and 2 mA, 1 nF | at least 45 deg | 56.318 | fast | 56.938 | fast | met on the schematic |
+| Current reference start-up, from enable and from a supply ramp | at most 5 us | 0.38878 | slow | 0.47334 | slow | met on the schematic |
+| Input current less load current, enabled, 0.1 and 2 mA | at most 50 uA | 27.642 | tt | 27.637 | tt | met on the schematic |
+| Input current in shutdown, 85 C, 1.95 V | at most 1 uA | 0.035066 | fast temp=85 vdd=1.95 | 0.035043 | fast temp=85 vdd=1.95 | met on the schematic |
+| Supply rejection at 10 kHz, 1 mA | at least 40 dB | 22.429 | slow | 22.063 | slow | missed on the schematic (stretch) |
+| Model against transistors, load-step undershoot | at most 20 mV | 3.3857 | tt | 3.4832 | fast | met on the schematic |
 | Lowest PG through the 0.1 to 2 mA load step and its release | at least 0.975 V | 1.6851 | slow | 1.6851 | slow | met on the schematic |
-| Highest VOUT on a 2 us supply ramp with EN tied high, 0.1 mA | at most 1.3 V | 1.3641 | fast | 1.3858 | fast | missed on the schematic |
-| Highest VOUT after enable at 0.1 mA | at most 1.3 V | 1.41 | fast | 1.413 | fast | missed on the schematic |
-| Slew boost current with the input pair switched, typical | at least 40 uA | 49.774 | tt | 49.774 | tt | met on the schematic |
-| Slew boost current with the input pair switched, slow corner | at least 28 uA | 38.32 | slow | 38.32 | slow | met on the schematic |
+| Highest VOUT on a 2 us supply ramp with EN tied high, 0.1 mA | at most 1.3 V | 1.4081 | fast | 1.4444 | fast | missed on the schematic |
+| Highest VOUT after enable at 0.1 mA | at most 1.3 V | 1.2869 | fast | 1.3005 | fast | missed on the schematic |
 | Input pair tail-node voltage, slow corner | at least 0.15 V | 0.34902 | slow | 0.34902 | slow | met on the schematic |
-| Boost current available once settled, 0.1 and 2 mA, under mismatch | at most 1 uA | 0.010839 | fast vdd=1.7 sample 9 | 0.018663 | slow vdd=1.95 sample 7 | met on the schematic |
-| Gate lift current available once settled, 0.1 and 2 mA, under mismatch | at most 1 uA | 0.0038757 | fast vdd=1.7 sample 9 | 0.0058955 | fast vdd=1.95 sample 24 | met on the schematic |
+| Boost current available once settled, 0.1 and 2 mA, under mismatch | at most 1 uA | 0.0046331 | fast vdd=1.7 sample 4 | 0.023434 | slow vdd=1.7 sample 3 | met on the schematic |
 | Highest PG after enable until VOUT reaches 1.1 V | at most 0.2 V | 0.00214 | tt | 0.0016749 | fast | met on the schematic |
-| VOUT at which PG rises, forced VOUT rising at 2 mV/us | at least 1.1, at most 1.15 V | 1.1274 | slow | 1.1274 | slow | met on the schematic |
+| VOUT at which PG rises, forced VOUT rising at 2 mV/us | at least 1.1, at most 1.15 V | 1.1274 | slow | 1.1275 | slow | met on the schematic |
 | VOUT at which PG falls, forced VOUT falling at 2 mV/us | at least 1.05, at most 1.1 V | 1.0837 | slow | 1.0837 | slow | met on the schematic |
-| Enable to within 2% of final, 1 mA, 1 nF, under mismatch | at most 5 us | 4.1882 | slow sample 7 | 5.5957 | slow sample 25 | missed on the schematic |
-| VOUT at which PG rises, forced VOUT rising at 2 mV/us, under mismatch | at least 1.1, at most 1.15 V | 1.1188 | tt sample 9 | 1.1346 | tt sample 25 | met on the schematic |
-| VOUT at which PG falls, forced VOUT falling at 2 mV/us, under mismatch | at least 1.05, at most 1.1 V | 1.0844 | tt sample 4 | 1.0904 | tt sample 25 | met on the schematic |
-| Amplifier unity-gain frequency into its Miller capacitor and the pass gate, from the model fit | at most 300 kHz | 223.16 | fast | 211.29 | fast | met on the schematic |
-| Undershoot for a 0.1 to 2 mA step with 2 us edges, 1 nF, slow process at 85 C and 1.7 V | at most 200 mV | 130.03 | slow temp=85 | 144.55 | slow temp=85 | met on the schematic |
-| Enable to within 2% of final, 1 mA, 1 nF, slow process at 85 C and 1.7 V | at most 5 us | 2.8378 | slow temp=85 | 3.1103 | slow temp=85 | met on the schematic |
-| Undershoot for a 0.1 to 2 mA step with 2 us edges, 1 nF, fast process at 85 C and 1.7 V | at most 200 mV | 115.83 | fast vdd=1.7 | 125.49 | fast vdd=1.7 | met on the schematic |
-| Boost current available once settled, 0.1 and 2 mA, slow process at 85 C and 1.7 V | at most 1 uA | 0.0076462 | slow temp=85 | 0.013974 | slow temp=85 | met on the schematic |
+| Gate clamp current available once settled, 0.1 and 2 mA, under mismatch | at most 0.05 uA | 0.0013325 | fast vdd=1.7 sample 1 | 0.0021428 | fast vdd=1.95 sample 22 | met on the schematic |
+| Enable to within 2% of final, 0.1 mA, 1 nF | at most 5 us | 3.5239 | fast | 3.7678 | fast | met on the schematic |
+| Enable to within 2% of final, 2 mA, 1 nF | at most 5 us | 4.0588 | slow | 4.2298 | slow | met on the schematic |
+| Enable to within 2% of final, 0.1 mA, 1 nF, under mismatch | at most 5 us | 5.027 | slow sample 5 | 5.1667 | slow sample 18 | missed on the schematic |
+| Lowest VOUT at 0.1 mA once it has entered 1.15 to 1.25 V after enable and stopped rising | at least 1.15 V | 1.193 | fast | 1.1934 | fast | met on the schematic |
+| Highest VOUT after enable at 0.1 mA, fast process at -40 and 85 C, 1.95 V, under mismatch | at most 1.3 V | 1.3069 | fast temp=85 sample 3 | 1.5073 | fast temp=85 sample 3 | missed on the schematic |
+| Loop phase margin at 0.5 and 1 mA, 1 nF | at least 45 deg | 77.226 | fast | 77.394 | fast | met on the schematic |
+| Loop phase margin at 0.1 and 2 mA, 1 nF, slow process at 85 C and 1.7 V | at least 45 deg | 66.149 | slow temp=85 | 66.568 | slow temp=85 | met on the schematic |
+| Pass current with the gate held by the clamp, VOUT at 1.2 V | at most 10 uA | 4.2236 | fast | 4.2236 | fast | met on the schematic |
+| Pass current with the gate held by the clamp, VOUT at 1.2 V, fast corner under mismatch | at most 10 uA | 4.5434 | fast sample 1 | 4.8192 | fast sample 14 | met on the schematic |
+| Pass current with the gate held by the clamp, VOUT at 1.2 V, dose corner | at most 10 uA | 1.4093 | dose | 1.4039 | dose | met on the schematic |
+| Output at 0.1 mA, 50 us after a 2 to 0.1 mA step with a 2 us edge | at least 1.15, at most 1.25 V | 1.2028 | fast | 1.203 | fast | met on the schematic |
+| Enable to within 2% of final, 1 mA, 1 nF, under mismatch | at most 5 us | 4.8306 | slow sample 2 | 6.0321 | slow sample 14 | missed on the schematic |
+| VOUT at which PG rises, forced VOUT rising at 2 mV/us, under mismatch | at least 1.1, at most 1.15 V | 1.1308 | tt sample 4 | 1.1321 | tt sample 5 | met on the schematic |
+| VOUT at which PG falls, forced VOUT falling at 2 mV/us, under mismatch | at least 1.05, at most 1.1 V | 1.083 | tt sample 4 | 1.0852 | tt sample 5 | met on the schematic |
+| Amplifier unity-gain frequency into its Miller capacitor and the pass gate, from the model fit | at most 300 kHz | 213.22 | fast | 203.06 | fast | met on the schematic |
+| Undershoot for a 0.1 to 2 mA step with 2 us edges, 1 nF, slow process at 85 C and 1.7 V | at most 200 mV | 122.39 | slow temp=85 | 132.85 | slow temp=85 | met on the schematic |
+| Enable to within 2% of final, 1 mA, 1 nF, slow process at 85 C and 1.7 V | at most 5 us | 2.9779 | slow temp=85 | 3.029 | slow temp=85 | met on the schematic |
+| Enable to within 2% of final, 0.1 mA, 1 nF, slow process at 85 C and 1.7 V | at most 5 us | 3.6172 | slow temp=85 | 4.2366 | slow temp=85 | met on the schematic |
+| Undershoot for a 0.1 to 2 mA step with 2 us edges, 1 nF, fast process at 85 C and 1.7 V | at most 200 mV | 106.12 | fast vdd=1.7 | 118.06 | fast vdd=1.7 | met on the schematic |
+| Boost current available once settled, 0.1 and 2 mA, slow process at 85 C and 1.7 V | at most 1 uA | 0.0022703 | slow temp=85 | 0.0047168 | slow temp=85 | met on the schematic |
 
 Reference alone, signoff/lias_reference.toml:
 
@@ -136,47 +151,42 @@ Amplifier alone, signoff/lias_amplifier.toml:
 
 | Row | Limit | Schematic | Where | Extracted | Where | Status in the signing run |
 |---|---|---|---|---|---|---|
-| Open-loop gain from INN to GATE at 1 Hz, gate held near 0.85 V, pass gate as load | at least 40 dB | 50.235 | fast | 50.236 | fast | met |
+| Open-loop gain from INN to GATE at 1 Hz, gate held near 0.85 V, pass gate as load | at least 40 dB | 48.798 | fast | 48.799 | fast | met |
 
 Divider alone, signoff/lias_divider.toml:
 
 | Row | Limit | Schematic | Where | Extracted | Where | Status in the signing run |
 |---|---|---|---|---|---|---|
-| Output error that the FB tap's ratio error makes, VOUT at 1.2 V | at least -3, at most 3 mV | 0.61733 | slow sample 9 | 1.3049 | slow sample 10 | met |
+| Output error that the FB tap's ratio error makes, VOUT at 1.2 V | at least -3, at most 3 mV | -0.23984 | fast sample 5 | 1.3049 | slow sample 10 | met |
 
-The divider's ratio error reads larger extracted than on the schematic only because the signing
-run draws 30 samples and the schematic run 10, since the extraction adds capacitance and no
-resistance. Where the extraction moved a row by more than a quarter of its margin, the cause is
-in doc/failures.rst.
-
-The wake-up time and the phase margin now come from `lias/measure.py` through `lias/post.py`,
-in place of ngspice's own measures. Against the run on commit 3a8da06 the wake-up times moved by
-under 1 ns, because the exit from the band is now interpolated, and the phase margins did not
-move. The regulation bench's boost replica now has the 18 units of the amplifier's mirror in
-place of 26, so the settled boost reads about 30% lower than before. The regulation and
-power-good benches now take steps of at most 20 and 50 ns, which moved the PG threshold by
-0.1 mV.
+Every locked row is met, and the three drawn blocks are signed off. Five rows of the project's
+own stand in `signoff/pending`, which `make check` prints, with their reasons and best figures.
+The light-load wake-up peak at the fast corner is 1.3005 V extracted against 1.3 V, and 1.444 V on
+the supply ramp. Under mismatch the peak at the fast process reaches 1.507 V, and the wake-up at
+the slow corner reaches 6.03 us at 1 mA and 5.17 us at 0.1 mA in a few of 30 samples. The design
+failure notes in doc/failures.rst give their causes and the attempts made. The schematic run's
+five samples of the peak reach only 1.307 V, but a run of `signoff sim --schematic` with ten
+samples during the design reached 1.448 V, so most of that spread is the circuit's own and not
+the extraction's.
 
 The planted faults are all caught. The reference's start-up kick wired to the wrong node, in
 its schematic and its layout alike, fails reference_startup. The Miller capacitor entered at
-11 x 11 um units in place of 35 x 35 um, also in schematic and layout alike, raises the
-amplifier's unity-gain frequency that the model fit prints about sevenfold and fails
-amplifier_unity. The divider's layout with one strap missing between two units fails LVS. The
-rows still open, with their reasons and best figures, are in `signoff/pending`, which
-`make check` prints.
+11 x 11 um units in place of 35 x 35 um in the schematic, which the layout script follows, raises
+the amplifier's unity-gain frequency that the model fit prints about sevenfold and fails
+amplifier_unity. The divider's layout with one strap missing between two units fails LVS.
 
-The crossings of the specification's ranges were run outside CI with `make crossings`, which
-writes doc/crossings.rst. At 85 C and 1.7 V the slow process gave a larger undershoot and more
-boost current in regulation than the CI corners, and the fast process a larger undershoot, so
-these cases are rows of the project's own (undershoot_slow_hot, boost_settled_slow_hot and
-undershoot_fast_low_supply). The row wakeup_slow_hot comes from an earlier record of the same
-command, in which that crossing left less wake-up margin than the CI corners. The passives
-crossings met every row. They stay in the record only, because the locked corners cannot
-express them.
+The crossings of the specification's ranges were run outside CI with `make crossings` on the
+present design, which writes doc/crossings.rst. The slow process at 85 C and 1.7 V left the
+light-load wake-up less margin than the CI corners, so that case is the row
+wakeup_light_slow_hot, beside the earlier crossing rows undershoot_slow_hot,
+undershoot_fast_low_supply, boost_settled_slow_hot and wakeup_slow_hot. The other cases that the
+record marks worse differ from the CI corners by under 2% of their margin, or are passives
+crossings, which the locked corners cannot express.
 
 The datasheet, doc/datasheet.rst, gives every row's worst figure with its corner and source,
 the area of each block, the typical curves and the model's long records. The records themselves
-are in doc/records.rst, made by `make records` on the model fitted at each corner.
+are in doc/records.rst, made by `make records` on the model fitted at each corner, with a record
+on the transistors that the adaptive bias loop rings down after load steps at 0.1, 0.5 and 2 mA.
 
 ## Sign-off
 
@@ -212,7 +222,7 @@ extracted netlists of the drawn blocks.
 | `signoff extract signoff/lias_amplifier.toml lias_amplifier` | Matches one drawn block against its schematic in seconds |
 | `make model` | Compiles model/lias.va with OpenVAF into build/model/lias.osdi |
 | `python3 -m lias.model --corner tt` | Fits the model at one corner and compares its load step with the transistors' (`fit` stops after the fit) |
-| `make records` | Runs the long records on the model at tt, slow and fast and writes doc/records.rst and doc/psrr.png (outside CI) |
+| `make records` | Runs the long records on the model at tt, slow and fast and the bias loop record on the transistors, and writes doc/records.rst, doc/psrr.png and doc/bias_loop.png (outside CI) |
 | `python3 -m lias.plots` | Remakes the wake-up, load-step, loop and dose plots in doc/ |
 | `python3 -m lias.datasheet --run "CI run of commit X"` | Writes the datasheet's characteristics and area tables from the sign-off output in build/signoff |
 
