@@ -314,12 +314,25 @@ the small stage's size from a current that varies less between the slow and fast
 Supply ramp with EN tied high
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 On the refstart bench's 2 us supply ramp at the fast corner with 0.1 mA, VOUT still peaks at
-1.41 V. The gate is held at VIN until the bias is present, at about 1.46 V of supply, and the
-boost then ramps VOUT to its window while VIN is still rising. Once the boost ends, the gate
-follows VOUT through the Miller capacitor but not VIN, so the pass device's source-gate voltage
-grows with the rest of the supply ramp, about 11 uA of gate current at 1 V/us, against about
-1 uA that the amplifier can source. No attempt of this design has yet aimed at this case, and
-the row stays pending.
+1.41 V on the schematic and 1.44 V with the drawn blocks extracted. The gate is held at VIN until
+the bias is present, at about 1.46 V of supply, and the boost then ramps VOUT to its window while
+VIN is still rising. Once the boost ends, the gate follows VOUT through the Miller capacitor but
+not VIN, so the pass device's source-gate voltage grows with the rest of the supply ramp, about
+11 uA of gate current at 1 V/us, against about 1 uA that the amplifier can source. Two attempts
+of the second amplifier are recorded here, each run with the refstart bench at the fast corner.
+
+1. A MIM capacitor of 2 pF from the gate to VIN, so that the gate follows VIN in part. The peak
+   rose to 1.43 V, the light-load wake-up peak to 1.32 V, and the phase margin at 0.1 mA fell
+   from 56 to 53 degrees at the fast corner, because the gate's capacitance to VIN weakens the
+   pole splitting.
+2. A large boost stage of 12 or 10 units in place of 16, so that the boost ends later on the
+   ramp. The peak fell to 1.37 and 1.34 V and the light-load wake-up peak to 1.27 and 1.26 V at
+   the fast corner, but the wake-up at the slow corner with 1 mA rose from 4.07 to 4.52 and
+   4.83 us, too near the wakeup row's 5 us for mismatch.
+
+A hold that waits for VIN to reach a level would need a threshold above the ramp's middle and
+below 1.7 V at every corner, the dose corner included, where a pfet's threshold alone is over
+1 V, so it was not tried. The row stays pending.
 
 Latch-up distance in the second amplifier's layout
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
