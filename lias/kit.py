@@ -10,8 +10,6 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 
 
-
-
 def library():
     """Return the kit's combined model library under PDK_ROOT.
 
@@ -21,6 +19,7 @@ def library():
     if not root:
         raise SystemExit("error: PDK_ROOT is not set; point it at the folder that holds sky130A")
     return Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
+
 
 # Leaf cells, as signoff/lias.toml lists them
 CELLS = ("lias_reference", "lias_amplifier", "lias_pass", "lias_divider", "lias_power_good")
