@@ -318,8 +318,9 @@ On the refstart bench's 2 us supply ramp at the fast corner with 0.1 mA, VOUT st
 the bias is present, at about 1.46 V of supply, and the boost then ramps VOUT to its window while
 VIN is still rising. Once the boost ends, the gate follows VOUT through the Miller capacitor but
 not VIN, so the pass device's source-gate voltage grows with the rest of the supply ramp, about
-11 uA of gate current at 1 V/us, against about 1 uA that the amplifier can source. Two attempts
-of the second amplifier are recorded here, each run with the refstart bench at the fast corner.
+11 uA of gate current at 1 V/us, against about 1 uA that the amplifier can source. Three
+attempts of the second amplifier are recorded here, each run with the refstart bench at the fast
+corner and the wakeup bench at the fast and slow corners, on the schematic.
 
 1. A MIM capacitor of 2 pF from the gate to VIN, so that the gate follows VIN in part. The peak
    rose to 1.43 V, the light-load wake-up peak to 1.32 V, and the phase margin at 0.1 mA fell
@@ -329,6 +330,9 @@ of the second amplifier are recorded here, each run with the refstart bench at t
    ramp. The peak fell to 1.37 and 1.34 V and the light-load wake-up peak to 1.27 and 1.26 V at
    the fast corner, but the wake-up at the slow corner with 1 mA rose from 4.07 to 4.52 and
    4.83 us, too near the wakeup row's 5 us for mismatch.
+3. A large stage of 12 units with a small stage of 5 units, so that the slow corner keeps its
+   wake-up. The slow corner's wake-up at 1 mA came back to 3.97 us, but the peak on the ramp
+   was 1.40 V and the light-load wake-up peak 1.29 V at the fast corner.
 
 A hold that waits for VIN to reach a level would need a threshold above the ramp's middle and
 below 1.7 V at every corner, the dose corner included, where a pfet's threshold alone is over
