@@ -119,8 +119,9 @@ XRS_3 FLOOR2 IB FLOOR3 VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.
 XRS_4 FLOOR3 IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Clamp the gate at the floor
-* A pfet switch steers 0.5 uA into a mirror of 16 while REPLICA is low. At the dose corner the
-* gate at the floor is too low for a clamp device with its source on the gate.
+* A pfet switch steers 0.5 uA into a mirror of 32 while REPLICA is low. At the dose corner the
+* gate at the floor is too low for a clamp device with its source on the gate. The mirror's 16 uA
+* must hold the gate against the gate lift, which gives up to 12 uA with FB far above VREF.
 XCL CLAMPSOURCE PS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCW CLAMP REPLICA CLAMPSOURCE VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCD CLAMP CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -140,6 +141,22 @@ XCK_13 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 XCK_14 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCK_15 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCK_16 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK_17 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK_18 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK_19 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK_20 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK_21 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK_22 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK_23 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK_24 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK_25 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK_26 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK_27 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK_28 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK_29 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK_30 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK_31 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK_32 GATE CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Detect FB some 20 to 40 mV below VREF
 * A 2 to 3 pair on a 2 uA tail against a 0.5 uA source. The folding node rises once the FB
@@ -184,28 +201,139 @@ XBR_7 SHIFT6 SHIFT7 VSS sky130_fd_pr__res_high_po w=1.41 l=45.5
 XBR_8 SHIFT7 TAILLARGE VSS sky130_fd_pr__res_high_po w=1.41 l=45.5
 XBF2_1 FOLDLARGE PS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBF2_2 FOLDLARGE PS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBF2_3 FOLDLARGE PS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBF2_4 FOLDLARGE PS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBC2 BOOSTLARGE PC FOLDLARGE VIN sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XBD2 BOOSTLARGE BOOSTLARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Degenerate the diode and its outputs alike
+* Eight units under the diode's 2 uA and one under the sixteen outputs, each about 0.17 V, so the
+* ratio is the resistors' and the short devices' threshold mismatch is divided by about five.
+XBD2_1 BOOSTLARGE BOOSTLARGE BOOSTDIODE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBD2_2 BOOSTLARGE BOOSTLARGE BOOSTDIODE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBE_1 BOOSTDIODE BOOSTDIODE1 VSS sky130_fd_pr__res_high_po w=1.41 l=45.5
+XBE_2 BOOSTDIODE1 BOOSTDIODE2 VSS sky130_fd_pr__res_high_po w=1.41 l=45.5
+XBE_3 BOOSTDIODE2 BOOSTDIODE3 VSS sky130_fd_pr__res_high_po w=1.41 l=45.5
+XBE_4 BOOSTDIODE3 BOOSTDIODE4 VSS sky130_fd_pr__res_high_po w=1.41 l=45.5
+XBE_5 BOOSTDIODE4 BOOSTDIODE5 VSS sky130_fd_pr__res_high_po w=1.41 l=45.5
+XBE_6 BOOSTDIODE5 BOOSTDIODE6 VSS sky130_fd_pr__res_high_po w=1.41 l=45.5
+XBE_7 BOOSTDIODE6 BOOSTDIODE7 VSS sky130_fd_pr__res_high_po w=1.41 l=45.5
+XBE_8 BOOSTDIODE7 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=45.5
+XBG BOOSTSOURCE VSS VSS sky130_fd_pr__res_high_po w=1.41 l=45.5
 
 * Sink the large boost
-* Sixteen short units, about 22 uA at typical, short so that the diode node is small and the
-* boost stops within tens of nanoseconds of its comparator.
-XBL_1 GATE BOOSTLARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBL_2 GATE BOOSTLARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBL_3 GATE BOOSTLARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBL_4 GATE BOOSTLARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBL_5 GATE BOOSTLARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBL_6 GATE BOOSTLARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBL_7 GATE BOOSTLARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBL_8 GATE BOOSTLARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBL_9 GATE BOOSTLARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBL_10 GATE BOOSTLARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBL_11 GATE BOOSTLARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBL_12 GATE BOOSTLARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBL_13 GATE BOOSTLARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBL_14 GATE BOOSTLARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBL_15 GATE BOOSTLARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBL_16 GATE BOOSTLARGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Sixteen short units, 16 uA at typical, short so that the diode node is small and the boost
+* stops within tens of nanoseconds of its comparator.
+XBL_1 GATE BOOSTLARGE BOOSTSOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL_2 GATE BOOSTLARGE BOOSTSOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL_3 GATE BOOSTLARGE BOOSTSOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL_4 GATE BOOSTLARGE BOOSTSOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL_5 GATE BOOSTLARGE BOOSTSOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL_6 GATE BOOSTLARGE BOOSTSOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL_7 GATE BOOSTLARGE BOOSTSOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL_8 GATE BOOSTLARGE BOOSTSOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL_9 GATE BOOSTLARGE BOOSTSOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL_10 GATE BOOSTLARGE BOOSTSOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL_11 GATE BOOSTLARGE BOOSTSOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL_12 GATE BOOSTLARGE BOOSTSOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL_13 GATE BOOSTLARGE BOOSTSOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL_14 GATE BOOSTLARGE BOOSTSOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL_15 GATE BOOSTLARGE BOOSTSOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL_16 GATE BOOSTLARGE BOOSTSOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Compare FB with VREF for the output sink and the gate lift
+* A pair with split tails of 2 uA and 22 kOhm between its sources, so its gain is set mostly by
+* the resistor and does not grow with current. The VREF side folds against 1.5 uA, so the
+* fold conducts once FB is about 27 mV above VREF. The offset is the tail difference times
+* the resistor, which tracks the reference's own resistor voltage.
+XKT_1 SINKA IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKT_2 SINKA IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKU_1 SINKB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKU_2 SINKB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKA_1 VIN INN SINKA VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XKA_2 VIN INN SINKA VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XKB_1 LIFTFOLD INP SINKB VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XKB_2 LIFTFOLD INP SINKB VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XKR SINKA SINKB VSS sky130_fd_pr__res_high_po w=1.41 l=45.5
+XKF_1 LIFTFOLD PB VIN VIN sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XKF_2 LIFTFOLD PB VIN VIN sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XKF_3 LIFTFOLD PB VIN VIN sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Catch the fold node below the cascode's turn-on
+* The VREF side takes more than the fold gives in regulation, and without the catch the fold node
+* falls to the pair's source, so it must swing about 1 V before the lift starts.
+XKS VIN VIN LIFTFOLD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKC LIFTDIODE PC LIFTFOLD VIN sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKD LIFTDIODE LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Mirror the excess into the lift
+* Eight times the excess into a pfet diode. Two copies lift the gate, about 0.25 uA per mV
+* of FB, and eight feed the sink's diode.
+XKM_1 LIFTMIRROR LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XKM_2 LIFTMIRROR LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XKM_3 LIFTMIRROR LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XKM_4 LIFTMIRROR LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XKM_5 LIFTMIRROR LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XKM_6 LIFTMIRROR LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XKM_7 LIFTMIRROR LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XKM_8 LIFTMIRROR LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XLD LIFTMIRROR LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLG_1 GATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLS_1 SINKGATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLS_2 SINKGATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLS_3 SINKGATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLS_4 SINKGATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLS_5 SINKGATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLS_6 SINKGATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLS_7 SINKGATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLS_8 SINKGATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Subtract 12 uA before the sink
+* The sink's diode conducts only once the lift passes 3 uA, so the sink's onset sits some
+* 14 mV of FB above the lift's.
+XSI_1 SINKGATE IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSI_2 SINKGATE IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSI_3 SINKGATE IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSI_4 SINKGATE IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSI_5 SINKGATE IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSI_6 SINKGATE IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSI_7 SINKGATE IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSI_8 SINKGATE IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSI_9 SINKGATE IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSI_10 SINKGATE IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSI_11 SINKGATE IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSI_12 SINKGATE IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Sink the output
+* 26 units of the diode's size, about 25 mS from FB in all.
+XSD SINKGATE SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK_1 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK_2 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK_3 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK_4 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK_5 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK_6 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK_7 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK_8 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK_9 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK_10 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK_11 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK_12 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK_13 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK_14 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK_15 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK_16 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK_17 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK_18 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK_19 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK_20 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK_21 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK_22 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK_23 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK_24 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK_25 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK_26 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Hold the sink and lift off without bias
+XKH SINKGATE READY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKI LIFTDIODE READY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Detect that the bias is present
 * Two pfets of L = 20 um in series pull READY high with no bias. They draw 0.2 to 0.4 uA once

@@ -34,10 +34,12 @@ RPGBOOST IBPGBOOST 0 100k
 * Clamp, FB far above VREF so that the amplifier lifts the gate with all its current
 * The clamp alone holds the gate, so the pass device carries its floor into VOUT at 1.2 V.
 Xreference_clamp VIN 0 EN IBCLAMP IBPGCLAMP lias_reference
-Xclamp VIN 0 EN IBCLAMP INP INNCLAMP GATECLAMP VOUTCLAMP lias_amplifier
+Xclamp VIN 0 EN IBCLAMP INP INNCLAMP GATECLAMP SINKCLAMP lias_amplifier
 Xpass_clamp VIN GATECLAMP VOUTCLAMP lias_pass
 VINNCLAMP INNCLAMP 0 1.1
 VOUTCLAMP VOUTCLAMP 0 1.2
+* The output sink conducts fully here, so the amplifier's VOUT has a source of its own.
+VSINKCLAMP SINKCLAMP 0 1.2
 RPGCLAMP IBPGCLAMP 0 100k
 
 .control
