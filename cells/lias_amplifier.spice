@@ -240,10 +240,11 @@ XBL_15 GATE BOOSTLARGE BOOSTSOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.2
 XBL_16 GATE BOOSTLARGE BOOSTSOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Compare FB with VREF for the output sink and the gate lift
-* A pair with split tails of 2 uA and 22 kOhm between its sources, so its gain is set mostly by
-* the resistor and does not grow with current. The VREF side folds against 1.5 uA, so the
-* fold conducts once FB is about 27 mV above VREF. The offset is the tail difference times
-* the resistor, which tracks the reference's own resistor voltage.
+* A pair with split tails of 2 uA and 11 kOhm between its sources, so its gain does not grow
+* with current. The VREF side folds against 1.5 uA, so the fold conducts once FB is about
+* 23 mV above VREF at typical, 20 mV at the slow corner and 26 mV at the fast corner. The
+* offset is a difference of bias currents across the pair, so it follows the reference's own
+* resistor voltage and cannot reach the regulated FB, which spans about 10 mV either side.
 XKT_1 SINKA IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKT_2 SINKA IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKU_1 SINKB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -259,13 +260,14 @@ XKF_3 LIFTFOLD PB VIN VIN sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.5
 * Catch the fold node below the cascode's turn-on
 * The VREF side takes more than the fold gives in regulation, and without the catch the fold node
 * falls to the pair's source, so it must swing about 1 V before the lift starts.
-XKS VIN VIN LIFTFOLD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKS VIN VIN LIFTFOLD VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKC LIFTDIODE PC LIFTFOLD VIN sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKD LIFTDIODE LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Mirror the excess into the lift
-* Eight times the excess into a pfet diode. Two copies lift the gate, about 0.25 uA per mV
-* of FB, and eight feed the sink's diode.
+* Eight times the excess into a pfet diode. One copy lifts the gate, about 0.12 uA per mV of
+* FB, and eight feed the sink's diode. A second lift copy dipped the light-load wake-up to
+* 1.178 V, because the gate then overshoots the load's operating point.
 XKM_1 LIFTMIRROR LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XKM_2 LIFTMIRROR LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XKM_3 LIFTMIRROR LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -285,24 +287,28 @@ XLS_6 SINKGATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0
 XLS_7 SINKGATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLS_8 SINKGATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Subtract 12 uA before the sink
-* The sink's diode conducts only once the lift passes 3 uA, so the sink's onset sits some
-* 14 mV of FB above the lift's.
-XSI_1 SINKGATE IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSI_2 SINKGATE IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSI_3 SINKGATE IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSI_4 SINKGATE IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSI_5 SINKGATE IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSI_6 SINKGATE IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSI_7 SINKGATE IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSI_8 SINKGATE IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSI_9 SINKGATE IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSI_10 SINKGATE IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSI_11 SINKGATE IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSI_12 SINKGATE IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Subtract 10 uA before the sink
+* The sink's diode conducts only once the lift passes 1.25 uA, so the sink takes 100 uA some
+* 15 mV of FB above the lift's onset, at 1.246 to 1.256 V of VOUT over the corners. The subtraction has a diode of its own, because its units sit
+* in triode while the sink is off, and their channel capacitance kicked IB, and with it every
+* tail and both inputs, each time SINKGATE rose.
+XSB_1 SINKBIAS PS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSB_2 SINKBIAS PS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN SINKBIAS SINKBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSI_1 SINKGATE SINKBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSI_2 SINKGATE SINKBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSI_3 SINKGATE SINKBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSI_4 SINKGATE SINKBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSI_5 SINKGATE SINKBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSI_6 SINKGATE SINKBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSI_7 SINKGATE SINKBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSI_8 SINKGATE SINKBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSI_9 SINKGATE SINKBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSI_10 SINKGATE SINKBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Sink the output
-* 26 units of the diode's size, about 25 mS from FB in all.
+* 26 units of the diode's size, about 30 mS from FB in all. The local loop through FB and the
+* 1 nF then crosses over at 1 to 5 MHz with 55 degrees or more. 40 units gave 38 degrees.
 XSD SINKGATE SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSK_1 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSK_2 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
