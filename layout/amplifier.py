@@ -1,6 +1,7 @@
 """Error amplifier layout"""
 
 import dataclasses
+import math
 import pathlib
 import re
 
@@ -15,12 +16,19 @@ SCHEMATIC = pathlib.Path("cells") / f"{CELL}.spice"
 # Space the items of a row from one outline to the next diffusion, in um
 ITEM_GAP = 0.65
 
+# Keep every diffusion within 15 um of a tap of its kind (LU.2, LU.3), in um
+# A run of devices between two taps stays under LATCHUP_RUN, so that its middle is close enough.
+LATCHUP_RUN = 26.0
+
 # Lay out the wiring channels, in um
 # Each channel holds one met2 track for each net, with met1 stubs from the stripes below
 # and from the gate bars above. The track pitch is the met2 width and spacing with 10 nm to spare.
+# Stubs of one net that land less than MERGE_DISTANCE apart share one via, since their pads
+# would stand closer than met1 and via1 spacing allow.
 TRACK_PITCH = 0.52
 TRACK_WIDTH = 0.37
 STUB_WIDTH = 0.23
+MERGE_DISTANCE = 0.5
 CHANNEL_MARGIN = 0.4
 ROW_OVER_CHANNEL = 0.6
 
@@ -29,15 +37,25 @@ TRUNK_X0 = 1.0
 TRUNK_PITCH = 1.0
 TRUNK_WIDTH = 0.5
 
-# Lay out the level-shift string right of the rows, in um
+# Carry the output sink's current on wide straps, in um
+# The sink takes up to about 2 mA, and met1 to met3 carry about 1 mA per um. A strap stays
+# under 3 um wide, since wider metal needs twice the spacing in both decks.
+STRAP_WIDTH = 2.5
+STRAP_VIA_PITCH = 0.5
+STRAP_PAD_MARGIN = 0.185
+
+# Lay out the resistor strings right of the rows, in um
+# Each string runs from its first net to its last, side by side between two dummy units.
 # The gap from each tap to the poly is the reference's, which is clean in both decks.
+STRINGS = [("XBR_*", "SHIFT", "TAILLARGE"), ("XBE_*", "BOOSTDIODE", "VSS"), ("XBG", "BOOSTSOURCE", "VSS"),
+           ("XKR", "SINKA", "SINKB")]
 STRING_GAP = 0.5
 STRING_CLEARANCE = 2.0
 STRING_TAP_GAP = 1.21
 STRING_OVER_TRACKS = 1.0
 STRING_TAP_BELOW = 0.5
 
-# Place the Miller capacitor right of the string, in um
+# Place the Miller capacitor right of the strings, in um
 MIM_UNITS = ["XCC1", "XCC2", "XCC3", "XCC4"]
 MIM_GAP = 1.0
 MIM_Y = 1.0
@@ -70,11 +88,26 @@ TAP = "tap"
 
 
 @dataclasses.dataclass
-class Schematic:
-    """Each instance's model and size, and the unit count of each array, by base name.
+class Row:
+    """One row of the plan: its name, its tap kind, its items from the left, and its wide tracks.
 
-    The base name drops a numbered unit's suffix, so XBL_1 to XBL_16 are the array XBL.
-    Names without a suffix, such as XNB or XPC1, stand for one device.
+    straps gives the width in um of the nets that the channel above the row carries on wide
+    straps instead of tracks.
+    """
+
+    name: str
+    tap: str
+    items: list
+    straps: dict = dataclasses.field(default_factory=dict)
+
+
+@dataclasses.dataclass
+class Schematic:
+    """Each instance's model and size, and the unit count of each array, by name.
+
+    A numbered unit belongs to the array named by its base and _*, so XBL_1 to XBL_16 are the
+    array XBL_*. A name without a suffix, such as XNB or XPC1, stands for one device, and may
+    share its base with an array, as the sink diode XSD does with the sense diode XSD_*.
     """
 
     sizes: dict
@@ -99,16 +132,16 @@ def read_schematic(path=SCHEMATIC):
             continue
         values = dict(word.split("=", 1) for word in words if "=" in word)
         model = [word for word in words if "=" not in word][-1]
-        base = re.sub(r"_\d+$", "", words[0])
+        name = re.sub(r"_\d+$", "_*", words[0])
         size = (model, float(values["w"]), float(values["l"]))
-        if sizes.setdefault(base, size) != size:
-            raise ValueError(f"the units of {base} differ in size in {path}")
-        counts[base] = counts.get(base, 0) + 1
+        if sizes.setdefault(name, size) != size:
+            raise ValueError(f"the units of {name} differ in size in {path}")
+        counts[name] = counts.get(name, 0) + 1
     return Schematic(sizes, counts)
 
 
 def rows(schematic):
-    """Return the rows from the bottom, each a name, a tap kind and its items from the left.
+    """Return the rows from the bottom, each a Row of devices and taps from the left.
 
     Every device takes its model and size from the schematic, and every array its count.
     """
@@ -136,101 +169,167 @@ def rows(schematic):
     def halves(name, gate, source, drain):
         return [single(name, gate, source, drain)] * (schematic.count(name) // 2)
 
-    # Split a mirror's output units about its diode, the larger half on the left
-    def flanked(name, gate, drain, diode):
+    # Split an array into alternating devices of near-equal fingers, the larger first
+    # Without a count of pieces, each piece is short enough to stand between two taps.
+    def parts(name, gate, source, drain, pieces=None):
         count = schematic.count(name)
-        left = (count + 1) // 2
-        items = [alternate(name, gate, "VSS", drain, left), diode]
-        if count > left:
-            items.append(alternate(name, gate, "VSS", drain, count - left))
-        return items
+        if pieces is None:
+            pieces = math.ceil(span(alternate(name, gate, source, drain)) / LATCHUP_RUN)
+        sizes = [count // pieces + (1 if index < count % pieces else 0) for index in range(pieces)]
+        return [alternate(name, gate, source, drain, size) for size in sizes if size]
+
+    # Split a mirror's output units about its diode, the larger half on the left, with taps between parts
+    def flanked(name, gate, source, drain, diode):
+        whole = alternate(name, gate, source, drain)
+        pieces = 2 * math.ceil((span(whole) + span(diode) + 2 * ITEM_GAP) / LATCHUP_RUN)
+        outputs = parts(name, gate, source, drain, pieces)
+        middle = (len(outputs) + 1) // 2
+        return between(outputs[:middle]) + [diode] + between(outputs[middle:])
+
+    # Output sink split about its diode, right of the subtraction and its diode
+    sink = flanked("XSK_*", "SINKGATE", "VSS", "VOUT", single("XSD", "SINKGATE", "VSS", "SINKGATE"))
+    subtract = [single("XSN", "SINKBIAS", "VSS", "SINKBIAS")] + parts("XSI_*", "SINKBIAS", "VSS", "SINKGATE")
+    sink_row = [TAP] + pack(subtract) + [TAP] + sink + [TAP]
+
+    # Output sink's pair, dummy A B B A dummy, between its tails, the units of both tails alternating
+    # The large boost's sink stands at the end, split about its degenerated diode.
+    sink_a, sink_b = single("XKA_*", "INN", "SINKA", "VIN"), single("XKB_*", "INP", "SINKB", "LIFTFOLD")
+    sink_dummy = dummy("XKA_*")
+    tails = pack([unit for pair in zip(halves("XKT_*", "IB", "VSS", "SINKA"), halves("XKU_*", "IB", "VSS", "SINKB"))
+                  for unit in pair])
+    sink_pair = [sink_a, sink_b, sink_b, sink_a] * (schematic.count("XKA_*") // 2)
+    large = flanked("XBL_*", "BOOSTLARGE", "BOOSTSOURCE", "GATE",
+                    alternate("XBD2_*", "BOOSTLARGE", "BOOSTDIODE", "BOOSTLARGE"))
+    sink_pair_row = ([TAP] + tails + [TAP, sink_dummy] + sink_pair + [sink_dummy, TAP] + tails[::-1] + [TAP]
+                     + large + [TAP])
 
     # Input pair, dummy A B B A dummy, and the small comparator's pair, B A B A B dummy
     # The small comparator shares the input pair's right dummy.
-    wide_dummy, narrow_dummy = dummy("XM1"), dummy("XBA1")
-    inn, inp = single("XM1", "INN", "TAIL", "FL"), single("XM2", "INP", "TAIL", "FR")
-    small_a, small_b = single("XBA1", "INN", "TAILSMALL", "FOLDSMALL"), single("XBB1", "INP", "TAILSMALL", "VIN")
+    wide_dummy, narrow_dummy = dummy("XM1_*"), dummy("XBA1_*")
+    inn, inp = single("XM1_*", "INN", "TAIL", "FL"), single("XM2_*", "INP", "TAIL", "FR")
+    small_a, small_b = single("XBA1_*", "INN", "TAILSMALL", "FOLDSMALL"), single("XBB1_*", "INP", "TAILSMALL", "VIN")
     pair_row = [TAP, wide_dummy, inn, inp, inp, inn, wide_dummy, small_b, small_a, small_b, small_a, small_b,
                 narrow_dummy, TAP]
 
     # Load mirror, lower half of its cross-quad, and the large comparator's pair, dummy A B B A dummy
     # The tap in the middle of the pair also keeps the small comparator below within 15 um of a p tap (LU.2).
-    mn1, mn2 = single("XMN1", "ML", "VSS", "ML"), single("XMN2", "ML", "VSS", "GATE")
-    large_a, large_b = single("XBA2", "INN", "TAILLARGE", "FOLDLARGE"), single("XBB2", "INP", "SHIFT", "VIN")
+    mn1, mn2 = single("XMN1_*", "ML", "VSS", "ML"), single("XMN2_*", "ML", "VSS", "GATE")
+    large_a, large_b = single("XBA2_*", "INN", "TAILLARGE", "FOLDLARGE"), single("XBB2_*", "INP", "SHIFT", "VIN")
     mirror_low = [TAP, mn1, mn2, TAP, narrow_dummy, large_a, large_b, TAP, large_b, large_a, narrow_dummy, TAP]
 
-    # Load mirror's upper half, then the clamp and boost sinks split about their diodes
-    clamp = flanked("XCK", "CLAMP", "GATE", single("XCD", "CLAMP", "VSS", "CLAMP"))
-    small = flanked("XBS", "BOOSTSMALL", "GATE", single("XBD1", "BOOSTSMALL", "VSS", "BOOSTSMALL"))
-    large = flanked("XBL", "BOOSTLARGE", "GATE", single("XBD2", "BOOSTLARGE", "VSS", "BOOSTLARGE"))
-    mirror_high = ([TAP, mn2, mn1, TAP] + clamp + [TAP] + small + [TAP] + large + [TAP]
+    # Load mirror's upper half, then the clamp and small boost sinks split about their diodes
+    clamp = flanked("XCK_*", "CLAMP", "VSS", "GATE", single("XCD", "CLAMP", "VSS", "CLAMP"))
+    small = flanked("XBS_*", "BOOSTSMALL", "VSS", "GATE", single("XBD1", "BOOSTSMALL", "VSS", "BOOSTSMALL"))
+    mirror_high = ([TAP, mn2, mn1, TAP] + clamp + [TAP] + small + [TAP]
                    + [single("XIN", "READY", "VSS", "HOLDB"), TAP])
 
-    # Sense mirror symmetric about its middle, then the two bias stacks
+    # Sense mirror symmetric about its middle, then the two bias stacks, then the lift's mirror
     # Half of the diode's units stand at each end, and an output's odd unit stands in the middle.
-    diode = halves("XSD", "SENSE", "VSS", "SENSE")
-    outputs = [("XTA", "TAIL"), ("XFA", "ADAPT")]
+    diode = halves("XSD_*", "SENSE", "VSS", "SENSE")
+    outputs = [("XTA_*", "TAIL"), ("XFA_*", "ADAPT")]
     side = diode[:(len(diode) + 1) // 2]
     for name, drain in outputs:
         side += halves(name, "SENSE", "VSS", drain)
     side += diode[(len(diode) + 1) // 2:]
     middle = [single(name, "SENSE", "VSS", drain) for name, drain in outputs if schematic.count(name) % 2]
+    lift = flanked("XKM_*", "LIFTDIODE", "VSS", "LIFTMIRROR", single("XKD", "LIFTDIODE", "VSS", "LIFTDIODE"))
     sense_row = ([TAP] + side + middle + side[::-1] + [TAP]
-                 + [series("XSS", "IB", "SENSE", "VSS"), series("XRS", "IB", "REPLICA", "VSS"), TAP])
+                 + [series("XSS_*", "IB", "SENSE", "VSS"), series("XRS_*", "IB", "REPLICA", "VSS"), TAP]
+                 + [single("XKS", "VIN", "LIFTFOLD", "VIN")] + lift
+                 + [single("XKH", "READY", "VSS", "SINKGATE"), single("XKI", "READY", "VSS", "LIFTDIODE"), TAP])
 
     # Bias mirror with its diode in the middle
     def bias(name, drain):
         return single(name, "IB", "VSS", drain)
-    large_tail, small_tail = bias("XBT2", "TAILLARGE"), bias("XBT1", "TAILSMALL")
+    large_tail, small_tail = bias("XBT2_*", "TAILLARGE"), bias("XBT1_*", "TAILSMALL")
     bias_row = [TAP, large_tail, small_tail, bias("XNC", "PC"), bias("XNP", "PB"), bias("XNT", "TAIL"), TAP,
                 bias("XNB", "IB"), TAP, large_tail, bias("XNS", "PS"), bias("XRY", "READY"), small_tail, large_tail,
                 TAP]
 
     # Fixed and adaptive folding sources with their diodes, common-centroid about the middle tap
     # The taps between the groups keep every p diffusion within 15 um of an n tap (LU.3).
-    fold_left = (halves("XPA", "ADAPT", "VIN", "ADAPT") + halves("XPFA1", "ADAPT", "VIN", "FL")
-                 + halves("XPFA2", "ADAPT", "VIN", "FR") + [TAP] + halves("XPF1", "PB", "VIN", "FL")
-                 + halves("XPF2", "PB", "VIN", "FR") + halves("XPB", "PB", "VIN", "PB"))
+    fold_left = (halves("XPA_*", "ADAPT", "VIN", "ADAPT") + halves("XPFA1_*", "ADAPT", "VIN", "FL")
+                 + halves("XPFA2_*", "ADAPT", "VIN", "FR") + [TAP] + halves("XPF1_*", "PB", "VIN", "FL")
+                 + halves("XPF2_*", "PB", "VIN", "FR") + halves("XPB_*", "PB", "VIN", "PB"))
     fold_row = [TAP] + fold_left + [TAP] + fold_left[::-1] + [TAP]
 
-    # Cascodes, their bias stack and the small pfets, then sense and replica
+    # Cascodes, their bias stack and the small pfets, then sense and replica, then the lift's fold and mirror,
+    # and the subtraction's source
     # The sense stack and the clamp replica are fingers of the pass device's own size, side by side.
-    cascode_row = [TAP, chain(["XPC1", "XPC2", "XPC3", "XPC4"], "PC", "VIN", "PC"), single("XCS1", "PC", "FL", "ML"),
-                   single("XCS2", "PC", "FR", "GATE"), single("XHE", "EN", "VIN", "GATE"),
-                   single("XHB", "HOLDB", "VIN", "GATE"), single("XIP", "READY", "VIN", "HOLDB"),
-                   alternate("XSL", "PC", "VIN", "SENSESOURCE"), single("XBC1", "PC", "FOLDSMALL", "BOOSTSMALL"),
-                   single("XBC2", "PC", "FOLDLARGE", "BOOSTLARGE"), single("XCW", "REPLICA", "CLAMPSOURCE", "CLAMP"),
-                   TAP, series("XSN", "GATE", "SENSESOURCE", "SENSE"), alternate("XRP", "GATE", "VIN", "REPLICA"), TAP]
+    # The lift's fold sources stand right above the fixed folding sources' diode, whose bias they share.
+    lift_fold = parts("XKF_*", "PB", "VIN", "LIFTFOLD")
+    lift_mirror = parts("XLS_*", "LIFTMIRROR", "VIN", "SINKGATE", 2)
+    lift_mirror = (lift_mirror[:1] + [single("XLD", "LIFTMIRROR", "VIN", "LIFTMIRROR"),
+                                      alternate("XLG_*", "LIFTMIRROR", "VIN", "GATE")] + lift_mirror[1:])
+    cascode_row = ([TAP, chain(["XPC1", "XPC2", "XPC3", "XPC4"], "PC", "VIN", "PC"), single("XCS1", "PC", "FL", "ML"),
+                    single("XCS2", "PC", "FR", "GATE"), single("XHE", "EN", "VIN", "GATE"),
+                    single("XHB", "HOLDB", "VIN", "GATE"), single("XIP", "READY", "VIN", "HOLDB"),
+                    alternate("XSL_*", "PC", "VIN", "SENSESOURCE"), single("XBC1", "PC", "FOLDSMALL", "BOOSTSMALL"),
+                    single("XBC2", "PC", "FOLDLARGE", "BOOSTLARGE"), single("XCW", "REPLICA", "CLAMPSOURCE", "CLAMP"),
+                    single("XKC", "PC", "LIFTFOLD", "LIFTDIODE"), TAP, series("XSN_*", "GATE", "SENSESOURCE", "SENSE"),
+                    alternate("XRP_*", "GATE", "VIN", "REPLICA"), TAP]
+                   + pack(lift_fold) + [TAP] + lift_mirror + [TAP, alternate("XSB_*", "PS", "VIN", "SINKBIAS"), TAP])
 
     # Switched-source mirror with its diodes in the middle, and the weak pull-up's two fingers about a tap
     # A tap between the 20 um fingers keeps their diffusion within 15 um of an n tap (LU.3).
     def switched(name, drain):
         return single(name, "PS", "VIN", drain)
-    large_fold = switched("XBF2", "FOLDLARGE")
-    switched_row = [TAP, large_fold, switched("XBF1", "FOLDSMALL"), switched("XPS", "PS"),
-                    switched("XCL", "CLAMPSOURCE"), switched("XPS", "PS"), large_fold, TAP,
-                    single("XWK1", "VSS", "VIN", "WEAK"), TAP, single("XWK2", "VSS", "WEAK", "READY"), TAP]
+    large_fold = parts("XBF2_*", "PS", "VIN", "FOLDLARGE", 2)
+    switched_row = ([TAP] + large_fold[:1] + [switched("XBF1", "FOLDSMALL"), switched("XPS_*", "PS"),
+                                              switched("XCL", "CLAMPSOURCE"), switched("XPS_*", "PS")]
+                    + large_fold[1:] + [TAP, single("XWK1", "VSS", "VIN", "WEAK"), TAP,
+                                        single("XWK2", "VSS", "WEAK", "READY"), TAP])
 
-    return [("input pair and small comparator", "p", pair_row),
-            ("load mirror and large comparator", "p", mirror_low),
-            ("load mirror, clamp and boost sinks", "p", mirror_high),
-            ("sense mirror and stacks", "p", sense_row),
-            ("bias mirror", "p", bias_row),
-            ("folding sources", "n", fold_row),
-            ("cascodes, sense and replica", "n", cascode_row),
-            ("switched sources and weak pull-up", "n", switched_row)]
+    return [Row("output sink and its subtraction", "p", sink_row, {"VOUT": STRAP_WIDTH, "VSS": STRAP_WIDTH}),
+            Row("sink pair, tails and large boost sink", "p", sink_pair_row),
+            Row("input pair and small comparator", "p", pair_row),
+            Row("load mirror and large comparator", "p", mirror_low),
+            Row("load mirror, clamp and small boost sink", "p", mirror_high),
+            Row("sense mirror, stacks and lift mirror", "p", sense_row),
+            Row("bias mirror", "p", bias_row),
+            Row("folding sources", "n", fold_row),
+            Row("cascodes, sense, replica and lift", "n", cascode_row),
+            Row("switched sources and weak pull-up", "n", switched_row)]
+
+
+def span(device):
+    """Return the length in um of a device's diffusion along its row."""
+    space = (devices.CONTACT + 2 * devices.CONTACT_TO_GATE) / 1000
+    end = (devices.DIFF_OVER_CONTACT + devices.CONTACT + devices.CONTACT_TO_GATE) / 1000
+    return device.fingers * (device.l + space) - space + 2 * end
+
+
+def between(items):
+    """Put a tap between each two items."""
+    joined = []
+    for item in items:
+        joined += [TAP, item] if joined else [item]
+    return joined
+
+
+def pack(items):
+    """Put a tap between two items wherever the run since the last tap would pass LATCHUP_RUN."""
+    packed, run = [], 0.0
+    for item in items:
+        length = span(item) + ITEM_GAP
+        if packed and run + length > LATCHUP_RUN:
+            packed.append(TAP)
+            run = 0.0
+        packed.append(item)
+        run += length
+    return packed
 
 
 def check_units(plan, schematic):
     """Refuse a plan that draws another number of units than the schematic has.
 
-    The level-shift string and the Miller capacitor are drawn apart from the rows, from the
+    The resistor strings and the Miller capacitor are drawn apart from the rows, from the
     schematic's count and sizes, so they are counted as the schematic has them.
     """
-    drawn = {"XBR": schematic.count("XBR")}
+    drawn = {name: schematic.count(name) for name, _, _ in STRINGS}
     drawn.update((name, 1) for name in MIM_UNITS)
-    for _, _, items in plan:
-        for item in items:
+    for row in plan:
+        for item in row.items:
             if item != TAP and item.name != "dummy":
                 for name in item.units or [item.name] * item.fingers:
                     drawn[name] = drawn.get(name, 0) + 1
@@ -263,6 +362,16 @@ def row_nets(items, tap_net):
     return stripes, gates
 
 
+@dataclasses.dataclass
+class Track:
+    """One net's met2 track in a channel: its middle y, its span in x, and its width, in um."""
+
+    y: float
+    width: float
+    left: float = None
+    right: float = None
+
+
 class Block:
     """The cell, its tracks by channel and net, and the met1 stubs that reach them."""
 
@@ -271,40 +380,61 @@ class Block:
         self.tracks = {}
         self.stubs = []
 
-    def add_channel(self, index, base, nets):
-        """Reserve one track for each net above base, and return the channel's top."""
-        for order, net in enumerate(nets):
-            y = devices.snap(base + CHANNEL_MARGIN + order * TRACK_PITCH)
-            self.tracks[(index, net)] = [y, None, None]
-        return base + 2 * CHANNEL_MARGIN + (len(nets) - 1) * TRACK_PITCH
+    def add_channel(self, index, base, nets, widths=None):
+        """Reserve one track for each net above base, as wide as widths gives, and return the channel's top."""
+        widths = widths or {}
+        space = TRACK_PITCH - TRACK_WIDTH
+        edge = base + CHANNEL_MARGIN - TRACK_WIDTH / 2
+        for net in nets:
+            width = widths.get(net, TRACK_WIDTH)
+            self.tracks[(index, net)] = Track(devices.snap(edge + width / 2), width)
+            edge += width + space
+        return edge - space + CHANNEL_MARGIN - TRACK_WIDTH / 2
 
     def reach(self, index, net, x):
         """Stretch a track to x and return its y."""
         track = self.tracks[(index, net)]
-        track[1] = x if track[1] is None else min(track[1], x)
-        track[2] = x if track[2] is None else max(track[2], x)
-        return track[0]
+        track.left = x if track.left is None else min(track.left, x)
+        track.right = x if track.right is None else max(track.right, x)
+        return track.y
 
     def drop(self, pin, net, index):
         """Note a met1 stub from a pin to its net's track in a channel, drawn once the channel is placed."""
         self.stubs.append((pin, net, index))
 
     def draw_stubs(self):
-        """Draw every stub, with a via up to met2 at its track."""
+        """Draw every stub, with a via up to met2 at its track, or a column of vias across a strap.
+
+        A stub from the row below and one from the row above can land on a shared net's track
+        closer than their vias may stand. The later one then takes no via and joins the earlier
+        one's pads on met1.
+        """
         half = STUB_WIDTH / 2
-        for pin, net, index in self.stubs:
+        pad = devices.STACK_PAD["met1"] / 1000
+        landed = {}
+        for pin, net, index in sorted(self.stubs, key=lambda stub: stub[0].center[0]):
             x = devices.snap(pin.center[0])
-            y = self.reach(index, net, x)
-            devices.rectangle(self.cell, "met1", x - half, pin.center[1], x + half, y)
-            devices.via_stack(self.cell, x, y, "met1", "met2")
+            self.reach(index, net, x)
+            ys = strap_rows(self.tracks[(index, net)])
+            far = max(ys, key=lambda row: abs(row - pin.center[1]))
+            devices.rectangle(self.cell, "met1", x - half, pin.center[1], x + half, far)
+            last = landed.get((index, net))
+            if last is not None and x - last < MERGE_DISTANCE:
+                for row in ys:
+                    devices.rectangle(self.cell, "met1", last - pad / 2, row - pad / 2, x + pad / 2, row + pad / 2)
+                continue
+            landed[(index, net)] = x
+            for row in ys:
+                devices.via_stack(self.cell, x, row, "met1", "met2")
 
     def draw_tracks(self):
         """Draw every track as one met2 rectangle."""
         half = TRACK_WIDTH / 2
-        for (_, net), (y, left, right) in sorted(self.tracks.items()):
-            if left is None:
+        for (_, net), track in sorted(self.tracks.items()):
+            if track.left is None:
                 raise ValueError(f"track of {net} joins nothing")
-            devices.rectangle(self.cell, "met2", left - half, y - half, right + half, y + half)
+            devices.rectangle(self.cell, "met2", track.left - half, track.y - track.width / 2, track.right + half,
+                              track.y + track.width / 2)
 
     def trunk(self, net, x):
         """Join every track of a net by a met3 trunk at x, and return the trunk's Pin."""
@@ -316,6 +446,15 @@ class Block:
                 ys.append(y)
         half = TRUNK_WIDTH / 2
         return devices.rectangle(self.cell, "met3", x - half, min(ys) - half, x + half, max(ys) + half)
+
+
+def strap_rows(track):
+    """Return the y of each via across a track, one on a plain track and a column across a strap."""
+    if track.width <= TRACK_WIDTH:
+        return [track.y]
+    count = int((track.width - 2 * STRAP_PAD_MARGIN) / STRAP_VIA_PITCH + 1e-6) + 1
+    first = track.y - (count - 1) * STRAP_VIA_PITCH / 2
+    return [devices.snap(first + index * STRAP_VIA_PITCH) for index in range(count)]
 
 
 def draw_row(block, items, tap_kind, y, below, above):
@@ -343,38 +482,67 @@ def draw_row(block, items, tap_kind, y, below, above):
     return top, right
 
 
-def draw_string(block, schematic, left, channel):
-    """Draw the level-shift string XBR between dummies, from SHIFT to TAILLARGE.
+def draw_strings(block, schematic, strings, left, channel):
+    """Draw resistor strings side by side between two dummy units, each from its first net to its last.
 
-    left is the x of the left tap. The string stands on the channel whose tracks take its
-    ends, and its taps reach down to that channel's VSS track. Returns the right edge of the
-    right tap's implant.
+    strings lists (array name, first net, last net). left is the x of the left tap. The strings
+    stand on the channel given, and each end reaches the track of its net in the highest
+    channel at or below it. The taps reach down to the lowest of those channels and join the
+    given channel's VSS track. Returns the right edge of the right tap's implant.
     """
     cell = block.cell
-    model, width, length = schematic.size("XBR")
-    count = schematic.count("XBR")
-    if model != "sky130_fd_pr__res_high_po" or width != devices.RES_WIDTH / 1000:
-        raise ValueError(f"the string is drawn as res_high_po units 1.41 um wide, not {model} w={width}")
-    ys = {net: block.tracks[(channel, net)][0] for net in ("SHIFT", "TAILLARGE", "VSS")}
-    bottom = devices.snap(max(ys.values()) + STRING_OVER_TRACKS)
-    x = devices.snap(left + devices.TAP_WIDTH / 1000 + STRING_TAP_GAP)
-    shape = devices.resistor(cell, length, x, bottom, units=count + 2, gap=STRING_GAP)
-    heads = {"bottom": shape["bottom"], "top": shape["top"]}
-    print(f"amplifier: level-shift string of {count} units and 2 dummies, l = {length} um")
 
-    # Draw a substrate tap each side, from below the channel's tracks to the string's top
-    tap_bottom = devices.snap(min(ys.values()) - STRING_TAP_BELOW)
-    tap_length = devices.snap(shape.outline[3] - tap_bottom)
-    poly_right = heads["bottom"][-1].box[2] + 0.05
+    # Find each string's units and the track of each end
+    units, ends = [], []
+    for name, first, last in strings:
+        model, width, length = schematic.size(name)
+        if model != "sky130_fd_pr__res_high_po" or width != devices.RES_WIDTH / 1000:
+            raise ValueError(f"{name} is drawn as res_high_po units 1.41 um wide, not {model} w={width}")
+        count = schematic.count(name)
+        ends.append((len(units) + 1, first, len(units) + count, last))
+        units += [length] * count
+        print(f"amplifier: string {name} from {first} to {last}, units {count}, l = {length} um")
+    held = {}
+    for _, first, _, last in ends:
+        for net in (first, last, "VSS"):
+            held[net] = max(index for index in range(channel + 1) if (index, net) in block.tracks)
+    ys = [block.tracks[(index, net)].y for net, index in held.items()]
+    bottom = devices.snap(max(ys) + STRING_OVER_TRACKS)
+
+    # Draw every unit and a dummy at each end, each in the length of its neighbour
+    units = [units[0]] + units + [units[-1]]
+    start = x = devices.snap(left + devices.TAP_WIDTH / 1000 + STRING_TAP_GAP)
+    heads = {"bottom": [], "top": []}
+    top = bottom
+    for length in units:
+        shape = devices.resistor(cell, length, x, bottom, units=1, gap=STRING_GAP)
+        for end in heads:
+            heads[end] += shape[end]
+        top = max(top, shape.outline[3])
+        x = devices.snap(x + devices.RES_WIDTH / 1000 + STRING_GAP)
+
+    # Cover all units with one region of rpm, psdm and npc
+    # Units drawn one by one leave gaps in psdm and npc between them, narrower than those layers' spacing.
+    poly_top = top - devices.RPM_OVER_POLY / 1000
+    poly_right = x - STRING_GAP
+    for layer, margin in (("rpm", devices.RPM_OVER_POLY), ("psdm", devices.PSDM_OVER_POLY),
+                          ("npc", devices.NPC_OVER_POLY)):
+        margin /= 1000
+        devices.rectangle(cell, layer, start - margin, bottom - margin, poly_right + margin, poly_top + margin)
+
+    # Draw a substrate tap each side, from below the lowest track to the strings' top
+    tap_bottom = devices.snap(min(ys) - STRING_TAP_BELOW)
+    tap_length = devices.snap(top - tap_bottom)
     taps = [devices.tap(cell, "p", left, tap_bottom, tap_length, vertical=True),
             devices.tap(cell, "p", devices.snap(poly_right + STRING_TAP_GAP), tap_bottom, tap_length, vertical=True)]
 
-    # Join the units in order
-    # Unit k is position k of the row. Odd units join their right neighbour at the top and even
-    # units at the bottom, so the string meanders.
-    for unit in range(1, count):
-        head, next_head = heads["top" if unit % 2 else "bottom"][unit:unit + 2]
-        devices.rectangle(cell, "met1", head.box[0], head.box[1], next_head.box[2], head.box[1] + 0.5)
+    # Join each string's units in order
+    # Odd units of a string join their right neighbour at the top and even units at the bottom,
+    # so the string meanders.
+    for first, _, last, _ in ends:
+        for unit in range(first, last):
+            head, next_head = heads["top" if (unit - first) % 2 == 0 else "bottom"][unit:unit + 2]
+            devices.rectangle(cell, "met1", head.box[0], head.box[1], next_head.box[2], head.box[1] + 0.5)
 
     # Tie the dummies' heads to the taps
     for end in ("bottom", "top"):
@@ -383,23 +551,44 @@ def draw_string(block, schematic, left, channel):
         devices.rectangle(cell, "met1", last.box[0], last.box[1], taps[1]["tap"][0].box[2], last.box[1] + 0.5)
 
     # Take each end down to its track
-    # An odd string ends at the top, so its last unit comes down on met3 past the other heads.
-    ends = [("SHIFT", heads["bottom"][1]), ("TAILLARGE", heads["bottom" if count % 2 == 0 else "top"][count])]
-    for net, head in ends:
-        x, y = devices.snap(head.center[0]), block.reach(channel, net, devices.snap(head.center[0]))
-        if head.center[1] > shape.outline[1] + length / 2:
-            devices.via_stack(cell, x, head.center[1], "met1", "met3")
-            devices.via_stack(cell, x, y, "met2", "met3")
-            devices.rectangle(cell, "met3", x - 0.25, y, x + 0.25, head.center[1])
-            continue
-        devices.rectangle(cell, "met1", x - 0.25, y, x + 0.25, head.box[1] + 0.5)
-        devices.via_stack(cell, x, y, "met1", "met2")
+    # A string of odd count ends at the top, so its last unit comes down on met3 past the other heads.
+    for first, first_net, last, last_net in ends:
+        last_end = "bottom" if (last - first) % 2 else "top"
+        for net, head in ((first_net, heads["bottom"][first]), (last_net, heads[last_end][last])):
+            x = devices.snap(head.center[0])
+            y = block.reach(held[net], net, x)
+            if head.center[1] > bottom + (top - bottom) / 2:
+                devices.via_stack(cell, x, head.center[1], "met1", "met3")
+                devices.via_stack(cell, x, y, "met2", "met3")
+                devices.rectangle(cell, "met3", x - 0.25, y, x + 0.25, head.center[1])
+                continue
+            devices.rectangle(cell, "met1", x - 0.25, y, x + 0.25, head.box[1] + 0.5)
+            devices.via_stack(cell, x, y, "met1", "met2")
 
     # Tie both taps to the channel's VSS track
     for side in taps:
         x = devices.snap(side["tap"][0].center[0])
-        devices.via_stack(cell, x, block.reach(channel, "VSS", x), "met1", "met2")
+        devices.via_stack(cell, x, block.reach(held["VSS"], "VSS", x), "met1", "met2")
     return taps[1].outline[2]
+
+
+def draw_sink_output(block, channel, plate):
+    """Take the sink's VOUT strap over a via array to a met3 trunk that joins the capacitor's bottom plate.
+
+    plate is the box of the bottom plate. Returns the Pin of the trunk.
+    """
+    cell = block.cell
+    strap = block.tracks[(channel, "VOUT")]
+    rows = strap_rows(strap)
+    span = rows[-1] - rows[0]
+    right = devices.snap(strap.right + STRAP_VIA_PITCH + span)
+    columns = [devices.snap(right - index * STRAP_VIA_PITCH) for index in range(len(rows))]
+    block.reach(channel, "VOUT", right)
+    for x in columns:
+        for y in rows:
+            devices.via_stack(cell, x, y, "met2", "met3")
+    half = strap.width / 2
+    return devices.rectangle(cell, "met3", min(columns) - 0.25, strap.y - half, plate[0] + 0.1, strap.y + half)
 
 
 def main():
@@ -411,8 +600,8 @@ def main():
     check_units(plan, schematic)
 
     # Reserve the channels, one below each row and one above the last
-    tap_nets = [("VSS" if kind == "p" else "VIN") for _, kind, _ in plan]
-    nets = [row_nets(items, net) for (_, _, items), net in zip(plan, tap_nets)]
+    tap_nets = [("VSS" if row.tap == "p" else "VIN") for row in plan]
+    nets = [row_nets(row.items, net) for row, net in zip(plan, tap_nets)]
     channels = []
     for index in range(len(plan) + 1):
         below = nets[index - 1][0] if index > 0 else []
@@ -423,26 +612,28 @@ def main():
     base = 0.0
     well_bottom = well_top = None
     right = 0.0
-    for index, (name, kind, items) in enumerate(plan):
-        print(f"amplifier: drawing row {index + 1}, {name}, {len(channels[index])} tracks below")
-        channel_top = block.add_channel(index, base, channels[index])
+    for index, row in enumerate(plan):
+        print(f"amplifier: drawing row {index + 1}, {row.name}, {len(channels[index])} tracks below")
+        widths = plan[index - 1].straps if index > 0 else {}
+        channel_top = block.add_channel(index, base, channels[index], widths)
         y = devices.snap(channel_top + ROW_OVER_CHANNEL)
-        top, row_right = draw_row(block, items, kind, y, index, index + 1)
+        top, row_right = draw_row(block, row.items, row.tap, y, index, index + 1)
         print(f"amplifier: row spans y {y:.2f} to {top:.2f}, x to {row_right:.2f}")
         right = max(right, row_right)
-        if kind == "n":
+        if row.tap == "n":
             well_bottom = y - NWELL_UNDER_ROW if well_bottom is None else well_bottom
             well_top = top + NWELL_MARGIN
         base = top
-    block.add_channel(len(plan), base, channels[-1])
+    block.add_channel(len(plan), base, channels[-1], plan[-1].straps)
     block.draw_stubs()
 
     # Cover the pfet rows with one nwell
     devices.rectangle(cell, "nwell", -NWELL_MARGIN, well_bottom, right + NWELL_MARGIN, well_top)
 
-    # Draw the level-shift string right of the rows, on the channel that holds both its ends
-    shift = next(index for index, held in enumerate(channels) if "SHIFT" in held and "TAILLARGE" in held)
-    string_right = draw_string(block, schematic, devices.snap(right + STRING_CLEARANCE), shift)
+    # Draw the resistor strings right of the rows, on the lowest channel that every end's track reaches
+    ends = [net for _, first, last in STRINGS for net in (first, last) if net != "VSS"]
+    stand = max(min(index for index, held in enumerate(channels) if net in held) for net in ends)
+    string_right = draw_strings(block, schematic, STRINGS, devices.snap(right + STRING_CLEARANCE), stand)
 
     # Join each net's tracks across channels
     print("amplifier: joining channels with met3 trunks")
@@ -473,17 +664,26 @@ def main():
     devices.via_stack(cell, gate_x, gate_y, "met3", "met4")
     devices.rectangle(cell, "met4", gate_x - 0.25, gate_y - 0.25, upper.box[0] + 0.5, gate_y + 0.25)
 
+    # Join the output sink's VOUT strap to the bottom plate
+    print("amplifier: joining the output sink to the bottom plate")
+    sink = next(index for index, row in enumerate(plan) if "VOUT" in row.straps) + 1
+    output = draw_sink_output(block, sink, plate)
+    print(f"amplifier: VOUT trunk {output.box[3] - output.box[1]:.2f} um wide, "
+          f"{output.box[2] - output.box[0]:.2f} um long")
+
     block.draw_tracks()
 
     # Label the ports
+    # VSS is labelled on the sink's strap, where the sink's current leaves the block.
     print("amplifier: labelling the ports")
-    for net in ("VIN", "VSS", "IB"):
+    for net in ("VIN", "IB"):
         devices.label(cell, net, "met3", *trunks[net].center)
-    for net, index in (("INP", 0), ("INN", 0), ("EN", None)):
-        if index is None:
-            index = next(i for i, channel in enumerate(channels) if net in channel)
-        y, left, _ = block.tracks[(index, net)]
-        devices.label(cell, net, "met2", left, y)
+    ground = block.tracks[(sink, "VSS")]
+    devices.label(cell, "VSS", "met2", ground.right, ground.y)
+    for net in ("INP", "INN", "EN"):
+        index = next(i for i, channel in enumerate(channels) if net in channel)
+        track = block.tracks[(index, net)]
+        devices.label(cell, net, "met2", track.left, track.y)
     devices.label(cell, "GATE", "met4", *upper.center)
     devices.label(cell, "VOUT", "met3", *capacitor["bottom"][0].center)
 
