@@ -241,10 +241,9 @@ XBL_16 GATE BOOSTLARGE BOOSTSOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.2
 
 * Compare FB with VREF for the output sink and the gate lift
 * A pair with split tails of 2 uA and 11 kOhm between its sources, so its gain does not grow
-* with current. The VREF side folds against 1.5 uA, so the fold conducts once FB is about
-* 23 mV above VREF at typical, 20 mV at the slow corner and 26 mV at the fast corner. The
-* offset is a difference of bias currents across the pair, so it follows the reference's own
-* resistor voltage and cannot reach the regulated FB, which spans about 10 mV either side.
+* with current. The VREF side folds against 2.3 uA, so the cascode and its diode carry about
+* 0.3 uA in regulation and answer within nanoseconds. The offset is set below, at the pfet
+* diode, as a difference of bias currents.
 XKT_1 SINKA IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKT_2 SINKA IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKU_1 SINKB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -254,29 +253,35 @@ XKA_2 VIN INN SINKA VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=1
 XKB_1 LIFTFOLD INP SINKB VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XKB_2 LIFTFOLD INP SINKB VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XKR SINKA SINKB VSS sky130_fd_pr__res_high_po w=1.41 l=45.5
-XKF_1 LIFTFOLD PB VIN VIN sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XKF_2 LIFTFOLD PB VIN VIN sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XKF_3 LIFTFOLD PB VIN VIN sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XKF_1 LIFTFOLD PB VIN VIN sky130_fd_pr__pfet_01v8 w=3.45 l=4 ad=1.0 as=1.0 pd=7.48 ps=7.48
+XKF_2 LIFTFOLD PB VIN VIN sky130_fd_pr__pfet_01v8 w=3.45 l=4 ad=1.0 as=1.0 pd=7.48 ps=7.48
+XKF_3 LIFTFOLD PB VIN VIN sky130_fd_pr__pfet_01v8 w=3.45 l=4 ad=1.0 as=1.0 pd=7.48 ps=7.48
+XKF_4 LIFTFOLD PB VIN VIN sky130_fd_pr__pfet_01v8 w=3.45 l=4 ad=1.0 as=1.0 pd=7.48 ps=7.48
 * Catch the fold node below the cascode's turn-on
-* The VREF side takes more than the fold gives in regulation, and without the catch the fold node
-* falls to the pair's source, so it must swing about 1 V before the lift starts.
+* While FB is far below VREF the VREF side takes up to 4 uA, more than the fold gives, and
+* without the catch the fold node falls to the pair's source and must swing about 1 V back.
 XKS VIN VIN LIFTFOLD VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKC LIFTDIODE PC LIFTFOLD VIN sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XKD LIFTDIODE LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XKD LIFTDIODE LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Mirror the excess into the lift
-* Eight times the excess into a pfet diode. One copy lifts the gate, about 0.12 uA per mV of
-* FB, and eight feed the sink's diode. A second lift copy dipped the light-load wake-up to
-* 1.178 V, because the gate then overshoots the load's operating point.
-XKM_1 LIFTMIRROR LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XKM_2 LIFTMIRROR LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XKM_3 LIFTMIRROR LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XKM_4 LIFTMIRROR LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XKM_5 LIFTMIRROR LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XKM_6 LIFTMIRROR LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XKM_7 LIFTMIRROR LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XKM_8 LIFTMIRROR LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XLD LIFTMIRROR LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Four copies of the cascode's current pull on a pfet diode, and 2.35 uA from PB feeds the
+* same node, so the diode conducts only once FB is about 25 mV above VREF, at every corner.
+* With the fold and its diode warm, only this node and the sink's start from off, which took
+* some 17 mV off the light-load wake-up peak at the fast corner. One copy of twice the diode
+* lifts the gate, about 0.08 uA per mV of FB, and ten feed the sink's diode. A second lift copy
+* dipped the light-load wake-up to 1.178 V, because the gate then overshoots the load's point.
+XKM_1 LIFTMIRROR LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKM_2 LIFTMIRROR LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKM_3 LIFTMIRROR LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKM_4 LIFTMIRROR LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLD LIFTMIRROR LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XLP_1 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2.35 l=4 ad=0.68 as=0.68 pd=5.38 ps=5.38
+XLP_2 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2.35 l=4 ad=0.68 as=0.68 pd=5.38 ps=5.38
+XLP_3 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2.35 l=4 ad=0.68 as=0.68 pd=5.38 ps=5.38
+XLP_4 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2.35 l=4 ad=0.68 as=0.68 pd=5.38 ps=5.38
+XLP_5 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2.35 l=4 ad=0.68 as=0.68 pd=5.38 ps=5.38
+XLP_6 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2.35 l=4 ad=0.68 as=0.68 pd=5.38 ps=5.38
 XLG_1 GATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLS_1 SINKGATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLS_2 SINKGATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -286,12 +291,15 @@ XLS_5 SINKGATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0
 XLS_6 SINKGATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLS_7 SINKGATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLS_8 SINKGATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLS_9 SINKGATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLS_10 SINKGATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Subtract 10 uA before the sink
-* The sink's diode conducts only once the lift passes 1.25 uA, so the sink takes 100 uA some
-* 15 mV of FB above the lift's onset, at 1.246 to 1.256 V of VOUT over the corners. The subtraction has a diode of its own, because its units sit
-* in triode while the sink is off, and their channel capacitance kicked IB, and with it every
-* tail and both inputs, each time SINKGATE rose.
+* Subtract 9 uA before the sink
+* The sink's diode conducts only once the lift passes 0.9 uA, so the sink takes 100 uA some
+* 15 mV of FB above the lift's onset, at 1.253 to 1.254 V of VOUT over the corners. The
+* subtraction has a diode of its own, because its units sit in triode while the sink is off,
+* and their channel capacitance kicked IB, and with it every tail and both inputs, each time
+* SINKGATE rose.
 XSB_1 SINKBIAS PS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSB_2 SINKBIAS PS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSN SINKBIAS SINKBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -304,11 +312,10 @@ XSI_6 SINKGATE SINKBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 
 XSI_7 SINKGATE SINKBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSI_8 SINKGATE SINKBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSI_9 SINKGATE SINKBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSI_10 SINKGATE SINKBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Sink the output
-* 26 units of the diode's size, about 30 mS from FB in all. The local loop through FB and the
-* 1 nF then crosses over at 1 to 5 MHz with 55 degrees or more. 40 units gave 38 degrees.
+* 30 units of the diode's size, about 35 mS from FB in all. The local loop through FB and the
+* 1 nF then crosses over at 2 to 6 MHz with 50 degrees or more. 40 units gave 38 degrees.
 XSD SINKGATE SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSK_1 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSK_2 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -336,6 +343,10 @@ XSK_23 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 XSK_24 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSK_25 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSK_26 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK_27 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK_28 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK_29 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK_30 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Hold the sink and lift off without bias
 XKH SINKGATE READY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
