@@ -24,10 +24,12 @@ RPG PG 0 1meg
 * Clamp, FB far above VREF so that the amplifier lifts the gate with all its current
 * The clamp alone holds the gate, so the pass device carries its floor into VOUTCLAMP at 1.2 V.
 Xreference_clamp VIN 0 EN IBCLAMP IBPGCLAMP lias_reference
-Xamplifier_clamp VIN 0 EN IBCLAMP VREF INNCLAMP GATECLAMP VOUTCLAMP lias_amplifier
+Xamplifier_clamp VIN 0 EN IBCLAMP VREF INNCLAMP GATECLAMP SINKCLAMP lias_amplifier
 Xpass_clamp VIN GATECLAMP VOUTCLAMP lias_pass
 VINNCLAMP INNCLAMP 0 1.1
 VOUTCLAMP VOUTCLAMP 0 1.2
+* The output sink conducts fully here, so the amplifier's VOUT has a source of its own.
+VSINKCLAMP SINKCLAMP 0 1.2
 RPGCLAMP IBPGCLAMP 0 100k
 
 .control
