@@ -257,10 +257,13 @@ XKF_1 LIFTFOLD PB VIN VIN sky130_fd_pr__pfet_01v8 w=3.45 l=4 ad=1.0 as=1.0 pd=7.
 XKF_2 LIFTFOLD PB VIN VIN sky130_fd_pr__pfet_01v8 w=3.45 l=4 ad=1.0 as=1.0 pd=7.48 ps=7.48
 XKF_3 LIFTFOLD PB VIN VIN sky130_fd_pr__pfet_01v8 w=3.45 l=4 ad=1.0 as=1.0 pd=7.48 ps=7.48
 XKF_4 LIFTFOLD PB VIN VIN sky130_fd_pr__pfet_01v8 w=3.45 l=4 ad=1.0 as=1.0 pd=7.48 ps=7.48
-* Catch the fold node below the cascode's turn-on
+* Catch the fold node at the cascode's turn-on
 * While FB is far below VREF the VREF side takes up to 4 uA, more than the fold gives, and
 * without the catch the fold node falls to the pair's source and must swing about 1 V back.
-XKS VIN VIN LIFTFOLD VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The lvt catch holds it where the cascode still passes a trickle, so the chain is warm when
+* a fast ramp reaches VREF. The trickle is far below the 2.35 uA that sets the onset below.
+* A regular nfet here left the supply-ramp peak at 1.299 V at the fast corner, against 1.266 V.
+XKS VIN VIN LIFTFOLD VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKC LIFTDIODE PC LIFTFOLD VIN sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKD LIFTDIODE LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
