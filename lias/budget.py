@@ -7,11 +7,14 @@ import sys
 
 # Amplifier and divider sizes in um, gm over the input pair's
 # The gm ratios are from the amplifier bench's operating point at typical (pair 11.1 uS,
-# folding pfets 17.1 uS, nfet mirror 9.8 uS), schematic.
+# folding pfets 17.1 uS, nfet mirror 9.8 uS), schematic. The adaptive folding sources carry
+# nothing below about 0.15 mA, so their ratio is the loop bench's at 2 mA and typical (pair
+# 17.0 uS, adaptive folding pfets 8.8 uS), schematic.
 SIZES = {
     "input_pair": {"device": "nfet_01v8_lvt", "w": 8.0, "l": 4.0, "gm_ratio": 1.0},
     "folding_pfets": {"device": "pfet_01v8", "w": 9.0, "l": 4.0, "gm_ratio": 1.54},
     "nfet_mirror": {"device": "nfet_01v8", "w": 3.0, "l": 12.0, "gm_ratio": 0.885},
+    "adaptive_folding": {"device": "pfet_01v8", "w": 6.0, "l": 4.0, "gm_ratio": 0.52},
     "divider": {"units": 20, "tap": 15, "w": 1.41, "l": 51.22},
 }
 
@@ -38,12 +41,14 @@ PLAN = {
     "input pair offset": 6.0,
     "folding pfet offset": 6.0,
     "nfet mirror offset": 3.0,
+    "adaptive folding offset": 4.0,
     "divider ratio mismatch": 3.0,
     "systematic offset": 5.0,
     "load regulation": 8.0,
     "line regulation": 5.0,
 }
-RANDOM = {"input pair": "input_pair", "folding pfet": "folding_pfets", "nfet mirror": "nfet_mirror"}
+RANDOM = {"input pair": "input_pair", "folding pfet": "folding_pfets", "nfet mirror": "nfet_mirror",
+          "adaptive folding": "adaptive_folding"}
 FIXED = {"systematic offset": 5.0, "load regulation": 8.0, "line regulation": 5.0}
 
 

@@ -51,3 +51,13 @@ def test_oversize_case_exits_non_zero():
                            "--set", "folding_pfets.w=0.42"], cwd=ROOT, capture_output=True, text=True)
     print(done.stdout[-200:])
     assert done.returncode != 0
+
+
+def test_adaptive_folding_line_is_counted():
+    """The adaptive folding sources add a random line, and removing their gm shrinks the sum."""
+    found = dict((name, value) for name, _, value in budget.lines())
+    print(f"adaptive folding line {found['adaptive folding offset']:.3f} mV")
+    assert found["adaptive folding offset"] == pytest.approx(
+        3 * math.sqrt(2) * 5.856 / math.sqrt(24) * 0.52 / 0.75)
+    quiet = budget.edited(["adaptive_folding.gm_ratio=0"])
+    assert budget.total(budget.lines(quiet))[2] < budget.total(budget.lines())[2]
