@@ -37,6 +37,14 @@ TRUNK_X0 = 1.0
 TRUNK_PITCH = 1.0
 TRUNK_WIDTH = 0.5
 
+# Join the lift and sink chain's nets beside their own devices, in um
+# Their tracks would otherwise run to the trunk column on the left, and every um of wire on them
+# delays the sink. A local trunk keeps TRUNK_SPACE from every other met3 and takes the place on
+# a TRUNK_STEP grid that lengthens the net's tracks least.
+LOCAL_NETS = ["LIFTFOLD", "LIFTDIODE", "LIFTMIRROR", "SINKGATE", "SINKBIAS"]
+TRUNK_SPACE = 0.3
+TRUNK_STEP = 0.05
+
 # Carry the output sink's current on wide straps, in um
 # The sink takes up to about 2 mA, and met1 to met3 carry about 1 mA per um. A strap stays
 # under 3 um wide, since wider metal needs twice the spacing in both decks.
@@ -187,12 +195,26 @@ def rows(schematic):
         return between(outputs[:middle]) + [diode] + between(outputs[middle:])
 
     # Output sink split about its diode, right of the subtraction and its diode
+    # The sink's hold stands at the left end, where READY comes down from its trunk.
     sink = flanked("XSK_*", "SINKGATE", "VSS", "VOUT", single("XSD", "SINKGATE", "VSS", "SINKGATE"))
-    subtract = [single("XSN", "SINKBIAS", "VSS", "SINKBIAS")] + parts("XSI_*", "SINKBIAS", "VSS", "SINKGATE")
+    subtract = ([single("XKH", "READY", "VSS", "SINKGATE"), single("XSN", "SINKBIAS", "VSS", "SINKBIAS")]
+                + parts("XSI_*", "SINKBIAS", "VSS", "SINKGATE"))
     sink_row = [TAP] + pack(subtract) + [TAP] + sink + [TAP]
 
+    # Lift's pfets between the sink and the sink pair, each under or over the devices it drives
+    # The subtraction's source stands over its diode, the fold under the pair, the fold's cascode
+    # between the fold and the lift's diode, and the lift's outputs over the sink's diode.
+    lift_fold = ([alternate("XSB_*", "PS", "VIN", "SINKBIAS")] + parts("XKF_*", "PB", "VIN", "LIFTFOLD")
+                 + [single("XKC", "PC", "LIFTFOLD", "LIFTDIODE")])
+    lift_outputs = (parts("XLP_*", "PB", "VIN", "LIFTMIRROR")
+                    + [single("XLD", "LIFTMIRROR", "VIN", "LIFTMIRROR"), alternate("XLS_*", "LIFTMIRROR", "VIN", "SINKGATE"),
+                       alternate("XLG_*", "LIFTMIRROR", "VIN", "GATE")])
+    lift_row = [TAP] + pack(lift_fold) + [TAP] + pack(lift_outputs) + [TAP]
+
     # Output sink's pair, dummy A B B A dummy, between its tails, the units of both tails alternating
-    # The large boost's sink stands at the end, split about its degenerated diode.
+    # The fold's catch stands next to the pair, and the lift's diode and mirror between the pair and
+    # its right tails, over the lift's pfets. Both tails keep their common centroid. The large
+    # boost's sink stands at the end, split about its degenerated diode, in one run with the right tails.
     sink_a, sink_b = single("XKA_*", "INN", "SINKA", "VIN"), single("XKB_*", "INP", "SINKB", "LIFTFOLD")
     sink_dummy = dummy("XKA_*")
     tails = pack([unit for pair in zip(halves("XKT_*", "IB", "VSS", "SINKA"), halves("XKU_*", "IB", "VSS", "SINKB"))
@@ -200,8 +222,12 @@ def rows(schematic):
     sink_pair = [sink_a, sink_b, sink_b, sink_a] * (schematic.count("XKA_*") // 2)
     large = flanked("XBL_*", "BOOSTLARGE", "BOOSTSOURCE", "GATE",
                     alternate("XBD2_*", "BOOSTLARGE", "BOOSTDIODE", "BOOSTLARGE"))
-    sink_pair_row = ([TAP] + tails + [TAP, sink_dummy] + sink_pair + [sink_dummy, TAP] + tails[::-1] + [TAP]
-                     + large + [TAP])
+    lift_mirror = parts("XKM_*", "LIFTDIODE", "VSS", "LIFTMIRROR", 2)
+    lift_diode = ([single("XKI", "READY", "VSS", "LIFTDIODE")] + lift_mirror[:1]
+                  + [single("XKD", "LIFTDIODE", "VSS", "LIFTDIODE")] + lift_mirror[1:])
+    catch = single("XKS", "VIN", "LIFTFOLD", "VIN")
+    sink_pair_row = ([TAP] + tails + [TAP, sink_dummy] + sink_pair + [sink_dummy, catch, TAP] + lift_diode + [TAP]
+                     + tails[::-1] + large + [TAP])
 
     # Input pair, dummy A B B A dummy, and the small comparator's pair, B A B A B dummy
     # The small comparator shares the input pair's right dummy.
@@ -223,7 +249,7 @@ def rows(schematic):
     mirror_high = ([TAP, mn2, mn1, TAP] + clamp + [TAP] + small + [TAP]
                    + [single("XIN", "READY", "VSS", "HOLDB"), TAP])
 
-    # Sense mirror symmetric about its middle, then the two bias stacks, then the lift's mirror
+    # Sense mirror symmetric about its middle, then the two bias stacks
     # Half of the diode's units stand at each end, and an output's odd unit stands in the middle.
     diode = halves("XSD_*", "SENSE", "VSS", "SENSE")
     outputs = [("XTA_*", "TAIL"), ("XFA_*", "ADAPT")]
@@ -232,11 +258,8 @@ def rows(schematic):
         side += halves(name, "SENSE", "VSS", drain)
     side += diode[(len(diode) + 1) // 2:]
     middle = [single(name, "SENSE", "VSS", drain) for name, drain in outputs if schematic.count(name) % 2]
-    lift = flanked("XKM_*", "LIFTDIODE", "VSS", "LIFTMIRROR", single("XKD", "LIFTDIODE", "VSS", "LIFTDIODE"))
     sense_row = ([TAP] + side + middle + side[::-1] + [TAP]
-                 + [series("XSS_*", "IB", "SENSE", "VSS"), series("XRS_*", "IB", "REPLICA", "VSS"), TAP]
-                 + [single("XKS", "VIN", "LIFTFOLD", "VIN")] + lift
-                 + [single("XKH", "READY", "VSS", "SINKGATE"), single("XKI", "READY", "VSS", "LIFTDIODE"), TAP])
+                 + [series("XSS_*", "IB", "SENSE", "VSS"), series("XRS_*", "IB", "REPLICA", "VSS"), TAP])
 
     # Bias mirror with its diode in the middle
     def bias(name, drain):
@@ -253,22 +276,15 @@ def rows(schematic):
                  + halves("XPF2_*", "PB", "VIN", "FR") + halves("XPB_*", "PB", "VIN", "PB"))
     fold_row = [TAP] + fold_left + [TAP] + fold_left[::-1] + [TAP]
 
-    # Cascodes, their bias stack and the small pfets, then sense and replica, then the lift's fold and mirror,
-    # and the subtraction's source
+    # Cascodes, their bias stack and the small pfets, then sense and replica
     # The sense stack and the clamp replica are fingers of the pass device's own size, side by side.
-    # The lift's fold sources stand right above the fixed folding sources' diode, whose bias they share.
-    lift_fold = parts("XKF_*", "PB", "VIN", "LIFTFOLD")
-    lift_mirror = parts("XLS_*", "LIFTMIRROR", "VIN", "SINKGATE", 2)
-    lift_mirror = (lift_mirror[:1] + [single("XLD", "LIFTMIRROR", "VIN", "LIFTMIRROR"),
-                                      alternate("XLG_*", "LIFTMIRROR", "VIN", "GATE")] + lift_mirror[1:])
     cascode_row = ([TAP, chain(["XPC1", "XPC2", "XPC3", "XPC4"], "PC", "VIN", "PC"), single("XCS1", "PC", "FL", "ML"),
                     single("XCS2", "PC", "FR", "GATE"), single("XHE", "EN", "VIN", "GATE"),
                     single("XHB", "HOLDB", "VIN", "GATE"), single("XIP", "READY", "VIN", "HOLDB"),
                     alternate("XSL_*", "PC", "VIN", "SENSESOURCE"), single("XBC1", "PC", "FOLDSMALL", "BOOSTSMALL"),
                     single("XBC2", "PC", "FOLDLARGE", "BOOSTLARGE"), single("XCW", "REPLICA", "CLAMPSOURCE", "CLAMP"),
-                    single("XKC", "PC", "LIFTFOLD", "LIFTDIODE"), TAP, series("XSN_*", "GATE", "SENSESOURCE", "SENSE"),
-                    alternate("XRP_*", "GATE", "VIN", "REPLICA"), TAP]
-                   + pack(lift_fold) + [TAP] + lift_mirror + [TAP, alternate("XSB_*", "PS", "VIN", "SINKBIAS"), TAP])
+                    TAP, series("XSN_*", "GATE", "SENSESOURCE", "SENSE"), alternate("XRP_*", "GATE", "VIN", "REPLICA"),
+                    TAP])
 
     # Switched-source mirror with its diodes in the middle, and the weak pull-up's two fingers about a tap
     # A tap between the 20 um fingers keeps their diffusion within 15 um of an n tap (LU.3).
@@ -281,14 +297,15 @@ def rows(schematic):
                                         single("XWK2", "VSS", "WEAK", "READY"), TAP])
 
     return [Row("output sink and its subtraction", "p", sink_row, {"VOUT": STRAP_WIDTH, "VSS": STRAP_WIDTH}),
-            Row("sink pair, tails and large boost sink", "p", sink_pair_row),
+            Row("lift's sources and mirror", "n", lift_row),
+            Row("sink pair, tails, lift diode and large boost sink", "p", sink_pair_row),
             Row("input pair and small comparator", "p", pair_row),
             Row("load mirror and large comparator", "p", mirror_low),
             Row("load mirror, clamp and small boost sink", "p", mirror_high),
-            Row("sense mirror, stacks and lift mirror", "p", sense_row),
+            Row("sense mirror and stacks", "p", sense_row),
             Row("bias mirror", "p", bias_row),
             Row("folding sources", "n", fold_row),
-            Row("cascodes, sense, replica and lift", "n", cascode_row),
+            Row("cascodes, sense and replica", "n", cascode_row),
             Row("switched sources and weak pull-up", "n", switched_row)]
 
 
@@ -379,6 +396,7 @@ class Block:
         self.cell = gdstk.Cell(CELL)
         self.tracks = {}
         self.stubs = []
+        self.metal3 = []
 
     def add_channel(self, index, base, nets, widths=None):
         """Reserve one track for each net above base, as wide as widths gives, and return the channel's top."""
@@ -437,7 +455,7 @@ class Block:
                               track.y + track.width / 2)
 
     def trunk(self, net, x):
-        """Join every track of a net by a met3 trunk at x, and return the trunk's Pin."""
+        """Join every track of a net by a met3 trunk at x, note it in metal3, and return the trunk's Pin."""
         ys = []
         for (index, name) in list(self.tracks):
             if name == net:
@@ -445,7 +463,35 @@ class Block:
                 devices.via_stack(self.cell, x, y, "met2", "met3")
                 ys.append(y)
         half = TRUNK_WIDTH / 2
-        return devices.rectangle(self.cell, "met3", x - half, min(ys) - half, x + half, max(ys) + half)
+        pin = devices.rectangle(self.cell, "met3", x - half, min(ys) - half, x + half, max(ys) + half)
+        self.metal3.append(pin.box)
+        return pin
+
+    def local_trunk(self, net, limit):
+        """Join every track of a net by a met3 trunk between x = 0 and limit, where it lengthens the tracks least.
+
+        The trunk keeps TRUNK_SPACE from every met3 noted in metal3. Of the places that lengthen
+        the tracks equally, the one nearest the middle of the tracks wins.
+        """
+        tracks = [track for (_, name), track in self.tracks.items() if name == net]
+        half = TRUNK_WIDTH / 2
+        clear = half + TRUNK_SPACE - 1e-6
+        low = min(track.y for track in tracks) - clear
+        high = max(track.y for track in tracks) + clear
+        middle = sum(track.left + track.right for track in tracks) / (2 * len(tracks))
+
+        def free(x):
+            return all(box[3] <= low or box[1] >= high or box[2] <= x - clear or box[0] >= x + clear
+                       for box in self.metal3)
+
+        def lengthening(x):
+            return round(sum(max(0.0, track.left - x, x - track.right) for track in tracks), 3)
+
+        places = [devices.snap(index * TRUNK_STEP) for index in range(round(limit / TRUNK_STEP) + 1)]
+        x = min((place for place in places if free(place)),
+                key=lambda place: (lengthening(place), abs(place - middle)))
+        print(f"amplifier: local trunk of {net} at x {x:.2f}, tracks lengthened by {lengthening(x):.2f} um")
+        return self.trunk(net, x)
 
 
 def strap_rows(track):
@@ -610,7 +656,7 @@ def main():
 
     # Draw the rows from the bottom, each above its channel
     base = 0.0
-    well_bottom = well_top = None
+    wells = []
     right = 0.0
     for index, row in enumerate(plan):
         print(f"amplifier: drawing row {index + 1}, {row.name}, {len(channels[index])} tracks below")
@@ -620,15 +666,17 @@ def main():
         top, row_right = draw_row(block, row.items, row.tap, y, index, index + 1)
         print(f"amplifier: row spans y {y:.2f} to {top:.2f}, x to {row_right:.2f}")
         right = max(right, row_right)
-        if row.tap == "n":
-            well_bottom = y - NWELL_UNDER_ROW if well_bottom is None else well_bottom
-            well_top = top + NWELL_MARGIN
+        if row.tap == "n" and wells and wells[-1][2] == index - 1:
+            wells[-1] = (wells[-1][0], top + NWELL_MARGIN, index)
+        elif row.tap == "n":
+            wells.append((y - NWELL_UNDER_ROW, top + NWELL_MARGIN, index))
         base = top
     block.add_channel(len(plan), base, channels[-1], plan[-1].straps)
     block.draw_stubs()
 
-    # Cover the pfet rows with one nwell
-    devices.rectangle(cell, "nwell", -NWELL_MARGIN, well_bottom, right + NWELL_MARGIN, well_top)
+    # Cover each run of adjacent pfet rows with one nwell
+    for bottom, top, _ in wells:
+        devices.rectangle(cell, "nwell", -NWELL_MARGIN, bottom, right + NWELL_MARGIN, top)
 
     # Draw the resistor strings right of the rows, on the lowest channel that every end's track reaches
     ends = [net for _, first, last in STRINGS for net in (first, last) if net != "VSS"]
@@ -643,7 +691,7 @@ def main():
             spread.setdefault(net, []).append(index)
     trunks = {}
     for net, used in spread.items():
-        if len(used) > 1:
+        if len(used) > 1 and net not in LOCAL_NETS:
             trunks[net] = block.trunk(net, TRUNK_X0 + len(trunks) * TRUNK_PITCH)
 
     # Place the Miller capacitor as one 2 x 2 array
@@ -657,10 +705,12 @@ def main():
     plate = capacitor.outline
 
     # Take GATE from its trunk to the top plate
+    # The drop stays within the trunk, because a small capacitor's top plate can end below the
+    # trunk's lowest channel.
     upper = capacitor["top"][0]
     gate_trunk = trunks["GATE"]
     gate_x = gate_trunk.center[0]
-    gate_y = devices.snap(min(gate_trunk.box[3] - 0.25, plate[3] - 5.0))
+    gate_y = devices.snap(max(gate_trunk.box[1] + 0.25, min(gate_trunk.box[3] - 0.25, plate[3] - 5.0)))
     devices.via_stack(cell, gate_x, gate_y, "met3", "met4")
     devices.rectangle(cell, "met4", gate_x - 0.25, gate_y - 0.25, upper.box[0] + 0.5, gate_y + 0.25)
 
@@ -670,6 +720,12 @@ def main():
     output = draw_sink_output(block, sink, plate)
     print(f"amplifier: VOUT trunk {output.box[3] - output.box[1]:.2f} um wide, "
           f"{output.box[2] - output.box[0]:.2f} um long")
+    block.metal3.append(output.box)
+
+    # Join the lift and sink chain's tracks beside their devices, clear of the output's met3
+    for net in LOCAL_NETS:
+        if len(spread.get(net, [])) > 1:
+            block.local_trunk(net, right)
 
     block.draw_tracks()
 
