@@ -2,17 +2,22 @@
 .include cells.spice
 .param vdd=1.8
 
-* Supply, enable and reference
+* Supply and enable
 VIN VIN 0 {vdd}
 VENSOURCE ENSOURCE 0 PWL(0 0 1u 0 1.01u {vdd})
 REN ENSOURCE EN 1k
+
+* Reference, 0.9 V through 10 kOhm to each regulator
+* Each regulator has its own resistor, so that the kicks that one amplifier's input pairs give
+* VREF cannot reach the other.
 VREFSOURCE VREFSOURCE 0 0.9
-RREF VREFSOURCE VREF 10k
+RREFONSET VREFSOURCE VREFONSET 10k
+RREFCAPACITY VREFSOURCE VREFCAPACITY 10k
 
 * Onset, VOUT forced from 1.2 V rising at 10 mV/us
 * VSENSEONSET carries the sink's current and the Miller capacitor's 0.1 uA.
 Xreference_onset VIN 0 EN IBONSET IBPGONSET lias_reference
-Xonset VIN 0 EN IBONSET VREF FBONSET GATEONSET SINKONSET lias_amplifier
+Xonset VIN 0 EN IBONSET VREFONSET FBONSET GATEONSET SINKONSET lias_amplifier
 Xpass_onset VIN GATEONSET VOUTONSET lias_pass
 Xdivider_onset VOUTONSET FBONSET PGSONSET 0 lias_divider
 VOUTONSET VOUTONSET 0 PWL(0 1.2 5u 1.2 15u 1.3)
@@ -21,7 +26,7 @@ RPGONSET IBPGONSET 0 100k
 
 * Capacity, VOUT held at 1.28 V
 Xreference_capacity VIN 0 EN IBCAPACITY IBPGCAPACITY lias_reference
-Xcapacity VIN 0 EN IBCAPACITY VREF FBCAPACITY GATECAPACITY SINKCAPACITY lias_amplifier
+Xcapacity VIN 0 EN IBCAPACITY VREFCAPACITY FBCAPACITY GATECAPACITY SINKCAPACITY lias_amplifier
 Xpass_capacity VIN GATECAPACITY VOUTCAPACITY lias_pass
 Xdivider_capacity VOUTCAPACITY FBCAPACITY PGSCAPACITY 0 lias_divider
 VOUTCAPACITY VOUTCAPACITY 0 1.28
@@ -33,11 +38,18 @@ save i(vsenseonset) i(vsensecapacity) v(voutonset)
 tran 10n 15u
 
 * Find the onset at 100 uA
-meas tran vout_onset find v(voutonset) when i(vsenseonset)=100u rise=1
+* Take the lowest VOUT on the ramp where the sink carries 100 uA, which is the first crossing
+* because the ramp rises steadily. A sink already on at 1.2 V reads 1.2 V, and one that never
+* reaches 100 uA reads 999 V, so either fails its row.
+let above = (time ge 5u) and (i(vsenseonset) ge 100u)
+let vout_onset = vecmin(above*v(voutonset) + (1 - above)*999)
+print vout_onset
 
 * Take the capacity once settled
-meas tran isink avg i(vsensecapacity) from=4u to=5u
-let capacity_ma = isink*1e3
+* The gate saws between the lift and the floor clamp, which moves the sink by a few percent, so
+* the window spans many of its periods.
+meas tran sink_capacity avg i(vsensecapacity) from=10u to=15u
+let capacity_ma = sink_capacity*1e3
 print capacity_ma
 .endc
 .end
