@@ -25,10 +25,16 @@ PASS_DRAIN = 1.2
 PASS_DRAINS = np.arange(0.8, 1.5 + 1e-9, 0.1)
 SWEEP_INN = np.arange(0.25, 1.25 + 1e-9, 0.01)
 SOURCE_GATES = np.arange(0.5, 1.5 + 1e-9, 0.1)
+SINK_SOURCE_GATE = 0.9
 
 # Amplifier sweeps that the fit leaves out, below a pass current and below a gate voltage
 LIGHTEST = 10e-6
 GATE_FLOOR = 0.3
+
+# Departure of the gate current from the amplifier's line that marks the lift, and the span
+# of FB below that point that the amplifier fit also leaves out
+LIFT_DEPARTURE = 0.1e-6
+LIFT_MARGIN = 0.01
 
 # Full load, at which the fit reports the grown bias
 FULL_LOAD = 2e-3
@@ -36,6 +42,8 @@ FULL_LOAD = 2e-3
 # Load step windows, as tb/loadstep.sp measures them
 BEFORE = (12e-6, 14e-6)
 HEAVY = (14e-6, 30e-6)
+HEAVY_END = (28e-6, 30e-6)
+RELEASED = (30e-6, 46e-6)
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 
@@ -206,8 +214,9 @@ def fit_clamp(plot):
 
 
 # Amplifier parameters in the order of the fit, with their lower and upper bounds
+# The source current is not among them, since the lift hides it (see fit_amplifier).
 AMPLIFIER_BOUNDS = {
-    "transconductance": (1e-7, 1e-3), "sink_current": (1e-8, 1e-4), "source_current": (1e-8, 1e-4),
+    "transconductance": (1e-7, 1e-3), "sink_current": (1e-8, 1e-4),
     "offset": (-0.05, 0.05), "adaptive_growth": (0, 20), "adaptive_span": (1e-5, 0.1), "input_widening": (0, 2),
     "small_boost_current": (0, 1e-4), "small_boost_threshold": (-0.1, 0.3), "small_boost_scale": (1e-3, 0.5),
     "small_boost_knee": (1e-4, 0.05), "large_boost_current": (0, 1e-3), "large_boost_threshold": (0, 0.6),
@@ -215,11 +224,12 @@ AMPLIFIER_BOUNDS = {
 }
 
 
-def fit_amplifier(plot, device, clamp, gain, vdd, temp):
+def fit_amplifier(plot, device, clamp, gain, vdd, temp, ceiling):
     """Fit the amplifier's transfer, its adaptive bias and its boost to the nested drive sweeps.
 
     Each sweep runs INN across SWEEP_INN at one source-gate voltage of SOURCE_GATES. Sweeps whose pass
-    current is under LIGHTEST, whose gate lies under GATE_FLOOR or whose clamp conducts are left out.
+    current is under LIGHTEST, whose gate lies under GATE_FLOOR or whose clamp conducts are left out,
+    and so are the points with INN more than ceiling above VREF, where the gate lift conducts.
     The output conductance follows from the transconductance and the gain deck's DC gain.
     """
     inn = np.asarray(measure.scale(plot), float)
@@ -241,15 +251,23 @@ def fit_amplifier(plot, device, clamp, gain, vdd, temp):
     saturated = np.repeat(saturated[keep][:, None], SWEEP_INN.size, axis=1)
     gate = np.repeat(gate[keep][:, None], SWEEP_INN.size, axis=1)
 
+    # Leave out the lift
+    below = error >= -ceiling - 1e-9
+    if np.count_nonzero(below[0] & (error[0] < 0)) < 1:
+        raise RuntimeError(f"no drive point lies between VREF and {ceiling * 1e3:.1f} mV above it")
+
     # Estimate the start from the lightest and the heaviest sweep
+    # A pair in weak inversion saturates near its transconductance times 2 n UT, about 80 mV.
     lightest, heaviest = sink[0], sink[-1]
-    source = float(-np.min(lightest))
     near = np.abs(error[0]) <= 0.01
+    transconductance = float(np.polyfit(error[0][near], lightest[near], 1)[0])
+    source = max(0.08 * transconductance, 1e-8)
     middle = float(np.interp(0.18, error[0][::-1], lightest[::-1]))
     full = float(np.max(lightest))
+    heavy_gain = float(np.polyfit(error[-1][near], heaviest[near], 1)[0])
     start = {
-        "transconductance": float(np.polyfit(error[0][near], lightest[near], 1)[0]), "sink_current": source,
-        "source_current": source, "offset": 0.0, "adaptive_growth": max(float(-np.min(heaviest)) / source - 1, 0.1),
+        "transconductance": transconductance, "sink_current": source, "offset": 0.0,
+        "adaptive_growth": max(heavy_gain / transconductance - 1, 0.1),
         "adaptive_span": 5e-3, "input_widening": 0.1, "small_boost_current": max(middle - source, 0.1 * source),
         "small_boost_threshold": 0.03, "small_boost_scale": 0.05, "small_boost_knee": 0.005,
         "large_boost_current": max(full - middle, source), "large_boost_threshold": 0.2, "large_boost_scale": 0.1,
@@ -260,15 +278,19 @@ def fit_amplifier(plot, device, clamp, gain, vdd, temp):
     names = list(AMPLIFIER_BOUNDS)
     light = gain["pass_current"]
 
+    # Take the source current equal to the sink current
+    # The lift starts some 20 mV above VREF, long before the pair would saturate, so no sweep
+    # shows the source current. The two folded branches carry alike, so the pair's limits match.
     def parameters_of(values):
         parameters = dict(zip(names, values), gate_rest=gain["gate_rest"])
+        parameters["source_current"] = parameters["sink_current"]
         parameters["output_conductance"] = (transconductance_at(parameters, light) / gain["a0"]
                                             / growth(parameters, light))
         return parameters
 
     # Fit every sweep at once
     def residual(values):
-        return ((sink_current(parameters_of(values), error, saturated, gate) - sink) / source).ravel()
+        return ((sink_current(parameters_of(values), error, saturated, gate) - sink) / source)[below]
 
     lower, upper = np.array([AMPLIFIER_BOUNDS[name] for name in names], float).T
     values = optimize.least_squares(residual, np.clip([start[name] for name in names], lower, upper),
@@ -276,6 +298,84 @@ def fit_amplifier(plot, device, clamp, gain, vdd, temp):
     parameters = parameters_of(values)
     del parameters["gate_rest"]
     return parameters, {"drive_fit_error_ua": 1e6 * source * float(np.max(np.abs(residual(values))))}
+
+
+def onset_current(excess, offset, transconductance, limit, knee):
+    """Return the sink's or the lift's current, as the model's softplus onset limited by tanh."""
+    return limit * ramp(excess, offset, limit / transconductance, knee)
+
+
+def fit_onset(excess, current):
+    """Fit offset, transconductance, limit and knee of an onset current against FB less VREF."""
+    height = float(np.max(current))
+    if height <= 0:
+        raise RuntimeError("the current never flows in the sink sweep")
+    rising = np.flatnonzero(current > 0.05 * height)
+    slope = float(np.max(np.gradient(current, excess)))
+    start = [float(excess[rising[0]]), slope, 1.1 * height, 0.002]
+    lower, upper = [-0.1, 1e-3 * slope, 1e-3 * height, 1e-4], [0.3, 10 * slope, 10 * height, 0.02]
+
+    # Weigh the onset more
+    # Each error is divided by the current there plus a fifth of the largest. Weighed alike, the
+    # errors put the sink's onset some 3 mV early, since the transistors compress it sooner than tanh.
+    def residual(values):
+        return (onset_current(excess, *values) - current) / (np.abs(current) + 0.2 * height)
+
+    values = optimize.least_squares(residual, np.clip(start, lower, upper), bounds=(lower, upper),
+                                    x_scale=np.subtract(upper, lower)).x
+    return values, 1e6 * float(np.max(np.abs(onset_current(excess, *values) - current)))
+
+
+def sink_sweep(plot):
+    """Return FB less VREF, the sink's current and the gate current of the sink deck's sweep."""
+    vout = np.asarray(measure.scale(plot), float)
+    excess = np.asarray(measure.vector(plot, "fb"), float) - REFERENCE
+    if vout.size < 50 or np.any(np.diff(excess) <= 0):
+        raise RuntimeError("the sink sweep is too short or FB does not rise with VOUT")
+    sink = np.asarray(measure.vector(plot, "i(vsense)"), float)
+    gate_current = np.asarray(measure.vector(plot, "i(vgate)"), float)
+    return vout, excess, sink, gate_current
+
+
+def lift_ceiling(plot):
+    """Return how far FB rises above VREF in the sink deck before the gate lift starts.
+
+    The lift shows as the gate current leaving the amplifier's own line, taken within 10 mV of
+    VREF, by LIFT_DEPARTURE.
+    """
+    _, excess, _, gate_current = sink_sweep(plot)
+    near = np.abs(excess) <= 0.01
+    line = np.polyval(np.polyfit(excess[near], gate_current[near], 1), excess)
+    departed = np.flatnonzero((excess > 0.01) & (gate_current < line - LIFT_DEPARTURE))
+    if departed.size == 0:
+        raise RuntimeError("the gate lift never starts in the sink sweep")
+    return float(excess[departed[0]]) - LIFT_MARGIN
+
+
+def fit_sink(plot, amplifier, device, clamp, vdd, temp):
+    """Fit the output sink to its current and the gate lift to the gate current of the sink deck.
+
+    The held gate also carries the amplifier's own current, which the fitted amplifier gives and
+    which is taken off before the lift is fitted.
+    """
+    vout, excess, sink, gate_current = sink_sweep(plot)
+    _, saturated = pass_currents(device, SINK_SOURCE_GATE, vdd - vout, temp)
+    own = sink_current(amplifier, -excess, saturated, vdd - SINK_SOURCE_GATE)
+    lift = own + clamp_current(clamp, SINK_SOURCE_GATE) - gate_current
+
+    # Fit each onset
+    print("model: fitting the output sink and the gate lift", file=sys.stderr)
+    sink_values, sink_error = fit_onset(excess, sink)
+    lift_values, lift_error = fit_onset(excess, lift)
+    names = ["offset", "transconductance", "current", "knee"]
+    parameters = {**{f"output_sink_{name}": value for name, value in zip(names, sink_values)},
+                  **{f"lift_{name}": value for name, value in zip(names, lift_values)}}
+    figures = {
+        "sink_offset_mv": sink_values[0] * 1e3, "sink_ms": sink_values[1] * 1e3, "sink_limit_ma": sink_values[2] * 1e3,
+        "lift_offset_mv": lift_values[0] * 1e3, "lift_ua_per_mv": lift_values[1] * 1e3,
+        "lift_limit_ua": lift_values[2] * 1e6, "sink_fit_error_ua": sink_error, "lift_fit_error_ua": lift_error,
+    }
+    return parameters, figures
 
 
 def fit_pass(plot, vdd, temp):
@@ -332,25 +432,31 @@ def fit_delays(plot, vdd):
 
 
 def fit(context):
-    """Run the gain and drive decks on the transistors and return the model's parameters and the fit's figures."""
+    """Run the gain, drive and sink decks on the transistors and return the model's parameters and the fit's figures."""
     gain_log, gain_folder = transistors(context, "gain", (BENCHES / "model_gain.sp").read_text())
     drive_log, drive_folder = transistors(context, "drive", (BENCHES / "model_drive.sp").read_text())
-    return fit_runs(context, gain_log, gain_folder, drive_log, drive_folder)
+    _, sink_folder = transistors(context, "sink", (BENCHES / "model_sink.sp").read_text())
+    return fit_runs(context, gain_log, gain_folder, drive_log, drive_folder, sink_folder)
 
 
-def fit_runs(context, gain_log, gain_folder, drive_log, drive_folder):
-    """Fit the model to the gain and drive decks' runs and return its parameters and the fit's figures."""
+def fit_runs(context, gain_log, gain_folder, drive_log, drive_folder, sink_folder):
+    """Fit the model to the gain, drive and sink decks' runs and return its parameters and the fit's figures."""
     print(f"model: fitting at {context.corner}", file=sys.stderr)
     gain = fit_gain(gain_folder, gain_log)
     found = kit.values(drive_log)
 
-    # Fit the pass device, the clamp and the amplifier
+    # Fit the pass device, the clamp and the amplifier below the lift
     pass_plot = measure.read_raw(drive_folder / "model_drive_pass.raw")
     device, pass_errors = fit_pass(pass_plot, context.vdd, context.temp)
     clamp, clamp_errors = fit_clamp(measure.read_raw(drive_folder / "model_drive_clamp.raw"))
+    sink_plot = measure.read_raw(sink_folder / "model_sink.raw")
     drive, drive_errors = fit_amplifier(measure.read_raw(drive_folder / "model_drive_amplifier.raw"), device, clamp,
-                                        gain, context.vdd, context.temp)
+                                        gain, context.vdd, context.temp, lift_ceiling(sink_plot))
     wake_delay, boost_delay = fit_delays(measure.read_raw(drive_folder / "model_drive_tran.raw"), context.vdd)
+
+    # Fit the output sink and the gate lift
+    sink, sink_figures = fit_sink(sink_plot, dict(drive, gate_rest=gain["gate_rest"]), device, clamp, context.vdd,
+                                  context.temp)
 
     # Split the gate capacitance
     # The gain deck holds VOUT, so its gate sees the Miller capacitor, the amplifier's own
@@ -366,7 +472,7 @@ def fit_runs(context, gain_log, gain_folder, drive_log, drive_folder):
         **drive, "second_pole": gain["p2_hz"], "gate_rest": gain["gate_rest"],
         "supply_share": gain["supply_share"], "fit_supply": context.vdd, **clamp, "boost_delay": boost_delay,
         **device, "miller_capacitance": total - gate_total, "gate_source_capacitance": gate_total - gate_drain,
-        "gate_drain_capacitance": gate_drain, "wake_delay": wake_delay,
+        "gate_drain_capacitance": gate_drain, "wake_delay": wake_delay, **sink,
     }
     figures = {
         "offset_mv": drive["offset"] * 1e3, "gm_us": light_transconductance * 1e6,
@@ -382,7 +488,7 @@ def fit_runs(context, gain_log, gain_folder, drive_log, drive_folder):
         "large_boost_ua": drive["large_boost_current"] * 1e6,
         "large_boost_threshold_mv": drive["large_boost_threshold"] * 1e3,
         "boost_delay_us": boost_delay * 1e6, "wake_delay_us": wake_delay * 1e6,
-        "pass_threshold_v": device["pass_threshold"], **drive_errors, **clamp_errors, **pass_errors,
+        "pass_threshold_v": device["pass_threshold"], **sink_figures, **drive_errors, **clamp_errors, **pass_errors,
     }
     return parameters, figures
 
@@ -429,6 +535,15 @@ def undershoot(folder):
     return (before - lowest) * 1e3
 
 
+def overshoot(folder):
+    """Return the overshoot in mV on the load's release, where the sink and the lift act, from its raw file."""
+    plot = measure.read_raw(folder / "loadstep.raw")
+    time, vout = measure.scale(plot), measure.vector(plot, "vout")
+    heavy = measure.mean_between(time, vout, *HEAVY_END)
+    _, highest = measure.extremes_between(time, vout, *RELEASED)
+    return (highest - heavy) * 1e3
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lias.model",
                                      description="Fit the behavioural model at a corner and compare its load step with the transistors'.")
@@ -453,6 +568,8 @@ def main(argv=None):
             figures["undershoot_transistor_mv"] = undershoot(transistor_folder)
             figures["undershoot_model_mv"] = undershoot(model_folder)
             figures["undershoot_error_mv"] = abs(figures["undershoot_model_mv"] - figures["undershoot_transistor_mv"])
+            figures["overshoot_transistor_mv"] = overshoot(transistor_folder)
+            figures["overshoot_model_mv"] = overshoot(model_folder)
     except (RuntimeError, ValueError, KeyError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -49,6 +49,16 @@ module lias_model(vin, vss, en, vref, vout);
     parameter real boost_slope = 0.7;
     parameter real boost_delay = 40e-9 from (0:inf);
 
+    // Output sink and gate lift, against FB less VREF
+    parameter real output_sink_offset = 0.04;
+    parameter real output_sink_transconductance = 30e-3 from (0:inf);
+    parameter real output_sink_current = 2e-3 from [0:inf);
+    parameter real output_sink_knee = 0.002 from (0:inf);
+    parameter real lift_offset = 0.023;
+    parameter real lift_transconductance = 0.12e-3 from (0:inf);
+    parameter real lift_current = 12e-6 from [0:inf);
+    parameter real lift_knee = 0.002 from (0:inf);
+
     // Pass device
     parameter real pass_specific_current = 1e-3 from (0:inf);
     parameter real pass_threshold = 0.5;
@@ -85,7 +95,7 @@ module lias_model(vin, vss, en, vref, vout);
     endfunction
 
     real supply, feedback, bias, thermal, source_gate, source_drain, threshold, forward, reverse, saturated;
-    real growth, gain, drive, amplifier, clamp, modulation, boost, pull, sinking;
+    real growth, gain, drive, amplifier, clamp, modulation, boost, pull, sinking, excess, output_sink, lift;
 
     analog begin
         supply = V(vin, vss);
@@ -154,6 +164,17 @@ module lias_model(vin, vss, en, vref, vout);
         sinking = 0.5 * (1 + tanh(pull / 1e-8));
         I(gate, vss) <+ bias * pull
             * (sinking * tanh(V(gate, vss) / rail_width) + (1 - sinking) * tanh(V(vin, gate) / rail_width));
+
+        // Sink the output and lift the gate once FB is well above VREF
+        // Each is a softplus onset limited by tanh, with its own offset, and the lift starts first.
+        // Both follow FB without the second pole's lag. The lift fades as the gate nears VIN and
+        // the sink as VOUT nears VSS, where their devices leave saturation.
+        excess = feedback - V(vref, vss);
+        output_sink = output_sink_current * ramp(excess, output_sink_offset,
+            output_sink_current / output_sink_transconductance, output_sink_knee);
+        lift = lift_current * ramp(excess, lift_offset, lift_current / lift_transconductance, lift_knee);
+        I(vout, vss) <+ bias * output_sink * tanh(V(vout, vss) / rail_width);
+        I(vin, gate) <+ bias * lift * tanh(V(vin, gate) / rail_width);
 
         // Leak through the output conductance
         // It grows with the branch currents, so the balance point moves with the load.

@@ -12,6 +12,7 @@ from lias import kit, measure, model
 # Boost and clamp are off, so the loop is linear about its operating point. The adaptive bias
 # is on, so the gate current also depends on the source-gate and source-drain voltages. The
 # output conductance leaves the loop a gain near 100, so that its DC error shows well above 0.1 mV.
+# The sink and the lift start well above the operating point, so they barely touch the loop.
 PARAMETERS = {
     "ratio": 0.75, "divider_resistance": 2.4e5,
     "transconductance": 10e-6, "output_conductance": 1e-7, "offset": 1e-3,
@@ -23,6 +24,9 @@ PARAMETERS = {
     "pass_dibl": 0.05, "pass_degradation": 0.88,
     "miller_capacitance": 10e-12, "gate_source_capacitance": 0.3e-12, "gate_drain_capacitance": 0.1e-12,
     "wake_delay": 1e-6, "hold_conductance": 1e-3, "rail_width": 0.05,
+    "output_sink_offset": 0.04, "output_sink_transconductance": 30e-3, "output_sink_current": 2e-3,
+    "output_sink_knee": 2e-3, "lift_offset": 0.023, "lift_transconductance": 0.12e-3, "lift_current": 4e-6,
+    "lift_knee": 1.5e-3,
 }
 TINY_CONDUCTANCE = 1e-12
 
@@ -37,6 +41,13 @@ EDGE = 1e-9
 STOP = 60e-6
 TEMPERATURE = 27.0
 THERMAL = 1.380649e-23 * (TEMPERATURE + 273.15) / 1.602176634e-19
+
+# Set the static sink and lift
+# The pass device is all but gone, so the current into VOUT is the divider's and the sink's, and
+# the current from VIN is the lift's. A stronger output conductance turns the lift into a gate
+# rise of up to 0.4 V, well clear of VIN.
+STATIC = dict(PARAMETERS, pass_specific_current=1e-15, output_conductance=1e-5, gate_rest=0.9)
+STATIC_SWEEP = (1.1, 1.6, 0.0025)
 
 # Functions that schedule events or delays, which the model must not use
 EVENT_FUNCTIONS = ("cross", "above", "timer", "initial_step", "final_step", "last_crossing", "transition",
@@ -73,8 +84,28 @@ def bias(enable=SUPPLY):
     return 0.5 * (1 + np.tanh((enable - 0.5 * SUPPLY) / (0.05 * SUPPLY)))
 
 
-def gate_current(parameters, gate, error, vout):
-    """Current leaving the gate node into the amplifier, its output conductance and the hold, at rest."""
+def onset(parameters, prefix, vout):
+    """Sink or lift current before the enable and the rail, a softplus onset in FB less VREF limited by tanh."""
+    knee, limit = parameters[f"{prefix}_knee"], parameters[f"{prefix}_current"]
+    rise = knee * softplus((parameters["ratio"] * vout - REFERENCE - parameters[f"{prefix}_offset"]) / knee)
+    return limit * np.tanh(rise * parameters[f"{prefix}_transconductance"] / limit)
+
+
+def output_sink(parameters, vout, enable=SUPPLY):
+    """Current that the sink draws from VOUT to VSS."""
+    return bias(enable) * onset(parameters, "output_sink", vout) * np.tanh(vout / parameters["rail_width"])
+
+
+def lift(parameters, vout, gate, enable=SUPPLY):
+    """Current that the lift drives from VIN into the gate."""
+    return bias(enable) * onset(parameters, "lift", vout) * np.tanh((SUPPLY - gate) / parameters["rail_width"])
+
+
+def gate_current(parameters, gate, error, vout, enable=SUPPLY):
+    """Current leaving the gate node into the amplifier, its output conductance, the lift and the hold, at rest.
+
+    The lift follows FB itself, not the lagged error, so it enters through VOUT.
+    """
     _, saturated = pass_currents(parameters, SUPPLY - gate, SUPPLY - vout)
     growth = 1 + parameters["adaptive_growth"] * np.tanh(saturated / parameters["adaptive_span"])
     gain = parameters["transconductance"] * growth / (1 + parameters["input_widening"] * (growth - 1))
@@ -86,8 +117,8 @@ def gate_current(parameters, gate, error, vout):
                         + (1 - sinking) * np.tanh((SUPPLY - gate) / parameters["rail_width"]))
     rest = parameters["gate_rest"] + parameters["supply_share"] * (SUPPLY - parameters["fit_supply"])
     conductance = parameters["output_conductance"] * growth * (gate - rest)
-    hold = (1 - bias()) * parameters["hold_conductance"] * (gate - SUPPLY)
-    return bias() * (amplifier + conductance) + hold
+    hold = (1 - bias(enable)) * parameters["hold_conductance"] * (gate - SUPPLY)
+    return bias(enable) * (amplifier + conductance) + hold - lift(parameters, vout, gate, enable)
 
 
 def operating_point(parameters):
@@ -96,7 +127,8 @@ def operating_point(parameters):
     def residual(values):
         vout, gate = values
         error = REFERENCE - parameters["ratio"] * vout
-        output = pass_current(parameters, SUPPLY - gate, SUPPLY - vout) - LOAD - vout / parameters["divider_resistance"]
+        output = (pass_current(parameters, SUPPLY - gate, SUPPLY - vout) - LOAD - vout / parameters["divider_resistance"]
+                  - output_sink(parameters, vout))
         return [output * 1e3, gate_current(parameters, gate, error, vout) * 1e6]
 
     solution = optimize.least_squares(residual, [REFERENCE / parameters["ratio"], 0.8], xtol=1e-15, ftol=1e-15, gtol=1e-15)
@@ -122,13 +154,14 @@ def step_system(parameters, vout, gate):
     by_error = derivative(lambda value: gate_current(parameters, gate, value, vout), error)
     pass_gm = derivative(lambda value: pass_current(parameters, value, SUPPLY - vout), SUPPLY - gate)
     pass_gds = derivative(lambda value: pass_current(parameters, SUPPLY - gate, value), SUPPLY - vout)
+    sink_gds = derivative(lambda value: output_sink(parameters, value), vout)
 
     # Assemble M s' = A s + B i
     mass = np.array([[source + miller, -miller, 0.0],
                      [-miller, LOAD_CAPACITANCE + miller, 0.0],
                      [0.0, 0.0, lag]])
     drive = np.array([[-by_gate, -by_output, -by_error],
-                      [-pass_gm, -(pass_gds + 1 / parameters["divider_resistance"]), 0.0],
+                      [-pass_gm, -(pass_gds + sink_gds + 1 / parameters["divider_resistance"]), 0.0],
                       [0.0, -parameters["ratio"], -1.0]])
     load = np.array([[0.0], [-1.0], [0.0]])
     inverse = np.linalg.inv(mass)
@@ -222,11 +255,11 @@ def test_load_step_matches_linear_response(run):
         (Cgs + Cm) g' - Cm v' = -a_g g - a_v v - a_e x,
     where a_g, a_v and a_e are the central differences of the gate current by the gate, by VOUT
     and by the error. VOUT enters through the adaptive bias, whose saturated pass current has
-    its threshold lowered by the source-drain voltage.
+    its threshold lowered by the source-drain voltage, and through the lift.
     The output node obeys
-        (CL + Cm) v' - Cm g' = -gm_p g - (g_ds + 1/R) v - i,
+        (CL + Cm) v' - Cm g' = -gm_p g - (g_ds + g_s + 1/R) v - i,
     with gm_p and g_ds the central differences of the EKV pass current by the source-gate and
-    source-drain voltages, R the divider and i the load deviation. The second pole
+    source-drain voltages, g_s that of the sink by VOUT, R the divider and i the load deviation. The second pole
     lags the error, tau x' = -ratio v - x with tau = 1 / (2 pi second_pole).
     Writing these as M s' = A s + B i gives the state space s' = M^-1 A s + M^-1 B i.
     """
@@ -259,6 +292,107 @@ def test_load_step_matches_linear_response(run):
     final = measure.mean_between(simulated_time, simulated, STOP - 2e-6, STOP)
     print(f"settled shift {final * 1e6:.3f} uV in ngspice, closed form {response[-1] * 1e6:.3f} uV")
     assert final == pytest.approx(response[-1], rel=0.03)
+
+
+# Check the sink and the lift
+
+STATIC_DECK = """* LIAS model sink and lift against their closed form
+{card}
+VREF VREF 0 {reference}
+
+* Enabled, and with EN low
+* Each instance has its own supply and output sense, so the supply current is the lift's and
+* the output current is the divider's and the sink's.
+VINON VINON 0 {supply}
+NON VINON 0 VINON VREF VOUTON static
+VSENSEON VOUT VOUTON 0
+VINOFF VINOFF 0 {supply}
+VENOFF ENOFF 0 0
+NOFF VINOFF 0 ENOFF VREF VOUTOFF static
+VSENSEOFF VOUT VOUTOFF 0
+VOUT VOUT 0 1.2
+
+.options reltol=1e-6 vntol=1e-9 abstol=1e-15
+.temp {temperature}
+
+.control
+* Sweep VOUT through both onsets and both limits
+dc VOUT {start} {stop} {step}
+write static.raw i(vsenseon) i(vsenseoff) i(vinon) i(vinoff) v(non#gate) v(noff#gate)
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def static(tmp_path_factory):
+    if not model.OSDI.is_file():
+        pytest.fail(f"{model.OSDI} is missing; run make model")
+    folder = tmp_path_factory.mktemp("static")
+    start, stop, step = STATIC_SWEEP
+    deck = STATIC_DECK.format(card=card("static", STATIC), reference=REFERENCE, supply=SUPPLY,
+                              temperature=TEMPERATURE, start=start, stop=stop, step=step)
+    print(f"sweeping VOUT on the model in ngspice in {folder}")
+    kit.run(deck, folder, "static", osdi=[model.OSDI])
+    plot = measure.read_raw(folder / "static.raw")
+    vout = np.asarray(measure.scale(plot), float)
+    if vout.size < (stop - start) / step:
+        pytest.fail(f"the sweep holds {vout.size} points")
+    return vout, plot
+
+
+def solved_gate(parameters, vout, enable=SUPPLY):
+    """Solve the gate's static equation at a forced VOUT."""
+    error = REFERENCE - parameters["ratio"] * vout
+    return optimize.brentq(lambda gate: gate_current(parameters, gate, error, vout, enable), -0.5, SUPPLY + 0.5,
+                           xtol=1e-12)
+
+
+def test_sink_matches_static_equation(static):
+    vout, plot = static
+    found = np.asarray(measure.vector(plot, "i(vsenseon)"), float) - vout / STATIC["divider_resistance"]
+    expected = output_sink(STATIC, vout)
+    error = np.max(np.abs(found - expected))
+    middle = int(np.argmin(np.abs(expected - 0.5 * STATIC["output_sink_current"])))
+    print(f"sink over {vout.size} points: {expected[-1] * 1e3:.4f} mA at VOUT {vout[-1]:.3f} V, half its limit at "
+          f"FB {(STATIC['ratio'] * vout[middle] - REFERENCE) * 1e3:.1f} mV above VREF, largest difference {error * 1e9:.3f} nA")
+    assert expected[0] < 1e-9
+    assert expected[-1] > 0.9 * STATIC["output_sink_current"]
+    assert error < 1e-6 * STATIC["output_sink_current"]
+
+
+def test_lift_matches_static_equation(static):
+    vout, plot = static
+    gate = np.array([solved_gate(STATIC, value) for value in vout])
+    found_gate = np.asarray(measure.vector(plot, "non#gate"), float)
+    found = -np.asarray(measure.vector(plot, "i(vinon)"), float)
+    expected = lift(STATIC, vout, gate)
+
+    # Add the hold's leak to the supply current
+    # The bias is 2e-9 short of one with EN at VIN, so the hold still passes a few pA.
+    hold = (1 - bias()) * STATIC["hold_conductance"] * (SUPPLY - gate)
+    error = np.max(np.abs(found - expected - hold))
+    print(f"lift over {vout.size} points: {expected[-1] * 1e6:.4f} uA at VOUT {vout[-1]:.3f} V, gate "
+          f"{gate[0]:.4f} to {gate[-1]:.4f} V solved, largest difference {error * 1e12:.3f} pA in current and "
+          f"{np.max(np.abs(found_gate - gate)) * 1e6:.3f} uV in gate")
+    assert expected[0] < 1e-12
+    assert expected[-1] > 0.9 * STATIC["lift_current"]
+    assert gate[-1] - gate[0] > 0.3
+    assert error < 1e-7 * STATIC["lift_current"]
+    assert np.max(np.abs(found_gate - gate)) < 1e-5
+
+
+def test_sink_and_lift_off_with_enable_low(static):
+    vout, plot = static
+    sink = np.asarray(measure.vector(plot, "i(vsenseoff)"), float) - vout / STATIC["divider_resistance"]
+    supply = -np.asarray(measure.vector(plot, "i(vinoff)"), float)
+    gate = np.asarray(measure.vector(plot, "noff#gate"), float)
+    print(f"EN low: sink at most {np.max(np.abs(sink)) * 1e9:.4f} nA, supply current at most "
+          f"{np.max(np.abs(supply)) * 1e9:.4f} nA, gate at least {np.min(gate):.6f} V")
+    assert np.max(np.abs(sink - output_sink(STATIC, vout, enable=0.0))) < 1e-12
+    assert np.max(np.abs(sink)) < 1e-9
+    assert np.max(np.abs(supply)) < 1e-9
+    assert np.min(gate) > SUPPLY - 1e-3
 
 
 # Search the source
