@@ -260,32 +260,32 @@ XKF_4 LIFTFOLD PB VIN VIN sky130_fd_pr__pfet_01v8 w=3.45 l=4 ad=1.0 as=1.0 pd=7.
 * Catch the fold node at the cascode's turn-on
 * While FB is far below VREF the VREF side takes up to 4 uA, more than the fold gives, and
 * without the catch the fold node falls to the pair's source and must swing about 1 V back.
-* The lvt catch holds it where the cascode still passes a trickle, so the chain is warm when
-* a fast ramp reaches VREF. The trickle is far below the 2.35 uA that sets the onset below.
-* A regular nfet here left the supply-ramp peak at 1.299 V at the fast corner, against 1.266 V.
+* The lvt catch holds it where the cascode still passes a trickle, so the fold and its diode
+* answer at once when FB nears VREF. The trickle is far below the 2 uA that sets the onset below.
 XKS VIN VIN LIFTFOLD VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKC LIFTDIODE PC LIFTFOLD VIN sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKD LIFTDIODE LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Mirror the excess into the lift
-* Four copies of the cascode's current pull on a pfet diode, and 2.35 uA from PB feeds the
-* same node, so the diode conducts only once FB is about 25 mV above VREF, at every corner.
-* With the fold and its diode warm, only this node and the sink's start from off, which took
-* some 17 mV off the light-load wake-up peak at the fast corner. One copy of twice the diode
-* lifts the gate, about 0.08 uA per mV of FB, and ten feed the sink's diode. A second lift copy
-* dipped the light-load wake-up to 1.178 V, because the gate then overshoots the load's point.
+* Four copies of the cascode's current pull on a pfet diode, and 2 uA from PB feeds the same
+* node, so the diode conducts only once FB is 21 to 24 mV above VREF over the corners. With the
+* fold and its diode warm, only this node and the sink's start from off, which took some 17 mV
+* off the light-load wake-up peak at the fast corner. Two copies of twice the diode lift the
+* gate, about 0.16 uA per mV of FB, and ten feed the sink's diode. A third lift copy dipped the
+* light-load wake-up to 1.189 V at typical, because the gate then overshoots the load's point.
 XKM_1 LIFTMIRROR LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKM_2 LIFTMIRROR LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKM_3 LIFTMIRROR LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKM_4 LIFTMIRROR LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLD LIFTMIRROR LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XLP_1 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2.35 l=4 ad=0.68 as=0.68 pd=5.38 ps=5.38
-XLP_2 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2.35 l=4 ad=0.68 as=0.68 pd=5.38 ps=5.38
-XLP_3 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2.35 l=4 ad=0.68 as=0.68 pd=5.38 ps=5.38
-XLP_4 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2.35 l=4 ad=0.68 as=0.68 pd=5.38 ps=5.38
-XLP_5 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2.35 l=4 ad=0.68 as=0.68 pd=5.38 ps=5.38
-XLP_6 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2.35 l=4 ad=0.68 as=0.68 pd=5.38 ps=5.38
+XLP_1 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLP_2 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLP_3 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLP_4 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLP_5 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLP_6 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLG_1 GATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLG_2 GATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLS_1 SINKGATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLS_2 SINKGATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLS_3 SINKGATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -298,8 +298,8 @@ XLS_9 SINKGATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0
 XLS_10 SINKGATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Subtract 9 uA before the sink
-* The sink's diode conducts only once the lift passes 0.9 uA, so the sink takes 100 uA some
-* 15 mV of FB above the lift's onset, at 1.253 to 1.254 V of VOUT over the corners. The
+* The sink's diode conducts only once the pfet diode passes 0.45 uA, so the sink takes 100 uA
+* some 14 mV of FB above the lift's onset, at 1.248 to 1.250 V of VOUT over the corners. The
 * subtraction has a diode of its own, because its units sit in triode while the sink is off,
 * and their channel capacitance kicked IB, and with it every tail and both inputs, each time
 * SINKGATE rose.
@@ -350,6 +350,13 @@ XSK_27 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 XSK_28 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSK_29 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSK_30 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Lift the gate with the sink
+* A copy of 1/50 of the sink's current, turned by a pfet mirror into the gate, so the excess the
+* sink takes also turns the pass device down.
+XKL LIFTSINK SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XLQ LIFTSINK LIFTSINK VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLR GATE LIFTSINK VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Hold the sink and lift off without bias
 XKH SINKGATE READY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

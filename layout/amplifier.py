@@ -41,7 +41,7 @@ TRUNK_WIDTH = 0.5
 # Their tracks would otherwise run to the trunk column on the left, and every um of wire on them
 # delays the sink. A local trunk keeps TRUNK_SPACE from every other met3 and takes the place on
 # a TRUNK_STEP grid that lengthens the net's tracks least.
-LOCAL_NETS = ["LIFTFOLD", "LIFTDIODE", "LIFTMIRROR", "SINKGATE", "SINKBIAS"]
+LOCAL_NETS = ["LIFTFOLD", "LIFTDIODE", "LIFTMIRROR", "SINKGATE", "SINKBIAS", "LIFTSINK"]
 TRUNK_SPACE = 0.3
 TRUNK_STEP = 0.05
 
@@ -198,7 +198,7 @@ def rows(schematic):
     # The sink's hold stands at the left end, where READY comes down from its trunk.
     sink = flanked("XSK_*", "SINKGATE", "VSS", "VOUT", single("XSD", "SINKGATE", "VSS", "SINKGATE"))
     subtract = ([single("XKH", "READY", "VSS", "SINKGATE"), single("XSN", "SINKBIAS", "VSS", "SINKBIAS")]
-                + parts("XSI_*", "SINKBIAS", "VSS", "SINKGATE"))
+                + parts("XSI_*", "SINKBIAS", "VSS", "SINKGATE") + [single("XKL", "SINKGATE", "VSS", "LIFTSINK")])
     sink_row = [TAP] + pack(subtract) + [TAP] + sink + [TAP]
 
     # Lift's pfets between the sink and the sink pair, each under or over the devices it drives
@@ -208,7 +208,8 @@ def rows(schematic):
                  + [single("XKC", "PC", "LIFTFOLD", "LIFTDIODE")])
     lift_outputs = (parts("XLP_*", "PB", "VIN", "LIFTMIRROR")
                     + [single("XLD", "LIFTMIRROR", "VIN", "LIFTMIRROR"), alternate("XLS_*", "LIFTMIRROR", "VIN", "SINKGATE"),
-                       alternate("XLG_*", "LIFTMIRROR", "VIN", "GATE")])
+                       alternate("XLG_*", "LIFTMIRROR", "VIN", "GATE"), single("XLQ", "LIFTSINK", "VIN", "LIFTSINK"),
+                       single("XLR", "LIFTSINK", "VIN", "GATE")])
     lift_row = [TAP] + pack(lift_fold) + [TAP] + pack(lift_outputs) + [TAP]
 
     # Output sink's pair, dummy A B B A dummy, between its tails, the units of both tails alternating
