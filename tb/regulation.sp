@@ -46,7 +46,7 @@ XCLAMP_7 CLAMPDRAIN CLAMPGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0
 XCLAMP_8 CLAMPDRAIN CLAMPGATE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 VCLAMP CLAMPDRAIN 0 0.8
 
-* The sink's units have their drain near VOUT, the lift's unit near the gate's 1 V. The lift's
+* The sink's units have their drain near VOUT, the lift's units near the gate's 1 V. The lift's
 * source is a copy of VIN, so that its current stays out of the quiescent current.
 ESINK SINKGATE 0 VOL=v(xdut.xamplifier.sinkgate)
 XSINK_1 SINKDRAIN SINKGATE 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -83,6 +83,10 @@ VSINK SINKDRAIN 0 1.2
 ELIFT LIFTGATE 0 VOL=v(xdut.xamplifier.liftmirror)
 ELIFTSUPPLY LIFTSUPPLY 0 VOL=v(vin)
 XLIFT_1 LIFTDRAIN LIFTGATE LIFTSUPPLY LIFTSUPPLY sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLIFT_2 LIFTDRAIN LIFTGATE LIFTSUPPLY LIFTSUPPLY sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The lift that follows the sink has a gate of its own.
+ELIFTSINK LIFTSINKGATE 0 VOL=v(xdut.xamplifier.liftsink)
+XLIFTSINK LIFTDRAIN LIFTSINKGATE LIFTSUPPLY LIFTSUPPLY sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VLIFT LIFTDRAIN 0 1
 
 .control
