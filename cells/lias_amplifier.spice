@@ -318,7 +318,7 @@ XSI_9 SINKGATE SINKBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 
 
 * Sink the output
 * 30 units of the diode's size, about 35 mS from FB in all. The local loop through FB and the
-* 1 nF then crosses over at 2 to 6 MHz with 50 degrees or more. 40 units gave 38 degrees.
+* 1 nF then crosses over at 1.9 to 5.3 MHz with 52 degrees or more. 40 units gave 38 degrees.
 XSD SINKGATE SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSK_1 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSK_2 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
