@@ -27,6 +27,9 @@ VREF and tapers away until about 200 mV below it. The small stage, about 2 uA, c
 on until FB is some 20 to 40 mV below VREF, so the pass device carries little more than the load when the loop takes over. A
 replica of four pass-device fingers clamps the gate where the pass current falls to a floor of
 a few microamperes, so after an overshoot the gate is a short step from its operating point.
+A third comparator of FB against VREF drives an output sink of 30 nfet units from VOUT to VSS
+and a lift that raises the pass gate. Both act only while VOUT stands above 1.2 V, and together
+they catch the light-load peak after wake-up at the fast corner.
 The gate is held at VIN while EN is low and until the amplifier's own bias is present, so
 neither a supply ramp nor enable can turn the pass device on early.
 
@@ -543,8 +546,20 @@ Typical curves
 The curves below are from the schematic at the typical corner unless their titles say otherwise.
 ``python3 -m lias.plots`` draws them, and ``python3 -m lias.records`` draws the supply rejection.
 
+The wake-up plot shows VOUT after enable at 0.1, 1 and 2 mA, one panel for each of the typical,
+slow and fast corners. The light load rises highest at every corner, to 1.245 V at typical, 1.224 V
+at slow and 1.261 V at fast, and every output then settles within 5 mV of 1.2 V.
+
 .. image:: wakeup.png
-   :alt: Wake-up at 0.1, 1 and 2 mA
+   :alt: Wake-up at 0.1, 1 and 2 mA at the typical, slow and fast corners
+
+The next plot follows one wake-up at 0.1 mA at the fast corner, where the peak is highest. The
+output sink turns on as VOUT nears 1.26 V, carries up to 0.56 mA for about 0.1 us and turns the
+output back at 1.261 V, below the 1.3 V limit. The gate rises from 1.24 to 1.33 V meanwhile, and
+the sink then stays off while VOUT settles towards 1.2 V.
+
+.. image:: wakeup_sink.png
+   :alt: VOUT, pass gate and output sink current through a wake-up at 0.1 mA at the fast corner
 
 .. image:: loadstep.png
    :alt: Load step from 0.1 to 2 mA and back

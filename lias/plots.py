@@ -1,7 +1,9 @@
-"""Datasheet plots of wake-up, load step, loop gain and dose"""
+"""Datasheet plots of wake-up, output sink, load step, loop gain and dose"""
 
+import argparse
 import contextlib
 import re
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -18,11 +20,19 @@ DOC = kit.ROOT / "doc"
 # Output window of the specification, in volts
 WINDOW = (1.15, 1.25)
 
+# Limit of the light-load wake-up peak, in volts
+PEAK_LIMIT = 1.3
+
+# Corners of the wake-up plot
+WAKEUP_CORNERS = ("tt", "slow", "fast")
+
+# ngspice runs at a time, unless --jobs says otherwise
+PARALLEL = 3
+
 # Dose sweep, in volts of threshold shift
 DOSE_SPECIFIED = 0.175
 DOSE_STEP = 0.025
 DOSE_TOP = 0.5
-DOSE_PARALLEL = 3
 
 
 def substitute(text, pattern, replacement, what):
@@ -31,6 +41,39 @@ def substitute(text, pattern, replacement, what):
     if count != 1:
         raise RuntimeError(f"{what}: {count} lines match {pattern!r}, expected one")
     return text
+
+
+def revision():
+    """Return the commit checked out, marked where cells/, tb/ or the corners differ from it.
+
+    Call it before the runs, since others may commit while they go.
+    """
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=kit.ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "cells", "tb", "signoff/corners.toml"],
+                                 cwd=kit.ROOT).returncode
+    except (OSError, subprocess.CalledProcessError):
+        return "commit unknown"
+    if changed not in (0, 1):
+        return "commit unknown"
+    return f"commit {commit}" + (" with local changes" if changed else "")
+
+
+def corner_text(corner):
+    """Return a corner's name with its process where that differs, its supply and its temperature."""
+    values = kit.CORNERS[corner]
+    process = "" if values["process"] == corner else f" {values['process']}"
+    return f"{corner}{process}, {values['vdd']} V, {values['temp']} C"
+
+
+def sink_units():
+    """Return the instance names of the output sink's units in the amplifier, lower case."""
+    text = (kit.ROOT / "cells" / "lias_amplifier.spice").read_text()
+    units = re.findall(r"(?m)^(XSK_\d+)\s+VOUT\s+SINKGATE\s+VSS\s", text)
+    if not units:
+        raise RuntimeError("cells/lias_amplifier.spice: no sink unit XSK_n from VOUT found")
+    return [unit.lower() for unit in units]
 
 
 def waveforms(bench, vectors, corner="tt", name=None, edit=None):
@@ -47,34 +90,109 @@ def waveforms(bench, vectors, corner="tt", name=None, edit=None):
     folder = kit.BUILD / "plots" / f"{name}.{corner}"
     raw = folder / f"{bench}.plot.raw"
     text = re.sub(r"(?m)^(tran .*)$", lambda match: f"{match[1]}\nwrite {raw} {' '.join(vectors)}", text, count=1)
+    print(f"running {bench} at {corner} in {folder}", file=sys.stderr, flush=True)
     kit.run(text, folder, bench)
     return measure.read_raw(raw)
 
 
-def wakeup():
-    """Draw VOUT after enable at 0.1, 1 and 2 mA, with EN, at typical and at the slow corner."""
-    jobs = [("wakeup", ["v(en)", "v(vout)", "v(voutlight)"], corner) for corner in ("tt", "slow")]
-    jobs += [("wakeup_heavy", ["v(vout)"], corner) for corner in ("tt", "slow")]
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        runs = list(pool.map(lambda job: waveforms(*job), jobs))
-    plots = [("tt", runs[0], runs[2]), ("slow", runs[1], runs[3])]
+def peak_after_enable(plot, output):
+    """Return the highest value of an output after EN crosses half of VIN, rising, and its time."""
+    time = measure.scale(plot)
+    enabled = measure.crossing(time, measure.vector(plot, "en"), measure.vector(plot, "vin")[0] / 2, rising=True)
+    after = time >= enabled
+    index = np.argmax(np.where(after, output, -np.inf))
+    return output[index], time[index]
+
+
+def wakeup(jobs=PARALLEL):
+    """Draw VOUT after enable at 0.1, 1 and 2 mA, with EN, at typical, slow and fast."""
+    runs = [("wakeup", ["v(en)", "v(vin)", "v(vout)", "v(voutlight)"], corner) for corner in WAKEUP_CORNERS]
+    runs += [("wakeup_heavy", ["v(en)", "v(vin)", "v(vout)"], corner) for corner in WAKEUP_CORNERS]
+    provenance = revision()
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        plots = list(pool.map(lambda run: waveforms(*run), runs))
+    count = len(WAKEUP_CORNERS)
 
     # Draw one panel a corner
-    figure, panels = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100, sharey=True)
-    for axes, (corner, plot, heavy) in zip(panels, plots):
+    figure, panels = plt.subplots(1, count, figsize=(9, 3.3), dpi=100, sharey=True)
+    for axes, corner, plot, heavy in zip(panels, WAKEUP_CORNERS, plots[:count], plots[count:]):
+        outputs = [(plot, "voutlight", "0.1 mA"), (plot, "vout", "1 mA"), (heavy, "vout", "2 mA")]
+        peaks = [peak_after_enable(source, measure.vector(source, node))[0] for source, node, _ in outputs]
+        print(f"wake-up at {corner}: highest VOUT " + ", ".join(f"{peak:.4f} V at {load}"
+                                                               for peak, (_, _, load) in zip(peaks, outputs)),
+              file=sys.stderr)
         time = measure.scale(plot) * 1e6
         axes.plot(time, measure.vector(plot, "en"), color="0.6", label="EN")
-        axes.plot(time, measure.vector(plot, "voutlight"), label="VOUT, 0.1 mA")
-        axes.plot(time, measure.vector(plot, "vout"), label="VOUT, 1 mA")
-        axes.plot(measure.scale(heavy) * 1e6, measure.vector(heavy, "vout"), label="VOUT, 2 mA")
+        for source, node, load in outputs:
+            axes.plot(measure.scale(source) * 1e6, measure.vector(source, node), label=f"VOUT, {load}")
         axes.axhspan(*WINDOW, color="0.9")
-        axes.set(xlabel="time (us)", title=f"Wake-up at {corner} (schematic, wakeup benches)", xlim=(0.5, 12))
-        axes.title.set_fontsize(10)
+        axes.set(xlabel="time (us)", title=corner_text(corner), xlim=(0.5, 12))
+        axes.title.set_fontsize(9)
         axes.grid(alpha=0.3)
     panels[0].set_ylabel("volts")
-    panels[1].legend(loc="lower right", fontsize=8)
+    panels[-1].legend(loc="lower right", fontsize=8)
+    figure.suptitle(f"Wake-up after enable (schematic, wakeup and wakeup_heavy benches, {provenance})", fontsize=10)
     figure.tight_layout()
-    figure.savefig(DOC / "wakeup.png")
+    path = DOC / "wakeup.png"
+    figure.savefig(path)
+    return path
+
+
+def wakeup_sink(corner="fast"):
+    """Draw VOUT, the pass gate and the output sink's current through one wake-up at 0.1 mA.
+
+    The sink's current is the sum of its units' drain currents, which ngspice
+    gives as device vectors of the kit's nfet inside each unit.
+    """
+    units = [f"@m.xdut.xamplifier.{unit}.msky130_fd_pr__nfet_01v8[id]" for unit in sink_units()]
+    probes = ["v(xdut.gate)", *units]
+
+    # Save the gate and sink units
+    def save_probes(text):
+        return substitute(text, r"(?m)^save .*$", lambda match: f"{match[0]} {' '.join(probes)}", "tb/peak.sp")
+
+    provenance = revision()
+    plot = waveforms("peak", ["v(en)", "v(vin)", "v(vout)", *probes], corner, "peak_sink", save_probes)
+    time = measure.scale(plot)
+    output = measure.vector(plot, "vout")
+    gate = measure.vector(plot, "xdut.gate")
+    sink = sum(measure.vector(plot, unit) for unit in units)
+
+    # Report the peak and sink pulse
+    peak, peak_time = peak_after_enable(plot, output)
+    sink_peak, sink_time = peak_after_enable(plot, sink)
+    above = time[sink >= sink_peak / 10]
+    charge = np.trapezoid(np.clip(sink, 0, None), time)
+    print(f"wake-up at 0.1 mA at {corner}: {len(units)} sink units, highest VOUT {peak:.4f} V "
+          f"at {peak_time * 1e6:.3f} us", file=sys.stderr)
+    print(f"sink: highest {sink_peak * 1e3:.3f} mA at {sink_time * 1e6:.3f} us, above a tenth of that from "
+          f"{above[0] * 1e6:.3f} to {above[-1] * 1e6:.3f} us, {charge * 1e12:.1f} pC in all, "
+          f"{sink[-1] * 1e6:.4f} uA at the end", file=sys.stderr)
+    print(f"gate: lowest {gate.min():.4f} V, {gate[-1]:.4f} V at the end, VOUT {output[-1]:.4f} V "
+          f"at the end", file=sys.stderr)
+
+    # Draw VOUT, gate and sink
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 5), dpi=100, sharex=True,
+                                                  height_ratios=(2, 1.2, 1.2))
+    scale = time * 1e6
+    top.axhspan(*WINDOW, color="0.9")
+    top.axhline(PEAK_LIMIT, color="C3", linestyle="--", linewidth=0.8, label=f"peak limit, {PEAK_LIMIT} V")
+    top.plot(scale, output, color="C0", label=f"VOUT, highest {peak:.3f} V")
+    top.set(ylabel="VOUT (V)", ylim=(1.1, 1.32),
+            title=f"Wake-up at 0.1 mA, {corner_text(corner)}\n(schematic, peak bench, {provenance})")
+    top.title.set_fontsize(10)
+    top.legend(loc="lower right", fontsize=8)
+    middle.plot(scale, gate, color="C1")
+    middle.set(ylabel="GATE (V)")
+    bottom.plot(scale, sink * 1e3, color="C2", label=f"{len(units)} units, highest {sink_peak * 1e3:.2f} mA")
+    bottom.set(xlabel="time (us)", ylabel="sink (mA)", xlim=(1, 6))
+    bottom.legend(loc="upper right", fontsize=8)
+    for axes in (top, middle, bottom):
+        axes.grid(alpha=0.3)
+    figure.tight_layout()
+    path = DOC / "wakeup_sink.png"
+    figure.savefig(path)
+    return path
 
 
 def loadstep():
@@ -91,7 +209,9 @@ def loadstep():
     for axes in (top, bottom):
         axes.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(DOC / "loadstep.png")
+    path = DOC / "loadstep.png"
+    figure.savefig(path)
+    return path
 
 
 def loop(corner="tt"):
@@ -135,7 +255,9 @@ def loop(corner="tt"):
         axes.grid(alpha=0.3)
     top.legend(loc="lower left")
     figure.tight_layout()
-    figure.savefig(DOC / "loop.png")
+    path = DOC / "loop.png"
+    figure.savefig(path)
+    return path
 
 
 def dose_point(dvth, corner="dose"):
@@ -158,7 +280,7 @@ def dose_output(deck, expected):
     return min(found), max(found)
 
 
-def dose(corner="dose"):
+def dose(corner="dose", jobs=PARALLEL):
     """Draw VOUT at 2 mA against the pfet threshold shift until VOUT leaves its window."""
     values = kit.CORNERS[corner]
     shifts = [step * DOSE_STEP for step in range(round(DOSE_TOP / DOSE_STEP) + 1)]
@@ -167,9 +289,9 @@ def dose(corner="dose"):
     # Run a few shifts at a time
     print(f"dose sweep at {values['process']}, {values['vdd']} V, {values['temp']} C, mobility {values['dose_mu']}")
     print("shift mV  VOUT low V  VOUT high V  window")
-    with ThreadPoolExecutor(DOSE_PARALLEL) as pool:
-        for start in range(0, len(shifts), DOSE_PARALLEL):
-            batch = shifts[start:start + DOSE_PARALLEL]
+    with ThreadPoolExecutor(jobs) as pool:
+        for start in range(0, len(shifts), jobs):
+            batch = shifts[start:start + jobs]
             decks = [dose_point(dvth, corner) for dvth in batch]
             for dvth, (low, high) in zip(batch, pool.map(lambda deck: dose_output(*deck), decks)):
                 inside = WINDOW[0] <= low and high <= WINDOW[1]
@@ -198,20 +320,35 @@ def dose(corner="dose"):
     axes.grid(alpha=0.3)
     axes.legend(loc="lower left", fontsize=8)
     figure.tight_layout()
-    figure.savefig(DOC / "dose.png")
+    path = DOC / "dose.png"
+    figure.savefig(path)
+    return path
 
 
-def main():
-    print("plotting the wake-up at typical and at the slow corner", file=sys.stderr)
-    wakeup()
-    print("plotting the load step at typical", file=sys.stderr)
-    loadstep()
-    print("plotting the loop gain at typical", file=sys.stderr)
-    loop()
-    print("plotting VOUT against the dose shift", file=sys.stderr)
-    dose()
-    names = ", ".join(str(DOC / name) for name in ("wakeup.png", "loadstep.png", "loop.png", "dose.png"))
-    print(f"wrote {names}", file=sys.stderr)
+def main(argv=None):
+    drawers = {
+        "wakeup": ("the wake-up at tt, slow and fast", lambda jobs: wakeup(jobs)),
+        "wakeup_sink": ("the light-load wake-up and the output sink at the fast corner", lambda jobs: wakeup_sink()),
+        "loadstep": ("the load step at typical", lambda jobs: loadstep()),
+        "loop": ("the loop gain at typical", lambda jobs: loop()),
+        "dose": ("VOUT against the dose shift", lambda jobs: dose(jobs=jobs)),
+    }
+    parser = argparse.ArgumentParser(prog="python3 -m lias.plots", description="Draw the datasheet's plots in doc/.")
+    parser.add_argument("plots", nargs="*", metavar="PLOT",
+                        help=f"plots to draw, of {', '.join(drawers)}, all when none is named")
+    parser.add_argument("--jobs", type=int, default=PARALLEL, help="ngspice runs at a time")
+    arguments = parser.parse_args(argv)
+    unknown = [name for name in arguments.plots if name not in drawers]
+    if unknown:
+        parser.error(f"no plot named {', '.join(unknown)}, choose from {', '.join(drawers)}")
+
+    # Draw each plot in turn
+    written = []
+    for name in arguments.plots or drawers:
+        about, draw = drawers[name]
+        print(f"plotting {about}", file=sys.stderr, flush=True)
+        written.append(draw(max(arguments.jobs, 1)))
+    print(f"wrote {', '.join(str(path) for path in written)}", file=sys.stderr)
 
 
 if __name__ == "__main__":

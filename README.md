@@ -223,7 +223,7 @@ extracted netlists of the drawn blocks.
 | `make model` | Compiles model/lias.va with OpenVAF into build/model/lias.osdi |
 | `python3 -m lias.model --corner tt` | Fits the model at one corner and compares its load step with the transistors' (`fit` stops after the fit) |
 | `make records` | Runs the long records on the model at tt, slow and fast and the bias loop record on the transistors, and writes doc/records.rst, doc/psrr.png and doc/bias_loop.png (outside CI) |
-| `python3 -m lias.plots` | Remakes the wake-up, load-step, loop and dose plots in doc/ |
+| `python3 -m lias.plots wakeup wakeup_sink --jobs 1` | Remakes the named plots in doc/, or with no name all of them (wakeup, wakeup_sink, loadstep, loop, dose), with at most `--jobs` ngspice runs at a time (3 by default) |
 | `python3 -m lias.datasheet --run "CI run of commit X"` | Writes the datasheet's characteristics and area tables from the sign-off output in build/signoff |
 
 `make` and `make check` do all the set-up. They make a Python environment in build/venv with
