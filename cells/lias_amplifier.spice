@@ -121,7 +121,8 @@ XRS_4 FLOOR3 IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 
 * Clamp the gate at the floor
 * A pfet switch steers 0.5 uA into a mirror of 32 while REPLICA is low. At the dose corner the
 * gate at the floor is too low for a clamp device with its source on the gate. The mirror's 16 uA
-* must hold the gate against the gate lift, which gives up to 12 uA with FB far above VREF.
+* holds the gate against the amplifier and a starting lift. With FB far above VREF the lift gives
+* more and holds the gate above the floor, and the clamp takes over once VOUT is back.
 XCL CLAMPSOURCE PS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCW CLAMP REPLICA CLAMPSOURCE VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCD CLAMP CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -261,14 +262,20 @@ XKF_4 LIFTFOLD PB VIN VIN sky130_fd_pr__pfet_01v8 w=3.45 l=4 ad=1.0 as=1.0 pd=7.
 * While FB is far below VREF the VREF side takes up to 4 uA, more than the fold gives, and
 * without the catch the fold node falls to the pair's source and must swing about 1 V back.
 * The lvt catch holds it where the cascode still passes a trickle, so the fold and its diode
-* answer at once when FB nears VREF. The trickle is far below the 2 uA that sets the onset below.
+* answer at once when FB nears VREF. The trickle is far below the 2.2 uA that sets the onset below.
 XKS VIN VIN LIFTFOLD VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XKC LIFTDIODE PC LIFTFOLD VIN sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Bias the fold's cascode from a replica of the catch
+* A copy of the catch and of the cascode in series carry 0.12 uA, so the cascode's gate sits
+* where the cascode still passes a trickle with the fold at the catch's level, at every corner.
+XKQ VIN VIN CATCHREPLICA VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKP LIFTBIAS LIFTBIAS CATCHREPLICA VIN sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKN LIFTBIAS IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XKC LIFTDIODE LIFTBIAS LIFTFOLD VIN sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKD LIFTDIODE LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Mirror the excess into the lift
-* Four copies of the cascode's current pull on a pfet diode, and 2 uA from PB feeds the same
-* node, so the diode conducts only once FB is 21 to 24 mV above VREF over the corners. With the
+* Four copies of the cascode's current pull on a pfet diode, and 2.2 uA from PB feeds the same
+* node, so the diode conducts only once FB is about 20 mV above VREF at every corner. With the
 * fold and its diode warm, only this node and the sink's start from off, which took some 17 mV
 * off the light-load wake-up peak at the fast corner. Two copies of twice the diode lift the
 * gate, about 0.16 uA per mV of FB, and ten feed the sink's diode. A third lift copy dipped the
@@ -278,12 +285,12 @@ XKM_2 LIFTMIRROR LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.
 XKM_3 LIFTMIRROR LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKM_4 LIFTMIRROR LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLD LIFTMIRROR LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XLP_1 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLP_2 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLP_3 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLP_4 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLP_5 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLP_6 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLP_1 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2.2 l=4 ad=0.64 as=0.64 pd=5.18 ps=5.18
+XLP_2 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2.2 l=4 ad=0.64 as=0.64 pd=5.18 ps=5.18
+XLP_3 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2.2 l=4 ad=0.64 as=0.64 pd=5.18 ps=5.18
+XLP_4 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2.2 l=4 ad=0.64 as=0.64 pd=5.18 ps=5.18
+XLP_5 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2.2 l=4 ad=0.64 as=0.64 pd=5.18 ps=5.18
+XLP_6 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2.2 l=4 ad=0.64 as=0.64 pd=5.18 ps=5.18
 XLG_1 GATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLG_2 GATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLS_1 SINKGATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -299,7 +306,7 @@ XLS_10 SINKGATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=
 
 * Subtract 9 uA before the sink
 * The sink's diode conducts only once the pfet diode passes 0.45 uA, so the sink takes 100 uA
-* some 14 mV of FB above the lift's onset, at 1.248 to 1.250 V of VOUT over the corners. The
+* some 13 mV of FB above the lift's onset, at 1.244 to 1.247 V of VOUT over the corners. The
 * subtraction has a diode of its own, because its units sit in triode while the sink is off,
 * and their channel capacitance kicked IB, and with it every tail and both inputs, each time
 * SINKGATE rose.
@@ -317,8 +324,10 @@ XSI_8 SINKGATE SINKBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 
 XSI_9 SINKGATE SINKBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Sink the output
-* 30 units of the diode's size, about 35 mS from FB in all. The local loop through FB and the
-* 1 nF then crosses over at 1.9 to 5.3 MHz with 52 degrees or more. 40 units gave 38 degrees.
+* 34 units of the diode's size, about 40 mS from FB in all, so the sink takes over 0.5 mA at
+* 1.28 V in a sample whose onset is 3 sigma high. The local loop through FB and the 1 nF then
+* crosses over at 2.8 to 6.3 MHz with 45 degrees or more, the least at 0.2 mA of sink at the
+* fast corner. 40 units gave 38 degrees at typical.
 XSD SINKGATE SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSK_1 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSK_2 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -350,6 +359,10 @@ XSK_27 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 XSK_28 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSK_29 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSK_30 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK_31 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK_32 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK_33 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK_34 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Lift the gate with the sink
 * A copy of 1/50 of the sink's current, turned by a pfet mirror into the gate, so the excess the

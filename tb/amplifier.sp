@@ -31,12 +31,14 @@ VGATEBOOST GATEBOOST 0 {vdd-0.9}
 VOUTBOOST VOUTBOOST 0 0.5
 RPGBOOST IBPGBOOST 0 100k
 
-* Clamp, FB far above VREF so that the amplifier lifts the gate with all its current
+* Clamp, FB 15 mV above VREF so that the amplifier lifts the gate and the lift stays off
+* The lift starts some 20 mV above VREF and gives more than the clamp sinks, so a higher FB
+* would read the lift's hold on the gate and not the clamp's floor.
 * The clamp alone holds the gate, so the pass device carries its floor into VOUT at 1.2 V.
 Xreference_clamp VIN 0 EN IBCLAMP IBPGCLAMP lias_reference
 Xclamp VIN 0 EN IBCLAMP INP INNCLAMP GATECLAMP SINKCLAMP lias_amplifier
 Xpass_clamp VIN GATECLAMP VOUTCLAMP lias_pass
-VINNCLAMP INNCLAMP 0 1.1
+VINNCLAMP INNCLAMP 0 0.915
 VOUTCLAMP VOUTCLAMP 0 1.2
 * The output sink conducts fully here, so the amplifier's VOUT has a source of its own.
 VSINKCLAMP SINKCLAMP 0 1.2

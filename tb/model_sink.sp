@@ -23,7 +23,7 @@ RPG IBPG 0 100k
 .control
 * Sweep FB from below VREF to beyond the sink's limit
 echo "model_sink: sweep"
-dc VOUT 1.15 1.55 0.001
+dc VOUT 1.15 1.55 0.002
 write model_sink.raw v(fb) i(vsense) i(vgate)
 .endc
 .end

@@ -79,6 +79,10 @@ XSINK_27 SINKDRAIN SINKGATE 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 XSINK_28 SINKDRAIN SINKGATE 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSINK_29 SINKDRAIN SINKGATE 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSINK_30 SINKDRAIN SINKGATE 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSINK_31 SINKDRAIN SINKGATE 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSINK_32 SINKDRAIN SINKGATE 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSINK_33 SINKDRAIN SINKGATE 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSINK_34 SINKDRAIN SINKGATE 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VSINK SINKDRAIN 0 1.2
 ELIFT LIFTGATE 0 VOL=v(xdut.xamplifier.liftmirror)
 ELIFTSUPPLY LIFTSUPPLY 0 VOL=v(vin)

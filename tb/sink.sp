@@ -20,7 +20,7 @@ Xreference_onset VIN 0 EN IBONSET IBPGONSET lias_reference
 Xonset VIN 0 EN IBONSET VREFONSET FBONSET GATEONSET SINKONSET lias_amplifier
 Xpass_onset VIN GATEONSET VOUTONSET lias_pass
 Xdivider_onset VOUTONSET FBONSET PGSONSET 0 lias_divider
-VOUTONSET VOUTONSET 0 PWL(0 1.2 5u 1.2 15u 1.3)
+VOUTONSET VOUTONSET 0 PWL(0 1.2 5u 1.2 13u 1.28)
 VSENSEONSET VOUTONSET SINKONSET 0
 RPGONSET IBPGONSET 0 100k
 
@@ -35,7 +35,7 @@ RPGCAPACITY IBPGCAPACITY 0 100k
 
 .control
 save i(vsenseonset) i(vsensecapacity) v(voutonset)
-tran 10n 15u
+tran 20n 13u
 
 * Find the onset at 100 uA
 * Take the lowest VOUT on the ramp where the sink carries 100 uA, which is the first crossing
@@ -48,7 +48,7 @@ print vout_onset
 * Take the capacity once settled
 * The gate saws between the lift and the floor clamp, which moves the sink by a few percent, so
 * the window spans many of its periods.
-meas tran sink_capacity avg i(vsensecapacity) from=10u to=15u
+meas tran sink_capacity avg i(vsensecapacity) from=9u to=13u
 let capacity_ma = sink_capacity*1e3
 print capacity_ma
 .endc
