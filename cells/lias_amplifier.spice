@@ -262,20 +262,14 @@ XKF_4 LIFTFOLD PB VIN VIN sky130_fd_pr__pfet_01v8 w=3.45 l=4 ad=1.0 as=1.0 pd=7.
 * While FB is far below VREF the VREF side takes up to 4 uA, more than the fold gives, and
 * without the catch the fold node falls to the pair's source and must swing about 1 V back.
 * The lvt catch holds it where the cascode still passes a trickle, so the fold and its diode
-* answer at once when FB nears VREF. The trickle is far below the 2.2 uA that sets the onset below.
+* answer at once when FB nears VREF. The trickle is far below the 1.8 uA that sets the onset below.
 XKS VIN VIN LIFTFOLD VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Bias the fold's cascode from a replica of the catch
-* A copy of the catch and of the cascode in series carry 0.12 uA, so the cascode's gate sits
-* where the cascode still passes a trickle with the fold at the catch's level, at every corner.
-XKQ VIN VIN CATCHREPLICA VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XKP LIFTBIAS LIFTBIAS CATCHREPLICA VIN sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XKN LIFTBIAS IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XKC LIFTDIODE LIFTBIAS LIFTFOLD VIN sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKC LIFTDIODE PC LIFTFOLD VIN sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKD LIFTDIODE LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Mirror the excess into the lift
-* Four copies of the cascode's current pull on a pfet diode, and 2.2 uA from PB feeds the same
-* node, so the diode conducts only once FB is about 20 mV above VREF at every corner. With the
+* Four copies of the cascode's current pull on a pfet diode, and 1.8 uA from PB feeds the same
+* node, so the diode conducts only once FB is 19 to 23 mV above VREF over the corners. With the
 * fold and its diode warm, only this node and the sink's start from off, which took some 17 mV
 * off the light-load wake-up peak at the fast corner. Two copies of twice the diode lift the
 * gate, about 0.16 uA per mV of FB, and ten feed the sink's diode. A third lift copy dipped the
@@ -285,12 +279,12 @@ XKM_2 LIFTMIRROR LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.
 XKM_3 LIFTMIRROR LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKM_4 LIFTMIRROR LIFTDIODE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLD LIFTMIRROR LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XLP_1 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2.2 l=4 ad=0.64 as=0.64 pd=5.18 ps=5.18
-XLP_2 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2.2 l=4 ad=0.64 as=0.64 pd=5.18 ps=5.18
-XLP_3 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2.2 l=4 ad=0.64 as=0.64 pd=5.18 ps=5.18
-XLP_4 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2.2 l=4 ad=0.64 as=0.64 pd=5.18 ps=5.18
-XLP_5 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2.2 l=4 ad=0.64 as=0.64 pd=5.18 ps=5.18
-XLP_6 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=2.2 l=4 ad=0.64 as=0.64 pd=5.18 ps=5.18
+XLP_1 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=1.8 l=4 ad=0.52 as=0.52 pd=4.18 ps=4.18
+XLP_2 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=1.8 l=4 ad=0.52 as=0.52 pd=4.18 ps=4.18
+XLP_3 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=1.8 l=4 ad=0.52 as=0.52 pd=4.18 ps=4.18
+XLP_4 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=1.8 l=4 ad=0.52 as=0.52 pd=4.18 ps=4.18
+XLP_5 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=1.8 l=4 ad=0.52 as=0.52 pd=4.18 ps=4.18
+XLP_6 LIFTMIRROR PB VIN VIN sky130_fd_pr__pfet_01v8 w=1.8 l=4 ad=0.52 as=0.52 pd=4.18 ps=4.18
 XLG_1 GATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLG_2 GATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLS_1 SINKGATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -306,7 +300,7 @@ XLS_10 SINKGATE LIFTMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=
 
 * Subtract 9 uA before the sink
 * The sink's diode conducts only once the pfet diode passes 0.45 uA, so the sink takes 100 uA
-* some 13 mV of FB above the lift's onset, at 1.244 to 1.247 V of VOUT over the corners. The
+* some 13 mV of FB above the lift's onset, at 1.245 to 1.247 V of VOUT over the corners. The
 * subtraction has a diode of its own, because its units sit in triode while the sink is off,
 * and their channel capacitance kicked IB, and with it every tail and both inputs, each time
 * SINKGATE rose.
@@ -326,7 +320,7 @@ XSI_9 SINKGATE SINKBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 
 * Sink the output
 * 34 units of the diode's size, about 40 mS from FB in all, so the sink takes over 0.5 mA at
 * 1.28 V in a sample whose onset is 3 sigma high. The local loop through FB and the 1 nF then
-* crosses over at 2.8 to 6.3 MHz with 45 degrees or more, the least at 0.2 mA of sink at the
+* crosses over at 2.8 to 6.3 MHz with 44 degrees or more, the least at 0.2 mA of sink at the
 * fast corner. 40 units gave 38 degrees at typical.
 XSD SINKGATE SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSK_1 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -338,6 +338,34 @@ A hold that waits for VIN to reach a level would need a threshold above the ramp
 below 1.7 V at every corner, the dose corner included, where a pfet's threshold alone is over
 1 V, so it was not tried. The row stays pending.
 
+The output sink did not bring the peak under 1.3 V. With the amplifier extracted the peak is
+1.417 V at the fast corner, against 1.444 V before. The bias appears at about 1.0 to 1.2 V of
+supply at the fast corner, so the hold lets go early and the amplifier regulates from then on.
+Its boost pulls the gate down while FB is far below VREF, VOUT follows VIN less the pass device's
+drop, and when VOUT reaches its window at about 1.8 V of supply the gate lies some 0.85 V below
+VIN while VIN still rises. VOUT crosses the sink's onset at about 2 V/us. FB was far below VREF
+until then, so the comparator's fold had collapsed onto its catch, and the sink takes hold about
+150 ns late, with VOUT near 1.39 V. On the schematic a brief pulse of READY holds the gate at VIN
+for some 200 ns at 2.4 us, so the boost restarts later and VOUT reaches its window only as VIN
+stops rising, which gives 1.2975 V. The extraction shows no such pulse. Three attempts of this
+design are recorded here, each with the refstart bench at the fast corner.
+
+1. The fold's catch as an lvt nfet, which holds the fold where the cascode passes a trickle. The
+   schematic's peak moved from 1.2992 to 1.2975 V.
+2. A lift of 1/50 of the sink's current, which the plan expected to make the gate follow VIN at
+   about 0.5 mA of sink. The extracted peak moved from 1.4169 to 1.4167 V, because the sink is not
+   yet on when VOUT passes 1.3 V.
+3. A large boost stage with six resistor units under its diode in place of eight, a ratio of 6.
+   The extracted peak fell to 1.4047 V and the schematic's to 1.2762 V, but the slow corner's
+   wake-up at 1 mA rose from 3.03 to 3.37 us on the schematic, so the design keeps eight.
+
+A fourth trial biased the fold's cascode from a replica of the catch (see the lift chain above),
+which keeps the chain warm while FB is below VREF. The extracted peak fell from 1.4167 to
+1.4002 V, and the trial was withdrawn for the model bench's operating point.
+
+A fix needs the gate to follow VIN while the supply ramps, or the sink's chain to stay warm while
+FB is still well below VREF. The row stays pending.
+
 Latch-up distance in the second amplifier's layout
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The first draw of the second amplifier failed Magic's LU.3 rule in three places. The folding row
@@ -383,3 +411,78 @@ A fit of the adaptive bias with a start current and a rounded knee put the start
 every corner, since the growth is concave from about 0.1 mA on, so the model writes the growth as
 one tanh of the pass device's saturated current.
 
+
+Sink subtraction on the bias mirror
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first sink took its subtraction from IB, twelve units of the bias mirror pulling on SINKGATE.
+While the sink is off those units sit in triode, and their channel capacitance, about 0.4 pF,
+couples SINKGATE to IB. Each time SINKGATE rose it kicked IB, every tail of the amplifier followed,
+and FB and VREF dipped together by 13 to 15 mV within a few nanoseconds, through the input pairs'
+gate capacitance. The sink then switched on and off at about 30 MHz while it held the light-load
+peak (hand run of the wakeup deck at the fast corner, schematic). The subtraction now has a diode
+of its own, SINKBIAS, fed by two units of PS, and the same run holds VOUT near 1.259 V without a
+ripple.
+
+Lift chain that started from off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the first sink every node of the chain started from off. In regulation the VREF side of the
+comparator took more than the fold gave, so the fold node lay at its catch, the lift's diode at
+ground and the pfet diode at VIN. When FB rose past the onset, the first tens of nanoamperes of
+excess had to swing all three before the sink's diode could start, and the sink acted 100 to 150
+ns late. At the fast corner with 0.1 mA it engaged only with FB about 18 mV past its DC onset,
+and the light-load peak was 1.286 V on the schematic and 1.308 V with the amplifier extracted,
+whose first layout added 35 to 74 fF of wiring to the chain's nets. A larger sink changed
+nothing, which showed that the delay and not the sink's gain set the peak. Three changes fixed
+it.
+
+1. The fold gives 2.3 uA, more than the VREF side takes in regulation, so the cascode and the
+   lift's diode carry about 0.3 uA and stay warm. The onset moved to the pfet diode, where 2 uA
+   from PB is set against four copies of the cascode's current. Only the pfet diode and the
+   sink's diode still start from off, and they charge with four and eighty times the excess.
+2. The catch is an lvt nfet, which holds the fold node where the cascode still passes a trickle
+   while FB is far below VREF.
+3. The layout keeps the chain's devices together in two rows of their own, with local trunks,
+   which cut the chain's wiring to 14 to 34 fF.
+
+With these changes the light-load peak at the fast corner is 1.265 V on the schematic and 1.285 V
+extracted, and under mismatch at 85 C it reached 1.306 V in one of 30 samples, extracted
+(`signoff sim` of the peak bench). As a side effect the onsets no longer move with temperature,
+because the cascode's standing current cancels in the difference. The sink's 100 uA point is
+1.245 to 1.247 V at tt, slow and fast, where the first sink gave 1.246 to 1.256 V.
+
+The catch still lies about 0.25 V under the cascode's turn-on at the fast corner, so while FB is
+far below VREF the lift's diode cools, and in the worst light-load sample at 85 C it rose only
+once VOUT had passed 1.26 V. A trial biased the cascode's gate from a replica of the catch and
+the cascode in series at 0.12 uA, so that the cascode passes a trickle with the fold at the
+catch's level. The 30 samples at 85 C then reached 1.296 V extracted, but the model bench's gain
+deck no longer found its operating point at the slow corner on the extracted amplifier (its
+servo ran to the gate at ground), so the trial was withdrawn.
+
+Lift that overshoots the load's operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first lift gave about 0.34 uA per mV of FB, and with the late sink it kept lifting the gate
+while VOUT came down from its peak. The gate rose past the load's operating point, from about 1.34
+to 1.45 V at the fast corner, the pass device carried 60 uA against the 0.1 mA load, and the
+light-load output dipped to 1.155 V before the amplifier brought the gate back (hand run of the
+wakeup deck, schematic). One lift copy removed the dip but left the lagging chain. With the warm
+chain, two copies of about 0.08 uA per mV each keep the output above 1.195 V, and a third dipped
+it to 1.189 V at typical, so the design has two.
+
+Clamp against the lift
+~~~~~~~~~~~~~~~~~~~~~~
+With FB far above VREF the first lift gave up to 12 uA, and the clamp's mirror of 16 sank only
+8 uA, so the gate could pass the clamp's floor. The clamp's mirror now has 32 units. The final
+lift gives more than that with FB far above VREF, so it holds the gate above the floor until VOUT
+is back near its window, and the clamp takes over from there. The amplifier and dose benches'
+clamp instances held FB at 1.1 V, far above VREF, so their sinks conducted fully, and the pass
+current that they read as the floor came out as -2205 uA at tt. Each of those amplifier
+instances now has a VOUT source of its own, apart from the pass device's, and FB sits 15 mV above
+VREF, under the lift's onset, so that the benches read the clamp's floor and not the lift's hold.
+
+Sink loop margin
+~~~~~~~~~~~~~~~~
+A sink of 40 units, about 48 mS from FB, crossed over at 6.3 MHz with 38 degrees at tt when it
+carried 0.2 mA (sink loop bench, schematic). 30 units gave 52 to 76 degrees, but the signing run's
+30 samples at tt then took only 0.409 mA at 1.28 V in one sample, whose onset lay high. The
+design has 34 units with an onset some 3 mV lower, which give 45 to 69 degrees, the least at 0.2
+mA of sink at the fast corner, and 0.742 mA or more at 1.28 V over the 30 samples, extracted.

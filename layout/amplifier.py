@@ -41,7 +41,7 @@ TRUNK_WIDTH = 0.5
 # Their tracks would otherwise run to the trunk column on the left, and every um of wire on them
 # delays the sink. A local trunk keeps TRUNK_SPACE from every other met3 and takes the place on
 # a TRUNK_STEP grid that lengthens the net's tracks least.
-LOCAL_NETS = ["LIFTFOLD", "LIFTDIODE", "LIFTMIRROR", "SINKGATE", "SINKBIAS", "LIFTSINK", "LIFTBIAS", "CATCHREPLICA"]
+LOCAL_NETS = ["LIFTFOLD", "LIFTDIODE", "LIFTMIRROR", "SINKGATE", "SINKBIAS", "LIFTSINK"]
 TRUNK_SPACE = 0.3
 TRUNK_STEP = 0.05
 
@@ -205,7 +205,7 @@ def rows(schematic):
     # The subtraction's source stands over its diode, the fold under the pair, the fold's cascode
     # between the fold and the lift's diode, and the lift's outputs over the sink's diode.
     lift_fold = ([alternate("XSB_*", "PS", "VIN", "SINKBIAS")] + parts("XKF_*", "PB", "VIN", "LIFTFOLD")
-                 + [single("XKP", "LIFTBIAS", "CATCHREPLICA", "LIFTBIAS"), single("XKC", "LIFTBIAS", "LIFTFOLD", "LIFTDIODE")])
+                 + [single("XKC", "PC", "LIFTFOLD", "LIFTDIODE")])
     lift_outputs = (parts("XLP_*", "PB", "VIN", "LIFTMIRROR")
                     + [single("XLD", "LIFTMIRROR", "VIN", "LIFTMIRROR"), alternate("XLS_*", "LIFTMIRROR", "VIN", "SINKGATE"),
                        alternate("XLG_*", "LIFTMIRROR", "VIN", "GATE"), single("XLQ", "LIFTSINK", "VIN", "LIFTSINK"),
@@ -226,8 +226,7 @@ def rows(schematic):
     lift_mirror = parts("XKM_*", "LIFTDIODE", "VSS", "LIFTMIRROR", 2)
     lift_diode = ([single("XKI", "READY", "VSS", "LIFTDIODE")] + lift_mirror[:1]
                   + [single("XKD", "LIFTDIODE", "VSS", "LIFTDIODE")] + lift_mirror[1:])
-    catch = [single("XKS", "VIN", "LIFTFOLD", "VIN"), single("XKQ", "VIN", "CATCHREPLICA", "VIN"),
-             single("XKN", "IB", "VSS", "LIFTBIAS")]
+    catch = [single("XKS", "VIN", "LIFTFOLD", "VIN")]
     sink_pair_row = ([TAP] + tails + [TAP, sink_dummy] + sink_pair + [sink_dummy] + catch + [TAP] + lift_diode + [TAP]
                      + tails[::-1] + large + [TAP])
 
