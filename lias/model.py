@@ -23,7 +23,9 @@ REFERENCE = 0.9
 STEP_TIME = 4e-6
 PASS_DRAIN = 1.2
 PASS_DRAINS = np.arange(0.8, 1.5 + 1e-9, 0.1)
-SWEEP_INN = np.arange(0.25, 1.25 + 1e-9, 0.01)
+# The sweep stops 40 mV above VREF, past the lift's start, because the fit leaves out every point
+# above that start, and ngspice needs many gmin steps for each point where the lift and sink conduct.
+SWEEP_INN = np.arange(0.25, 0.94 + 1e-9, 0.01)
 SOURCE_GATES = np.arange(0.5, 1.5 + 1e-9, 0.1)
 SINK_SOURCE_GATE = 0.9
 
@@ -547,14 +549,26 @@ def overshoot(folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lias.model",
                                      description="Fit the behavioural model at a corner and compare its load step with the transistors'.")
-    parser.add_argument("mode", nargs="?", default="compare", choices=["compare", "fit"],
-                        help="fit: only fit and print the parameters")
+    parser.add_argument("mode", nargs="?", default="compare", choices=["compare", "fit", "gain"],
+                        help="fit: only fit and print the parameters; gain: only the gain deck's figures")
     parser.add_argument("--corner", choices=sorted(kit.CORNERS), help="outside signoff, the corner to run")
     arguments = parser.parse_args(argv)
     context = Context(arguments.corner)
     context.folder.mkdir(parents=True, exist_ok=True)
 
     try:
+        # Read the gain deck alone
+        # The amplifier's unity-gain frequency is its DC gain times its first pole, both from the
+        # gain deck, so the fit's other decks are not needed for it.
+        if arguments.mode == "gain":
+            log, folder = transistors(context, "gain", (BENCHES / "model_gain.sp").read_text())
+            gain = fit_gain(folder, log)
+            figures = {"offset_mv": gain["offset_mv"], "a0_db": 20 * math.log10(gain["a0"]), "p1_hz": gain["p1_hz"],
+                       "p2_hz": gain["p2_hz"], "unity_khz": gain["a0"] * gain["p1_hz"] / 1e3}
+            for name, value in figures.items():
+                print(f"{name} = {value:.6g}")
+            return 0
+
         # Fit the parameters
         parameters, figures = fit(context)
         (context.folder / "parameters.spice").write_text(
