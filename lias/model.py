@@ -26,7 +26,7 @@ PASS_DRAINS = np.arange(0.8, 1.5 + 1e-9, 0.1)
 # The sweep stops 40 mV above VREF, past the lift's start, because the fit leaves out every point
 # above that start, and ngspice needs many gmin steps for each point where the lift and sink conduct.
 SWEEP_INN = np.arange(0.25, 0.94 + 1e-9, 0.01)
-SOURCE_GATES = np.arange(0.5, 1.5 + 1e-9, 0.1)
+SOURCE_GATES = np.arange(0.5, 1.5 + 1e-9, 0.2)
 SINK_SOURCE_GATE = 0.9
 
 # Amplifier sweeps that the fit leaves out, below a pass current and below a gate voltage

@@ -48,7 +48,7 @@ print gate_capacitance_pf drain_capacitance_pf
 
 * Gate current against INN, from deep boost to past the lift's start, at each source-gate voltage
 echo "model_drive: amplifier sweeps"
-dc VINN 0.25 0.94 0.01 VGATE 0.5 1.5 0.1
+dc VINN 0.25 0.94 0.01 VGATE 0.5 1.5 0.2
 write model_drive_amplifier.raw i(vgate)
 
 * Gate current against the source-gate voltage through the clamp, INN at VREF
