@@ -181,8 +181,8 @@ the extraction's.
 The planted faults are all caught. The reference's start-up kick wired to the wrong node, in
 its schematic and its layout alike, fails reference_startup. The Miller capacitor entered at
 11 x 11 um units in place of 35 x 35 um in the schematic, which the layout script follows, raises
-the amplifier's unity-gain frequency that the model fit prints about sevenfold and fails
-amplifier_unity. The divider's layout with one strap missing between two units fails LVS.
+the amplifier's unity-gain frequency that the model bench's gain deck gives about sevenfold and
+fails amplifier_unity. The divider's layout with one strap missing between two units fails LVS.
 
 The crossings of the specification's ranges were run outside CI with `make crossings` on the
 present design, which writes doc/crossings.rst. The slow process at 85 C and 1.7 V left the
@@ -230,8 +230,8 @@ extracted netlists of the drawn blocks.
 | `signoff sim signoff/lias.toml loop --corner tt` | Runs one bench at one corner through signoff, with the drawn blocks extracted |
 | `signoff extract signoff/lias_amplifier.toml lias_amplifier` | Matches one drawn block against its schematic in seconds |
 | `make model` | Compiles model/lias.va with OpenVAF into build/model/lias.osdi |
-| `python3 -m lias.model --corner tt` | Fits the model at one corner and compares its load step with the transistors' (`fit` stops after the fit) |
-| `make records` | Runs the long records on the model at tt, slow and fast and the bias loop record on the transistors, and writes doc/records.rst, doc/psrr.png and doc/bias_loop.png (outside CI) |
+| `python3 -m lias.model --corner tt` | Fits the model at one corner and compares its load step with the transistors' (`fit` stops after the fit, `gain` runs only the gain deck) |
+| `make records` | Runs the long records on the model at tt, slow and fast, and the bias loop and output sink loop records on the transistors, and writes doc/records.rst, doc/psrr.png and doc/bias_loop.png (outside CI) |
 | `python3 -m lias.plots wakeup wakeup_sink --jobs 1` | Remakes the named plots in doc/, or with no name all of them (wakeup, wakeup_sink, loadstep, loop, dose), with at most `--jobs` ngspice runs at a time (3 by default) |
 | `python3 -m lias.datasheet --run "CI run of commit X"` | Writes the datasheet's characteristics and area tables from the sign-off output in build/signoff |
 
