@@ -486,3 +486,27 @@ carried 0.2 mA (sink loop bench, schematic). 30 units gave 52 to 76 degrees, but
 30 samples at tt then took only 0.409 mA at 1.28 V in one sample, whose onset lay high. The
 design has 34 units with an onset some 3 mV lower, which give 45 to 69 degrees, the least at 0.2
 mA of sink at the fast corner, and 0.742 mA or more at 1.28 V over the 30 samples, extracted.
+
+Light-load wake-up at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At the slow corner with 0.1 mA the output rises slowly past its final value and overshoots by
+about 25 to 30 mV, into the span between the 2% band and the lift's onset, where neither the
+lift nor the sink acts. The overshoot then decays on the amplifier's own 1 uA tail, and the
+wake-up time is when it falls back into the band. With the amplifier extracted the nominal
+wake-up is 4.35 us there, against 2.55 us on the schematic, and the 30 samples at the slow
+corner reached 4.94 us against the 5 us row (`signoff sim` of the wakeup bench). Three lift
+strengths were tried on the schematic over 30 samples at the slow corner. One lift copy gave
+4.54 us at worst, two copies 4.41 us and three 4.36 us, but three dipped the light-load output at
+typical to 1.189 V, so the design has two. An onset lower by about 4 mV changed the worst sample
+by under 0.05 us, because its final value was itself low and its overshoot stayed under the lift.
+
+Model bench at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the sink and lift in the amplifier, the model bench's drive deck took about 7 minutes at the
+slow corner on the extracted amplifier, against about 2 at typical, because ngspice needed gmin
+stepping at most points where INN lay above VREF and the lift and sink conducted. The fit leaves
+those points out anyway, so the sweep now stops 40 mV above VREF and takes every second
+source-gate voltage, and the slow corner's whole model bench takes about 4 minutes, with the
+model's undershoot within 7.8 to 14.8 mV of the transistors' at the three corners. The row
+amplifier_unity needs only the gain deck, whose DC gain times its first pole is the unity-gain
+frequency, so its bench now runs that deck alone, in seconds, and so does the Miller fault.
