@@ -14,7 +14,11 @@ LIMITS := $(wildcard signoff/*.limits.toml) signoff/corners.toml
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
 BLOCKS := reference amplifier divider
-BENCHES := regulation quiescent wakeup wakeup_heavy peak loadstep release loop dose refstart shutdown psrr amplifier power_good model model_fit
+# Benches of the schematic run
+# The model bench is left out, since its slow corner alone takes four minutes, so its row reads
+# "not run" in the schematic column of the results.
+BENCHES := regulation quiescent wakeup wakeup_heavy peak loadstep release loop dose refstart shutdown psrr amplifier power_good sink model_fit
+NOT_ON_SCHEMATIC := Model against transistors, load-step undershoot
 
 .PHONY: all tables budget typical layout crossings model check test signoff schematic results records pending clean
 
@@ -60,23 +64,24 @@ signoff: $(INSTALLED) $(MODEL)
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-# Run every bench once more on the schematic, for the results table
-# Mismatch rows take 5 samples here, since the signing run has their 30. signoff sim exits 1
-# when a row is missed, which the table then shows, so only a missing table or a higher exit
-# code fails here.
+# Run the benches once more on the schematic, for the results table
+# The whole regulator's mismatch rows run without samples here, at their corners alone, since the
+# signing run has their 30 and CI's time would not hold more. The drawn blocks' rows take 5
+# samples. signoff sim exits 1 when a row is missed, which the table then shows, so only a
+# missing table or a higher exit code fails here.
 schematic: $(INSTALLED) $(MODEL)
 	@echo "== signoff sim on the schematic"
-	@mkdir -p build/signoff; run() { out=build/signoff/$$1.schematic; shift; rm -f $$out/spec/table.md; \
-	  signoff sim --schematic --samples 5 --out $$out "$$@" > $$out.log 2>&1; code=$$?; \
+	@mkdir -p build/signoff; run() { out=build/signoff/$$1.schematic; samples=$$2; shift 2; rm -f $$out/spec/table.md; \
+	  signoff sim --schematic --samples $$samples --out $$out "$$@" > $$out.log 2>&1; code=$$?; \
 	  if [ $$code -gt 1 ] || [ ! -f $$out/spec/table.md ]; then tail -20 $$out.log; echo "signoff sim exited $$code"; return 1; fi; \
 	  echo "$$out: signoff sim exited $$code, $$(grep -c '^row .* missed' $$out.log) rows missed on the schematic"; }; \
-	run lias signoff/lias.toml $(BENCHES) && \
-	run lias_reference signoff/lias_reference.toml reference_block && \
-	run lias_amplifier signoff/lias_amplifier.toml amplifier_block && \
-	run lias_divider signoff/lias_divider.toml divider_block
+	run lias 0 signoff/lias.toml $(BENCHES) && \
+	run lias_reference 5 signoff/lias_reference.toml reference_block && \
+	run lias_amplifier 5 signoff/lias_amplifier.toml amplifier_block && \
+	run lias_divider 5 signoff/lias_divider.toml divider_block
 
 results: $(INSTALLED)
-	$(PYTHON) -m lias.results
+	$(PYTHON) -m lias.results --unsampled --absent "$(NOT_ON_SCHEMATIC)"
 
 records: $(INSTALLED)
 	$(PYTHON) -m lias.records

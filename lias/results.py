@@ -27,17 +27,22 @@ def read_table(path):
     return rows
 
 
-def merge(schematic, extracted):
+def merge(schematic, extracted, absent=(), unsampled=False):
     """Return the table lines with both figures of each row, in the signing run's order.
 
     A row that the signing run could not measure, such as one whose bench is not built,
     may be absent from the schematic run, whose sim names only the benches that exist.
+    So may the rows named in absent, whose benches the schematic run leaves out, and the
+    mismatch rows, whose Where names a sample, when the schematic run takes no samples. Their
+    schematic cells read "not run".
     """
     lines = ["| Row | Limit | Schematic | Where | Extracted | Where | Status |", "|---|---|---|---|---|---|---|"]
     remaining = list(schematic)
     for drawn in extracted:
         if remaining and remaining[0]["Row"] == drawn["Row"]:
             plain = remaining.pop(0)
+        elif drawn["Row"] in absent or (unsampled and " sample " in f" {drawn['Where']} "):
+            plain = {"Worst": "not run", "Where": ""}
         elif drawn["Worst"] == "":
             plain = {"Worst": "", "Where": ""}
         else:
@@ -62,6 +67,10 @@ def main(argv=None):
                                      description="Print the rows' worst figures on the schematic and on the drawn core.")
     parser.add_argument("configs", nargs="*", default=CONFIGS, help="configuration names, signoff/NAME.toml")
     parser.add_argument("--folder", type=Path, default=kit.BUILD / "signoff", help="where signoff wrote its runs")
+    parser.add_argument("--absent", action="append", default=[], metavar="ROW",
+                        help="a row, as the table names it, whose bench the schematic run leaves out")
+    parser.add_argument("--unsampled", action="store_true",
+                        help="the schematic run took no mismatch samples, so its tables lack the mismatch rows")
     arguments = parser.parse_args(argv)
 
     # Read both runs of each configuration and print one table each
@@ -69,7 +78,7 @@ def main(argv=None):
     for name in arguments.configs:
         schematic, extracted = tables(name, arguments.folder)
         try:
-            lines = merge(read_table(schematic), read_table(extracted))
+            lines = merge(read_table(schematic), read_table(extracted), set(arguments.absent), arguments.unsampled)
         except (OSError, ValueError) as error:
             print(f"results: {error}", file=sys.stderr)
             status = 1

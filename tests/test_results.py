@@ -61,3 +61,29 @@ def test_unmeasured_row_may_be_absent_from_the_schematic_run(tmp_path):
                     + "| Model against transistors | at most 20 |  | mV |  |  |  | not measured |\n")
     lines = results.merge(results.read_table(CASES / "table_schematic.md"), results.read_table(path))
     assert lines[-1] == "| Model against transistors | at most 20 mV |  |  |  |  | not measured |"
+
+
+def test_left_out_row_reads_not_run():
+    """A row named as left out of the schematic run reads "not run", and only that one may be missing."""
+    schematic = results.read_table(CASES / "table_schematic.md")
+    extracted = results.read_table(CASES / "table_extracted.md")
+    name = schematic[0]["Row"]
+    lines = results.merge(schematic[1:], extracted, {name})
+    print(lines[2])
+    assert lines[2].startswith(f"| {name} |") and "| not run |  |" in lines[2]
+    with pytest.raises(ValueError, match="different rows"):
+        results.merge(schematic[1:], extracted)
+
+
+def test_mismatch_rows_read_not_run_without_samples(tmp_path):
+    """Without samples the schematic run lacks the mismatch rows, which then read "not run"."""
+    path = tmp_path / "table.md"
+    path.write_text((CASES / "table_extracted.md").read_text()
+                    + "| Output under mismatch | at least 1.15 | 1.2133 | V | fast sample 3 | 1.19 | 1.2133 | met |\n")
+    extracted = results.read_table(path)
+    schematic = results.read_table(CASES / "table_schematic.md")
+    lines = results.merge(schematic, extracted, unsampled=True)
+    print(lines[-1])
+    assert lines[-1] == "| Output under mismatch | at least 1.15 V | not run |  | 1.2133 | fast sample 3 | met |"
+    with pytest.raises(ValueError, match="different rows"):
+        results.merge(schematic, extracted)
