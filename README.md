@@ -168,15 +168,20 @@ Divider alone, signoff/lias_divider.toml:
 |---|---|---|---|---|---|---|
 | Output error that the FB tap's ratio error makes, VOUT at 1.2 V | at least -3, at most 3 mV | -0.23984 | fast sample 5 | 1.3049 | slow sample 10 | met |
 
-Every locked row is met, and the three drawn blocks are signed off. Five rows of the project's
-own stand in `signoff/pending`, which `make check` prints, with their reasons and best figures.
-The light-load wake-up peak at the fast corner is 1.3005 V extracted against 1.3 V, and 1.444 V on
-the supply ramp. Under mismatch the peak at the fast process reaches 1.507 V, and the wake-up at
-the slow corner reaches 6.03 us at 1 mA and 5.17 us at 0.1 mA in a few of 30 samples. The design
-failure notes in doc/failures.rst give their causes and the attempts made. The schematic run's
-five samples of the peak reach only 1.307 V, but a run of `signoff sim --schematic` with ten
-samples during the design reached 1.448 V, so most of that spread is the circuit's own and not
-the extraction's.
+The tables above are from the design before the output sink, and `make check` prints them anew
+for the present one. With the sink, runs of `signoff sim` on the present design with the
+reference, amplifier and divider extracted gave the following. Every locked row stays met, and
+two rows of the project's own stand in `signoff/pending`, which `make check` prints, with their
+reasons and best figures. The supply-ramp peak is 1.401 V at the fast corner, and the light-load
+wake-up peak at the fast process reaches 1.306 V at 85 C in one of 60 samples (1.232 to 1.306 V).
+The nominal light-load peak at the fast corner is 1.281 V, the 1 mA peak under mismatch at the
+fast corner at most 1.285 V, and the wake-up at the slow corner at most 3.94 us at 1 mA and
+4.94 us at 0.1 mA over 30 samples. The sink's 100 uA point is 1.245 V at tt, and it takes at
+least 0.742 mA at 1.28 V over 30 samples. The model agrees with the transistors on the load step
+within 7.8, 11.2 and 14.8 mV at slow, tt and fast. The design failure notes in doc/failures.rst
+give the causes and the attempts made. From the present design on, the schematic column runs the
+whole regulator's rows without mismatch samples and leaves out the model bench, to keep CI
+within its time, so those rows read "not run" there.
 
 The planted faults are all caught. The reference's start-up kick wired to the wrong node, in
 its schematic and its layout alike, fails reference_startup. The Miller capacitor entered at
@@ -194,8 +199,9 @@ crossings, which the locked corners cannot express.
 
 The datasheet, doc/datasheet.rst, gives every row's worst figure with its corner and source,
 the area of each block, the typical curves and the model's long records. The records themselves
-are in doc/records.rst, made by `make records` on the model fitted at each corner, with a record
-on the transistors that the adaptive bias loop rings down after load steps at 0.1, 0.5 and 2 mA.
+are in doc/records.rst, made by `make records` on the model fitted at each corner, with records
+on the transistors that the adaptive bias loop rings down after load steps at 0.1, 0.5 and 2 mA,
+and that the output sink's own loop keeps 44 degrees or more at 0.2 to 1.3 mA of sink.
 
 ## Sign-off
 
