@@ -78,10 +78,10 @@ has its wells and substrate taps inside it and labels every port on metal in its
 | Block | Matching | Area (um2) |
 |---|---|---|
 | lias_reference | 1:8 nfet pair as nine units with XN1 in the middle and a dummy at each end, pfet mirror units in one row with the core pair centred, seven resistor units in one row between dummies | 3193 |
-| lias_amplifier | input pair dummy ABBA dummy with the small comparator's pair beside it, load mirror as a cross-quad over two rows, large comparator's pair dummy A B, tap, B A dummy, sense mirror symmetric about its middle, fixed and adaptive folding sources with their diodes common-centroid about a tap, clamp and boost sinks split about their diodes, sense stack and clamp replica side by side as fingers of the pass device's size, level-shift string in one row between dummies, four MIM units as one 2 x 2 array | 12705 |
+| lias_amplifier | input pair dummy ABBA dummy with the small comparator's pair beside it, load mirror as a cross-quad over two rows, large comparator's pair dummy A B, tap, B A dummy, sense mirror symmetric about its middle, fixed and adaptive folding sources with their diodes common-centroid about a tap, clamp and boost sinks split about their diodes, sense stack and clamp replica side by side as fingers of the pass device's size, level-shift string in one row between dummies, four MIM units as one 2 x 2 array, the sink's comparator pair dummy A B B A dummy between its alternating tails, the lift and sink chain in two rows of its own with local trunks, the sink split about its diode on 2.5 um straps | 22158 |
 | lias_divider | twenty units in string order in one row between dummies, FB and PGS taps wired alike | 2791 |
 
-The areas are signoff's CELL.area_um2 from the CI run on commit 252527d.
+The reference's and divider's areas are signoff's CELL.area_um2 from the CI run on commit 252527d, and the amplifier's is the bounding box that layout/amplifier.py prints for the present layout, 194.66 x 113.83 um.
 `$PYTHON_EXE layout/picture.py CELL` draws doc/layout_CELL.png from the GDS, with the Python that the
 environment names in PYTHON_EXE, which has the klayout module.
 
