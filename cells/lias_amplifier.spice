@@ -359,8 +359,8 @@ XSK_33 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 XSK_34 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Lift the gate with the sink
-* A copy of 1/50 of the sink's current, turned by a pfet mirror into the gate, so the excess the
-* sink takes also turns the pass device down.
+* A copy of about 1/57 of the sink's current, turned by a pfet mirror into the gate, so the
+* excess that the sink takes also turns the pass device down.
 XKL LIFTSINK SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XLQ LIFTSINK LIFTSINK VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLR GATE LIFTSINK VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -51,7 +51,7 @@ Excess pass current is taken at the output. A third comparator of FB against VRE
 a resistor between its split tails, feeds a chain of mirrors that stays biased in regulation.
 Once FB is about 20 mV above VREF it lifts the gate in proportion, and from about 33 mV above
 VREF (VOUT near 1.245 V) an nfet sink of about 40 mS draws from VOUT to VSS, while a copy of
-1/50 of the sink's current lifts the gate as well. The excess that the sink absorbs therefore
+about 1/57 of the sink's current lifts the gate as well. The excess that the sink absorbs therefore
 also turns the pass device down, and both fade as the pass current falls to the load. The sink
 and lift are proportional and are off in regulation, with EN low and until the bias is present.
 
