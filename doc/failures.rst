@@ -484,8 +484,9 @@ Sink loop margin
 A sink of 40 units, about 48 mS from FB, crossed over at 6.3 MHz with 38 degrees at tt when it
 carried 0.2 mA (sink loop bench, schematic). 30 units gave 52 to 76 degrees, but the signing run's
 30 samples at tt then took only 0.409 mA at 1.28 V in one sample, whose onset lay high. The
-design has 34 units with an onset some 3 mV lower, which give 45 to 69 degrees, the least at 0.2
-mA of sink at the fast corner, and 0.742 mA or more at 1.28 V over the 30 samples, extracted.
+design has 34 units with an onset some 3 mV lower, which give 47 to 70 degrees in the output
+sink loop record, the least at 0.2 mA of sink at the fast corner, and 0.742 mA or more at 1.28 V
+over the 30 samples, extracted.
 
 Light-load wake-up at the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
