@@ -1,17 +1,17 @@
 * LIAS regulator top level
 
-.subckt lias VIN VSS EN VREF VOUT PG
+.subckt lias VIN VSS EN VSEL VREF VOUT PG
 
 * Bias
 Xreference VIN VSS EN IBAMP IBPG lias_reference
 
 * Regulation loop
-Xamplifier VIN VSS EN IBAMP VREF FB GATE VOUT lias_amplifier
+Xamplifier VIN VSS EN VSEL IBAMP VREF FB GATE VOUT lias_amplifier
 Xpass VIN GATE VOUT lias_pass
-Xdivider VOUT FB PGS VSS lias_divider
+Xdivider VIN VSS VSEL VOUT FB PGS lias_divider
 
 * Supervision
-Xpower_good VIN VSS EN IBPG VREF PGS PG lias_power_good
+Xpower_good VIN VSS EN VSEL IBPG VREF PGS PG lias_power_good
 
 * Estimate wiring between blocks
 Cwire_ibamp IBAMP VSS 10f

@@ -1,6 +1,6 @@
 * LIAS error amplifier
 
-.subckt lias_amplifier VIN VSS EN IB INP INN GATE VOUT
+.subckt lias_amplifier VIN VSS EN VSEL IB INP INN GATE VOUT
 
 * Take the bias current
 * 1 uA from the reference; L = 4 um sets the mirror accuracy for every branch below.
@@ -8,7 +8,18 @@ XNB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.5
 
 * Mirror the branch sinks
 * Tail of 1 uA keeps the pair near 11 uS, under the 15 uS that the light-load output pole allows.
-XNT TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Four units of a quarter each, so that one can be switched out in the 0.9 V range.
+XNT_1 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNT_2 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNT_3 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNT_4 TAILSWITCHED IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Scale the tail by 0.75 in the 0.9 V range
+* The feedback factor is 1 there instead of 0.75, so a tail of three quarters keeps the loop's
+* crossover where it is in the 1.2 V range.
+XRANGEP RANGEHIGH VSEL VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRANGEN RANGEHIGH VSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNTS TAIL RANGEHIGH TAILSWITCHED VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1 uA into the folding pfet diode
 XNP PB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 1 uA into the cascode bias stack

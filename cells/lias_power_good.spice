@@ -1,6 +1,6 @@
 * Power-good comparator
 
-.subckt lias_power_good VIN VSS EN IB VREF PGS PG
+.subckt lias_power_good VIN VSS EN VSEL IB VREF PGS PG
 
 * Invert enable
 XDISABLEP DISABLE EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static gate

@@ -86,7 +86,9 @@ def loop(folder):
     """Return the phase margin and unity-gain frequency at each load from the loop bench's raw files.
 
     The loop is broken at INN, so the return ratio is T = -v(fb)/v(inn). pm_deg
-    and unity_khz are at the ends of the load range, pm_middle_deg between.
+    and unity_khz are at the ends of the load range, pm_middle_deg between. Where the
+    file also holds the 0.9 V range's loop (fb0v9 and inn0v9), its figures follow
+    with the suffix _0v9.
     """
     figures = []
     for load in LOADS + MIDDLE_LOADS:
@@ -96,12 +98,16 @@ def loop(folder):
         if "ac" not in plot["plotname"].lower():
             raise ValueError(f"{path}: plot {plot['plotname']!r} is not an AC analysis")
         frequency = measure.scale(plot)
-        gain = -measure.vector(plot, "fb") / measure.vector(plot, "inn")
-        if load in LOADS:
-            figures.append(("pm_deg", measure.phase_margin(frequency, gain)))
-            figures.append(("unity_khz", measure.unity_frequency(frequency, gain) / 1e3))
-        else:
-            figures.append(("pm_middle_deg", measure.phase_margin(frequency, gain)))
+        loops = [("", "fb", "inn")]
+        if "v(fb0v9)" in plot or "fb0v9" in plot:
+            loops.append(("_0v9", "fb0v9", "inn0v9"))
+        for suffix, output, node in loops:
+            gain = -measure.vector(plot, output) / measure.vector(plot, node)
+            if load in LOADS:
+                figures.append((f"pm{suffix}_deg", measure.phase_margin(frequency, gain)))
+                figures.append((f"unity{suffix}_khz", measure.unity_frequency(frequency, gain) / 1e3))
+            else:
+                figures.append((f"pm_middle{suffix}_deg", measure.phase_margin(frequency, gain)))
     return figures
 
 

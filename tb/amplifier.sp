@@ -8,10 +8,14 @@ REN VIN EN 1k
 VINP INP 0 0.9
 VOUT VOUT 0 1.2
 
+* Range select low, 1.2 V
+VSELSOURCE SELSOURCE 0 0
+RSEL SELSOURCE VSEL 1k
+
 * Open loop, held at a gate of 0.85 V by a slow servo on INN
 * The servo integrates the gate error on CSERVO for the operating point and is shorted for ac.
 Xreference_open VIN 0 EN IBOPEN IBPGOPEN lias_reference
-Xopen VIN 0 EN IBOPEN INP INNOPEN GATEOPEN VOUT lias_amplifier
+Xopen VIN 0 EN VSEL IBOPEN INP INNOPEN GATEOPEN VOUT lias_amplifier
 Xpass_open VIN GATEOPEN VOUT lias_pass
 GSERVO SERVO 0 GATEOPEN TARGET 1m
 VTARGET TARGET 0 0.85
@@ -25,7 +29,7 @@ RPGOPEN IBPGOPEN 0 100k
 * The gate sits 0.9 V below VIN, where the pass device carries well over its floor and the
 * clamp is off.
 Xreference_boost VIN 0 EN IBBOOST IBPGBOOST lias_reference
-Xboost VIN 0 EN IBBOOST INP INNBOOST GATEBOOST VOUTBOOST lias_amplifier
+Xboost VIN 0 EN VSEL IBBOOST INP INNBOOST GATEBOOST VOUTBOOST lias_amplifier
 VINNBOOST INNBOOST 0 0.4
 VGATEBOOST GATEBOOST 0 {vdd-0.9}
 VOUTBOOST VOUTBOOST 0 0.5
@@ -36,7 +40,7 @@ RPGBOOST IBPGBOOST 0 100k
 * would read the lift's hold on the gate and not the clamp's floor.
 * The clamp alone holds the gate, so the pass device carries its floor into VOUT at 1.2 V.
 Xreference_clamp VIN 0 EN IBCLAMP IBPGCLAMP lias_reference
-Xclamp VIN 0 EN IBCLAMP INP INNCLAMP GATECLAMP SINKCLAMP lias_amplifier
+Xclamp VIN 0 EN VSEL IBCLAMP INP INNCLAMP GATECLAMP SINKCLAMP lias_amplifier
 Xpass_clamp VIN GATECLAMP VOUTCLAMP lias_pass
 VINNCLAMP INNCLAMP 0 0.915
 VOUTCLAMP VOUTCLAMP 0 1.2

@@ -13,13 +13,17 @@ VINP INP_SOURCE 0 0.9
 RINP INP_SOURCE INP 10k
 VOUT VOUT 0 1.2
 
+* Range select low, 1.2 V
+VSELSOURCE SELSOURCE 0 0
+RSEL SELSOURCE VSEL 1k
+
 * Load the gate with the pass device
 XPASS VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 w=300 l=0.18 nf=60
 + ad=43.5 as=43.5 pd=620 ps=620
 
 * Hold the gate at 0.85 V by a slow servo on INN
 * The servo integrates the gate error on CSERVO for the operating point and is shorted for ac.
-XDUT VIN 0 EN IB INP INN GATE VOUT lias_amplifier
+XDUT VIN 0 EN VSEL IB INP INN GATE VOUT lias_amplifier
 GSERVO SERVO 0 GATE TARGET 1m
 VTARGET TARGET 0 0.85
 CSERVO SERVO 0 1

@@ -6,8 +6,12 @@ Divider block bench
 VOUTSOURCE vout_source 0 1.2
 ROUTSOURCE vout_source vout 10
 
+* Supply the range switch, range select low for 1.2 V
+VIN VIN 0 1.8
+RSEL VSEL 0 1k
+
 * Load the cell
-XDUT vout fb pgs 0 lias_divider
+XDUT VIN 0 VSEL vout fb pgs lias_divider
 
 * Load the taps as the top level does
 * FB drives the amplifier's input gate and PGS the power-good comparator's, each with its

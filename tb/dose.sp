@@ -9,8 +9,12 @@ RREF VREFSOURCE VREF 10k
 VENSOURCE ENSOURCE 0 PWL(0 0 1u 0 1.01u {vdd})
 REN ENSOURCE EN 1k
 
+* Range select low, 1.2 V
+VSELSOURCE SELSOURCE 0 0
+RSEL SELSOURCE VSEL 1k
+
 * Regulator
-Xdut VIN 0 EN VREF VOUT PG lias
+Xdut VIN 0 EN VSEL VREF VOUT PG lias
 
 * Load
 * 0.1 mA through start-up, then 2 mA after a 2 us edge at 12 us
@@ -26,7 +30,7 @@ RPG PG 0 1meg
 * would read the lift's hold on the gate and not the clamp's floor.
 * The clamp alone holds the gate, so the pass device carries its floor into VOUTCLAMP at 1.2 V.
 Xreference_clamp VIN 0 EN IBCLAMP IBPGCLAMP lias_reference
-Xamplifier_clamp VIN 0 EN IBCLAMP VREF INNCLAMP GATECLAMP SINKCLAMP lias_amplifier
+Xamplifier_clamp VIN 0 EN VSEL IBCLAMP VREF INNCLAMP GATECLAMP SINKCLAMP lias_amplifier
 Xpass_clamp VIN GATECLAMP VOUTCLAMP lias_pass
 VINNCLAMP INNCLAMP 0 0.915
 VOUTCLAMP VOUTCLAMP 0 1.2

@@ -11,8 +11,13 @@ RREF VREFSOURCE VREF 10k
 VENSOURCE ENSOURCE 0 PWL(0 0 {ten} 0 {ten+10n} {vdd})
 REN ENSOURCE EN 1k
 
+* Range select
+* VSEL is low for the 1.2 V range. A bench that changes range drives SELSOURCE with 10 ns edges.
+VSELSOURCE SELSOURCE 0 0
+RSEL SELSOURCE VSEL 1k
+
 * Regulator
-Xdut VIN 0 EN VREF VOUT PG lias
+Xdut VIN 0 EN VSEL VREF VOUT PG lias
 
 * Load
 * 1 nF of decoupling and a sink that follows v(ILOAD) in amperes and collapses below 0.2 V,

@@ -9,13 +9,17 @@ VEN ENSOURCE 0 dc {vdd} PWL(0 0 1u 0 1.01u {vdd})
 REN ENSOURCE EN 1k
 VINP INP 0 0.9
 
+* Range select low, 1.2 V
+VSELSOURCE SELSOURCE 0 0
+RSEL SELSOURCE VSEL 1k
+
 * Amplifier with its gate held below VIN
 * VGATE sets the source-gate voltage that the sense stack and the clamp replica see, so each
 * sweep reads the amplifier at one pass current. It runs from VIN to GATE, so i(vgate) is the
 * current that the amplifier sinks. INN steps 0.5 V low at 4 us in the transient.
 Xreference VIN 0 EN IBOUT IBPG lias_reference
 VIB IBOUT IB 0
-Xamplifier VIN 0 EN IB INP INN GATE VOUT lias_amplifier
+Xamplifier VIN 0 EN VSEL IB INP INN GATE VOUT lias_amplifier
 VGATE VIN GATE 0.8
 VINN INN 0 dc 0.9 PWL(0 0.9 4u 0.9 4.01u 0.4)
 VOUT VOUT 0 1.2
@@ -27,7 +31,7 @@ VGATEPASS GATEPASS 0 {vdd-0.95}
 VOUTPASS VOUTPASS 0 1.2
 
 * Divider at 1.2 V
-Xdivider VOUTDIVIDER FB PGS 0 lias_divider
+Xdivider VIN 0 VSEL VOUTDIVIDER FB PGS lias_divider
 VOUTDIVIDER VOUTDIVIDER 0 1.2
 
 .control

@@ -7,11 +7,15 @@ VIN VIN 0 {vdd}
 REN VIN EN 1k
 VINP INP 0 0.9
 
+* Range select low, 1.2 V
+VSELSOURCE SELSOURCE 0 0
+RSEL SELSOURCE VSEL 1k
+
 * Open amplifier, held at 0.1 mA of pass current by a slow servo on INN
 * The servo integrates the pass current's excess on CSERVO for the operating point and is open
 * for ac. At 0.1 mA the load-adaptive bias has barely started, so the gain is the light-load one.
 Xreference VIN 0 EN IB IBPG lias_reference
-Xamplifier VIN 0 EN IB INP INN GATE VOUT lias_amplifier
+Xamplifier VIN 0 EN VSEL IB INP INN GATE VOUT lias_amplifier
 Xpass VIN GATE VOUT lias_pass
 VOUT VOUT 0 1.2
 FSERVO 0 SERVO VOUT 1

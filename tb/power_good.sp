@@ -11,7 +11,7 @@ VPROFILE ILOAD 0 0.1m
 * the deglitch time. The ramps span only the thresholds' windows, to keep the run short. It
 * shares the supply and the enable source, with its own VREF resistor.
 RREFFORCED VREFSOURCE VREFFORCED 10k
-Xforced VIN 0 EN VREFFORCED VOUTFORCED PGFORCED lias
+Xforced VIN 0 EN VSEL VREFFORCED VOUTFORCED PGFORCED lias
 VFORCE VOUTFORCED 0 PWL(0 1.2 15u 1.2 18u 1.14 73u 1.03 143u 1.17)
 CPGFORCED PGFORCED 0 50f
 RPGFORCED PGFORCED 0 1meg

@@ -15,13 +15,17 @@ IBIAS vin ib PWL(0 0 3u 0 3.01u {ib})
 VREFERENCE reference_source 0 0.9
 RREFERENCE reference_source vref 10k
 
+* Range select low, 1.2 V
+VSELSOURCE SELSOURCE 0 0
+RSEL SELSOURCE VSEL 1k
+
 * Drive sense input
 * Dip for 2 us, step down for the deglitch, ramp up and down at 0.25 mV/us, then step up.
 VSENSE pgs 0 PWL(0 0.96 10u 0.96 10.01u 0.84 12u 0.84 12.01u 0.96 16u 0.96 16.01u 0.84
 + 23u 0.84 23.01u 0.892 87u 0.908 89u 0.908 89.01u 0.89 209u 0.86 212u 0.86 212.01u 0.96)
 
 * Load cell
-XDUT vin 0 en ib vref pgs pg lias_power_good
+XDUT vin 0 en VSEL ib vref pgs pg lias_power_good
 CLOAD pg 0 50f
 RLOAD pg 0 1meg
 

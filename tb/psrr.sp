@@ -8,8 +8,12 @@ VREFSOURCE VREFSOURCE 0 0.9
 RREF VREFSOURCE VREF 10k
 REN VIN EN 1k
 
+* Range select low, 1.2 V
+VSELSOURCE SELSOURCE 0 0
+RSEL SELSOURCE VSEL 1k
+
 * Regulator with 1 nF and 1 mA
-Xdut VIN 0 EN VREF VOUT PG lias
+Xdut VIN 0 EN VSEL VREF VOUT PG lias
 CL VOUT 0 1n
 ILOAD VOUT 0 1m
 CPG PG 0 50f

@@ -11,12 +11,16 @@ VENSOURCE ENSOURCE 0 PWL(0 0 1u 0 1.01u {vdd})
 REN ENSOURCE EN 1k
 Xreference VIN 0 EN IBAMP IBPG lias_reference
 VSENSE IBAMP IBAMPIN 0
-Xamplifier VIN 0 EN IBAMPIN VREF FB GATE VOUT lias_amplifier
+Xamplifier VIN 0 EN VSEL IBAMPIN VREF FB GATE VOUT lias_amplifier
 Xpass VIN GATE VOUT lias_pass
-Xdivider VOUT FB PGS 0 lias_divider
-Xpower_good VIN 0 EN IBPG VREF PGS PG lias_power_good
+Xdivider VIN 0 VSEL VOUT FB PGS lias_divider
+Xpower_good VIN 0 EN VSEL IBPG VREF PGS PG lias_power_good
 CL VOUT 0 1n
 BLOAD VOUT 0 I=0.1m*min(1, max(v(VOUT), 0)/0.2)
+
+* Range select low, 1.2 V
+VSELSOURCE SELSOURCE 0 0
+RSEL SELSOURCE VSEL 1k
 
 * Second copy, on a supply ramp of 2 us from 1 us with EN tied to it through 1 kOhm
 VRAMP VINRAMP 0 PWL(0 0 1u 0 3u {vdd})
@@ -24,10 +28,10 @@ RREFRAMP VREFSOURCE VREFRAMP 10k
 RENRAMP VINRAMP ENRAMP 1k
 Xreference_ramp VINRAMP 0 ENRAMP IBAMPR IBPGR lias_reference
 VSENSERAMP IBAMPR IBAMPRIN 0
-Xamplifier_ramp VINRAMP 0 ENRAMP IBAMPRIN VREFRAMP FBR GATER VOUTRAMP lias_amplifier
+Xamplifier_ramp VINRAMP 0 ENRAMP VSEL IBAMPRIN VREFRAMP FBR GATER VOUTRAMP lias_amplifier
 Xpass_ramp VINRAMP GATER VOUTRAMP lias_pass
-Xdivider_ramp VOUTRAMP FBR PGSR 0 lias_divider
-Xpower_good_ramp VINRAMP 0 ENRAMP IBPGR VREFRAMP PGSR PGR lias_power_good
+Xdivider_ramp VINRAMP 0 VSEL VOUTRAMP FBR PGSR lias_divider
+Xpower_good_ramp VINRAMP 0 ENRAMP VSEL IBPGR VREFRAMP PGSR PGR lias_power_good
 CLRAMP VOUTRAMP 0 1n
 BLOADRAMP VOUTRAMP 0 I=0.1m*min(1, max(v(VOUTRAMP), 0)/0.2)
 

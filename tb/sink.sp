@@ -7,6 +7,10 @@ VIN VIN 0 {vdd}
 VENSOURCE ENSOURCE 0 PWL(0 0 1u 0 1.01u {vdd})
 REN ENSOURCE EN 1k
 
+* Range select low, 1.2 V
+VSELSOURCE SELSOURCE 0 0
+RSEL SELSOURCE VSEL 1k
+
 * Reference, 0.9 V through 10 kOhm to each regulator
 * Each regulator has its own resistor, so that the kicks that one amplifier's input pairs give
 * VREF cannot reach the other.
@@ -17,18 +21,18 @@ RREFCAPACITY VREFSOURCE VREFCAPACITY 10k
 * Onset, VOUT forced from 1.2 V rising at 10 mV/us
 * VSENSEONSET carries the sink's current and the Miller capacitor's 0.1 uA.
 Xreference_onset VIN 0 EN IBONSET IBPGONSET lias_reference
-Xonset VIN 0 EN IBONSET VREFONSET FBONSET GATEONSET SINKONSET lias_amplifier
+Xonset VIN 0 EN VSEL IBONSET VREFONSET FBONSET GATEONSET SINKONSET lias_amplifier
 Xpass_onset VIN GATEONSET VOUTONSET lias_pass
-Xdivider_onset VOUTONSET FBONSET PGSONSET 0 lias_divider
+Xdivider_onset VIN 0 VSEL VOUTONSET FBONSET PGSONSET lias_divider
 VOUTONSET VOUTONSET 0 PWL(0 1.2 5u 1.2 13u 1.28)
 VSENSEONSET VOUTONSET SINKONSET 0
 RPGONSET IBPGONSET 0 100k
 
 * Capacity, VOUT held at 1.28 V
 Xreference_capacity VIN 0 EN IBCAPACITY IBPGCAPACITY lias_reference
-Xcapacity VIN 0 EN IBCAPACITY VREFCAPACITY FBCAPACITY GATECAPACITY SINKCAPACITY lias_amplifier
+Xcapacity VIN 0 EN VSEL IBCAPACITY VREFCAPACITY FBCAPACITY GATECAPACITY SINKCAPACITY lias_amplifier
 Xpass_capacity VIN GATECAPACITY VOUTCAPACITY lias_pass
-Xdivider_capacity VOUTCAPACITY FBCAPACITY PGSCAPACITY 0 lias_divider
+Xdivider_capacity VIN 0 VSEL VOUTCAPACITY FBCAPACITY PGSCAPACITY lias_divider
 VOUTCAPACITY VOUTCAPACITY 0 1.28
 VSENSECAPACITY VOUTCAPACITY SINKCAPACITY 0
 RPGCAPACITY IBPGCAPACITY 0 100k

@@ -8,13 +8,17 @@ VREFSOURCE VREFSOURCE 0 0.9
 RREF VREFSOURCE VREF 10k
 REN VIN EN 1k
 
+* Range select low, 1.2 V
+VSELSOURCE SELSOURCE 0 0
+RSEL SELSOURCE VSEL 1k
+
 * Leaf cells wired as the top level, with the loop broken at INN
 * LBREAK closes the loop for the operating point, and CINJECT carries the test signal onto INN.
 Xreference VIN 0 EN IBAMP IBPG lias_reference
-Xamplifier VIN 0 EN IBAMP VREF INN GATE VOUT lias_amplifier
+Xamplifier VIN 0 EN VSEL IBAMP VREF INN GATE VOUT lias_amplifier
 Xpass VIN GATE VOUT lias_pass
-Xdivider VOUT FB PGS 0 lias_divider
-Xpower_good VIN 0 EN IBPG VREF PGS PG lias_power_good
+Xdivider VIN 0 VSEL VOUT FB PGS lias_divider
+Xpower_good VIN 0 EN VSEL IBPG VREF PGS PG lias_power_good
 LBREAK FB INN 1g
 CINJECT INJECT INN 1
 VINJECT INJECT 0 dc 0 ac 1

@@ -8,7 +8,7 @@ VPROFILE ILOAD 0 1m
 * Second regulator at 0.1 mA for the light-load overshoot
 * It shares the supply and the enable source, with its own VREF resistor and load.
 RREFLIGHT VREFSOURCE VREFLIGHT 10k
-Xlight VIN 0 EN VREFLIGHT VOUTLIGHT PGLIGHT lias
+Xlight VIN 0 EN VSEL VREFLIGHT VOUTLIGHT PGLIGHT lias
 CLLIGHT VOUTLIGHT 0 1n
 BLIGHT VOUTLIGHT 0 I=0.1m*min(1, max(v(VOUTLIGHT), 0)/0.2)
 CPGLIGHT PGLIGHT 0 50f
