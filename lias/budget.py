@@ -24,6 +24,16 @@ WINDOW = 50.0
 OUTPUT_GAIN = 1 / 0.75
 SIGMAS = 3.0
 
+# Output ranges
+# In the 0.9 V range FB is VOUT itself, so an offset reaches the output with a gain of 1 and the
+# divider's ratio plays no part. The tail is scaled by 0.75 there, so every load group's gm
+# grows by 1/0.75 against the pair's. The loop gain A times the feedback factor is the same in
+# both ranges, so the fixed lines keep their millivolts at the output.
+RANGES = {
+    "1.2 V": {"vout": 1200.0, "window": 50.0, "output_gain": 1 / 0.75, "tail": 1.0, "divider": True},
+    "0.9 V": {"vout": 900.0, "window": 37.5, "output_gain": 1.0, "tail": 0.75, "divider": False},
+}
+
 # Kit threshold mismatch of one device in mV um
 MISMATCH = {"nfet_01v8_lvt": 5.456, "pfet_01v8": 5.856, "nfet_01v8": 3.356}
 
@@ -85,12 +95,15 @@ def divider_error(divider):
     return math.sqrt(variance) / ratio
 
 
-def lines(sizes=SIZES):
-    """Return the budget lines as (name, kind, value in mV at the output)."""
+def lines(sizes=SIZES, output_range="1.2 V"):
+    """Return the budget lines of one output range as (name, kind, value in mV at the output)."""
+    setting = RANGES[output_range]
     found = []
     for name, key in RANDOM.items():
-        found.append((f"{name} offset", "random", SIGMAS * pair_offset(sizes[key]) * OUTPUT_GAIN))
-    found.append(("divider ratio mismatch", "random", SIGMAS * divider_error(sizes["divider"]) * VOUT))
+        scale = 1.0 if key == "input_pair" else 1 / setting["tail"]
+        found.append((f"{name} offset", "random", SIGMAS * pair_offset(sizes[key]) * scale * setting["output_gain"]))
+    divider = SIGMAS * divider_error(sizes["divider"]) * setting["vout"] if setting["divider"] else 0.0
+    found.append(("divider ratio mismatch", "random", divider))
     found += [(name, "fixed", value) for name, value in FIXED.items()]
     return found
 
@@ -129,30 +142,36 @@ def main(argv=None):
     print(f"divider unit {head + body:.0f} ohm (head {head:.0f}, body {body:.0f}), "
           f"{sizes['divider']['units'] * (head + body) / 1e3:.0f} kOhm in all")
 
-    # Print the lines against the plan
-    found = lines(sizes)
-    random, fixed, whole = total(found)
-    print(f"{'error at the output':34} {'plan mV':>8} {'mV':>8}")
-    for name, kind, value in found:
-        plan = PLAN[name]
-        note = "  over its line" if value > plan + 1e-9 else ""
+    # Print the lines of both ranges against the plan
+    columns = {name: lines(sizes, name) for name in RANGES}
+    sums = {name: total(found) for name, found in columns.items()}
+    print(f"{'error at the output':34} {'plan mV':>8} " + " ".join(f"{name:>8}" for name in RANGES))
+    for index, (name, kind, _) in enumerate(columns["1.2 V"]):
+        values = [found[index][2] for found in columns.values()]
+        note = "  over its line" if values[0] > PLAN[name] + 1e-9 else ""
         label = f"{name}, 3 sigma" if kind == "random" else name
-        print(f"{label:34} {plan:8.2f} {value:8.2f}{note}")
+        print(f"{label:34} {PLAN[name]:8.2f} " + " ".join(f"{value:8.2f}" for value in values) + note)
+    found = columns["1.2 V"]
     plan_random = math.sqrt(sum(PLAN[name] ** 2 for name, kind, _ in found if kind == "random"))
     plan_fixed = sum(PLAN[name] for name, kind, _ in found if kind == "fixed")
-    print(f"{'random lines in quadrature':34} {plan_random:8.2f} {random:8.2f}")
-    print(f"{'fixed lines added':34} {plan_fixed:8.2f} {fixed:8.2f}")
-    print(f"{'sum':34} {plan_random + plan_fixed:8.2f} {whole:8.2f}")
-    print(f"{'margin to ' + format(WINDOW, 'g') + ' mV':34} {WINDOW - plan_random - plan_fixed:8.2f} {WINDOW - whole:8.2f}")
-    print(f"budget_sum_mv = {whole:.3f}")
-    print(f"budget_margin_mv = {WINDOW - whole:.3f}")
+    for label, index, plan in (("random lines in quadrature", 0, plan_random), ("fixed lines added", 1, plan_fixed),
+                               ("sum", 2, plan_random + plan_fixed)):
+        print(f"{label:34} {plan:8.2f} " + " ".join(f"{sums[name][index]:8.2f}" for name in RANGES))
+    print(f"{'window':34} {WINDOW:8.2f} " + " ".join(f"{RANGES[name]['window']:8.2f}" for name in RANGES))
+    print(f"{'margin':34} {WINDOW - plan_random - plan_fixed:8.2f} "
+          + " ".join(f"{RANGES[name]['window'] - sums[name][2]:8.2f}" for name in RANGES))
+    for name, suffix in (("1.2 V", ""), ("0.9 V", "_0v9")):
+        print(f"budget_sum{suffix}_mv = {sums[name][2]:.3f}")
+        print(f"budget_margin{suffix}_mv = {RANGES[name]['window'] - sums[name][2]:.3f}")
 
-    # Fail when the window is exceeded
-    if whole > WINDOW:
-        print(f"budget: the sum of {whole:.1f} mV exceeds the {WINDOW:g} mV window", file=sys.stderr)
-        return 1
-    return 0
-
+    # Fail when a window is exceeded
+    status = 0
+    for name in RANGES:
+        if sums[name][2] > RANGES[name]["window"]:
+            print(f"budget: the {name} range's sum of {sums[name][2]:.1f} mV exceeds its "
+                  f"{RANGES[name]['window']:g} mV window", file=sys.stderr)
+            status = 1
+    return status
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -433,10 +433,38 @@ def fit_delays(plot, vdd):
     return release - enable, half - STEP_TIME
 
 
-def fit(context):
-    """Run the gain, drive and sink decks on the transistors and return the model's parameters and the fit's figures."""
-    gain_log, gain_folder = transistors(context, "gain", (BENCHES / "model_gain.sp").read_text())
-    drive_log, drive_folder = transistors(context, "drive", (BENCHES / "model_drive.sp").read_text())
+def in_range(text, output_range):
+    """Return a deck's text set to an output range, "1.2" or "0.9".
+
+    The 0.9 V range drives VSEL high and holds the amplifier's VOUT at 0.9 V. The second
+    regulator of tb/range.spice is left out with every line that measures it (each names 0v9),
+    since each range is run and fitted on its own.
+    """
+    text = re.sub(r"(?m)^\.include\s+range\.spice\s*$", "", text)
+    kept = []
+    for line in text.split("\n"):
+        if line.lower().startswith("save "):
+            line = " ".join(word for word in line.split() if "0v9" not in word.lower())
+        if "0v9" not in line.lower():
+            kept.append(line)
+    text = "\n".join(kept)
+    if output_range == "1.2":
+        return text
+    text, count = re.subn(r"(?m)^VSELSOURCE SELSOURCE 0 0$", "VSELSOURCE SELSOURCE 0 {vdd}", text)
+    if count != 1:
+        raise RuntimeError("the deck has no VSELSOURCE line to set to the 0.9 V range")
+    return re.sub(r"(?m)^VOUT VOUT 0 1\.2$", "VOUT VOUT 0 0.9", text)
+
+
+def fit(context, output_range="1.2"):
+    """Run the gain, drive and sink decks on the transistors and return the model's parameters and the fit's figures.
+
+    The sink deck runs in the 1.2 V range alone, because the sink and the lift compare FB with
+    VREF and the model holds them in those terms, whichever tap FB comes from.
+    """
+    suffix = "" if output_range == "1.2" else "_0v9"
+    gain_log, gain_folder = transistors(context, f"gain{suffix}", in_range((BENCHES / "model_gain.sp").read_text(), output_range))
+    drive_log, drive_folder = transistors(context, f"drive{suffix}", in_range((BENCHES / "model_drive.sp").read_text(), output_range))
     _, sink_folder = transistors(context, "sink", (BENCHES / "model_sink.sp").read_text())
     return fit_runs(context, gain_log, gain_folder, drive_log, drive_folder, sink_folder)
 
@@ -504,9 +532,12 @@ def model_card(parameters, name="lias_fitted"):
 
 
 def model_cells(parameters):
-    """Return a top level lias that holds the model in place of the cells."""
+    """Return a top level lias that holds the model in place of the cells.
+
+    The model's range is its ratio, so VSEL is left unconnected inside.
+    """
     return (model_card(parameters) +
-            ".subckt lias VIN VSS EN VREF VOUT PG\n"
+            ".subckt lias VIN VSS EN VSEL VREF VOUT PG\n"
             "NMODEL VIN VSS EN VREF VOUT lias_fitted\n"
             "* Leave power good low, since the model has no comparator\n"
             "RPG PG VSS 1meg\n"
@@ -552,6 +583,8 @@ def main(argv=None):
     parser.add_argument("mode", nargs="?", default="compare", choices=["compare", "fit", "gain"],
                         help="fit: only fit and print the parameters; gain: only the gain deck's figures")
     parser.add_argument("--corner", choices=sorted(kit.CORNERS), help="outside signoff, the corner to run")
+    parser.add_argument("--range", dest="output_range", choices=["1.2", "0.9"], default="1.2",
+                        help="output range in volts; the 0.9 V range fits and steps with VSEL high")
     arguments = parser.parse_args(argv)
     context = Context(arguments.corner)
     context.folder.mkdir(parents=True, exist_ok=True)
@@ -561,7 +594,8 @@ def main(argv=None):
         # The amplifier's unity-gain frequency is its DC gain times its first pole, both from the
         # gain deck, so the fit's other decks are not needed for it.
         if arguments.mode == "gain":
-            log, folder = transistors(context, "gain", (BENCHES / "model_gain.sp").read_text())
+            log, folder = transistors(context, "gain", in_range((BENCHES / "model_gain.sp").read_text(),
+                                                                arguments.output_range))
             gain = fit_gain(folder, log)
             figures = {"offset_mv": gain["offset_mv"], "a0_db": 20 * math.log10(gain["a0"]), "p1_hz": gain["p1_hz"],
                        "p2_hz": gain["p2_hz"], "unity_khz": gain["a0"] * gain["p1_hz"] / 1e3}
@@ -570,15 +604,18 @@ def main(argv=None):
             return 0
 
         # Fit the parameters
-        parameters, figures = fit(context)
-        (context.folder / "parameters.spice").write_text(
-            f"* Fitted LIAS model at {context.corner}, written by python3 -m lias.model\n" + model_card(parameters))
+        parameters, figures = fit(context, arguments.output_range)
+        name = "parameters.spice" if arguments.output_range == "1.2" else "parameters_0v9.spice"
+        (context.folder / name).write_text(f"* Fitted LIAS model at {context.corner} in the {arguments.output_range} V range, "
+                                           f"written by python3 -m lias.model\n" + model_card(parameters))
 
         # Step the load on both
         if arguments.mode == "compare":
-            text = with_write(expand(BENCHES / "loadstep.sp"), "loadstep.raw", ["v(vout)"])
-            _, transistor_folder = transistors(context, "loadstep", text)
-            _, model_folder = on_model(context, parameters, "loadstep_model", text)
+            text = with_write(in_range(expand(BENCHES / "loadstep.sp"), arguments.output_range), "loadstep.raw",
+                              ["v(vout)"])
+            suffix = "" if arguments.output_range == "1.2" else "_0v9"
+            _, transistor_folder = transistors(context, f"loadstep{suffix}", text)
+            _, model_folder = on_model(context, parameters, f"loadstep_model{suffix}", text)
             figures["undershoot_transistor_mv"] = undershoot(transistor_folder)
             figures["undershoot_model_mv"] = undershoot(model_folder)
             figures["undershoot_error_mv"] = abs(figures["undershoot_model_mv"] - figures["undershoot_transistor_mv"])

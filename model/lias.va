@@ -13,7 +13,7 @@ module lias_model(vin, vss, en, vref, vout);
     electrical gate, error, small_boost, large_boost, enable;
 
     // Divider
-    parameter real ratio = 0.75 from (0:1);
+    parameter real ratio = 0.75 from (0:1];
     parameter real divider_resistance = 7.3e5 from (0:inf);
 
     // Amplifier at light load

@@ -61,3 +61,26 @@ def test_adaptive_folding_line_is_counted():
         3 * math.sqrt(2) * 5.856 / math.sqrt(24) * 0.52 / 0.75)
     quiet = budget.edited(["adaptive_folding.gm_ratio=0"])
     assert budget.total(budget.lines(quiet))[2] < budget.total(budget.lines())[2]
+
+
+def test_low_range_column():
+    """In the 0.9 V range the pair's line falls by 0.75, the load lines keep their mV, and the divider drops out."""
+    high = dict((name, value) for name, _, value in budget.lines())
+    low = dict((name, value) for name, _, value in budget.lines(output_range="0.9 V"))
+    print(f"input pair {high['input pair offset']:.3f} and {low['input pair offset']:.3f} mV")
+    assert low["input pair offset"] == pytest.approx(0.75 * high["input pair offset"])
+    assert low["folding pfet offset"] == pytest.approx(high["folding pfet offset"])
+    assert high["divider ratio mismatch"] > 0.5
+    assert low["divider ratio mismatch"] == 0.0
+    assert low["load regulation"] == high["load regulation"]
+
+
+def test_low_range_window_is_checked():
+    """A pair that fits the 1.2 V window but not the 0.9 V one still fails."""
+    sizes = budget.edited(["folding_pfets.w=1.5"])
+    high = budget.total(budget.lines(sizes))[2]
+    low = budget.total(budget.lines(sizes, "0.9 V"))[2]
+    print(f"sums {high:.2f} and {low:.2f} mV")
+    assert high <= budget.RANGES["1.2 V"]["window"]
+    assert low > budget.RANGES["0.9 V"]["window"]
+    assert budget.main(["--set", "folding_pfets.w=1.5"]) != 0
