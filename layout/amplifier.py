@@ -250,7 +250,14 @@ def rows(schematic):
     mirror_high = ([TAP, mn2, mn1, TAP] + clamp + [TAP] + small + [TAP]
                    + [single("XIN", "READY", "VSS", "HOLDB"), TAP])
 
-    # Sense mirror symmetric about its middle, then the two bias stacks
+    # Split the tail's four units into a fixed pair and a switched pair
+    # Both pairs in the bias row would make it some 21 um wider than the widest row, and the
+    # block as much wider. So the fixed pair stands in the bias row and the switched pair in the
+    # sense row below it, next to its switch and the range inverter's nfet.
+    fixed_tail = alternate("XNT_*", "IB", "TAIL", "VSS", 2)
+    switched_tail = dataclasses.replace(fixed_tail, stripes=["TAIL", "VSS", "TAILSWITCHED"])
+
+    # Sense mirror symmetric about its middle, then the two bias stacks and the switched tail
     # Half of the diode's units stand at each end, and an output's odd unit stands in the middle.
     diode = halves("XSD_*", "SENSE", "VSS", "SENSE")
     outputs = [("XTA_*", "TAIL"), ("XFA_*", "ADAPT")]
@@ -260,13 +267,16 @@ def rows(schematic):
     side += diode[(len(diode) + 1) // 2:]
     middle = [single(name, "SENSE", "VSS", drain) for name, drain in outputs if schematic.count(name) % 2]
     sense_row = ([TAP] + side + middle + side[::-1] + [TAP]
-                 + [series("XSS_*", "IB", "SENSE", "VSS"), series("XRS_*", "IB", "REPLICA", "VSS"), TAP])
+                 + [series("XSS_*", "IB", "SENSE", "VSS"), series("XRS_*", "IB", "REPLICA", "VSS"), TAP]
+                 + [switched_tail, single("XNTS", "RANGEHIGH", "TAILSWITCHED", "TAIL"),
+                    single("XRANGEN", "VSEL", "VSS", "RANGEHIGH"), TAP])
 
     # Bias mirror with its diode in the middle
+    # The tail's fixed pair of units stands where the single tail stood.
     def bias(name, drain):
         return single(name, "IB", "VSS", drain)
     large_tail, small_tail = bias("XBT2_*", "TAILLARGE"), bias("XBT1_*", "TAILSMALL")
-    bias_row = [TAP, large_tail, small_tail, bias("XNC", "PC"), bias("XNP", "PB"), bias("XNT", "TAIL"), TAP,
+    bias_row = [TAP, large_tail, small_tail, bias("XNC", "PC"), bias("XNP", "PB"), TAP, fixed_tail, TAP,
                 bias("XNB", "IB"), TAP, large_tail, bias("XNS", "PS"), bias("XRY", "READY"), small_tail, large_tail,
                 TAP]
 
@@ -277,7 +287,7 @@ def rows(schematic):
                  + halves("XPF2_*", "PB", "VIN", "FR") + halves("XPB_*", "PB", "VIN", "PB"))
     fold_row = [TAP] + fold_left + [TAP] + fold_left[::-1] + [TAP]
 
-    # Cascodes, their bias stack and the small pfets, then sense and replica
+    # Cascodes, their bias stack and the small pfets, then sense, replica and the range inverter's pfet
     # The sense stack and the clamp replica are fingers of the pass device's own size, side by side.
     cascode_row = ([TAP, chain(["XPC1", "XPC2", "XPC3", "XPC4"], "PC", "VIN", "PC"), single("XCS1", "PC", "FL", "ML"),
                     single("XCS2", "PC", "FR", "GATE"), single("XHE", "EN", "VIN", "GATE"),
@@ -285,7 +295,7 @@ def rows(schematic):
                     alternate("XSL_*", "PC", "VIN", "SENSESOURCE"), single("XBC1", "PC", "FOLDSMALL", "BOOSTSMALL"),
                     single("XBC2", "PC", "FOLDLARGE", "BOOSTLARGE"), single("XCW", "REPLICA", "CLAMPSOURCE", "CLAMP"),
                     TAP, series("XSN_*", "GATE", "SENSESOURCE", "SENSE"), alternate("XRP_*", "GATE", "VIN", "REPLICA"),
-                    TAP])
+                    TAP, single("XRANGEP", "VSEL", "VIN", "RANGEHIGH"), TAP])
 
     # Switched-source mirror with its diodes in the middle, and the weak pull-up's two fingers about a tap
     # A tap between the 20 um fingers keeps their diffusion within 15 um of an n tap (LU.3).
@@ -737,7 +747,7 @@ def main():
         devices.label(cell, net, "met3", *trunks[net].center)
     ground = block.tracks[(sink, "VSS")]
     devices.label(cell, "VSS", "met2", ground.right, ground.y)
-    for net in ("INP", "INN", "EN"):
+    for net in ("INP", "INN", "EN", "VSEL"):
         index = next(i for i, channel in enumerate(channels) if net in channel)
         track = block.tracks[(index, net)]
         devices.label(cell, net, "met2", track.left, track.y)
