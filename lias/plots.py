@@ -1,4 +1,4 @@
-"""Datasheet plots of wake-up, output sink, load step, loop gain and dose"""
+"""Datasheet plots of wake-up, output sink, range change, load step, loop gain and dose"""
 
 import argparse
 import contextlib
@@ -13,15 +13,21 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from . import benches, hand, kit, measure
+from . import benches, hand, kit, measure, post
 
 DOC = kit.ROOT / "doc"
 
 # Output window of the specification, in volts
 WINDOW = (1.15, 1.25)
 
+# Output window of the 0.9 V range, in volts
+WINDOW_0V9 = (0.8625, 0.9375)
+
 # Limit of the light-load wake-up peak, in volts
 PEAK_LIMIT = 1.3
+
+# Start of the range change plot, in us, past both wake-ups
+RANGE_CHANGE_START = 10
 
 # Corners of the wake-up plot
 WAKEUP_CORNERS = ("tt", "slow", "fast")
@@ -195,6 +201,61 @@ def wakeup_sink(corner="fast"):
     return path
 
 
+def range_change(corner="tt"):
+    """Draw VOUT of the range_change bench's two regulators and their VSEL through one range change each."""
+    provenance = revision()
+    vectors = ["v(vin)", "v(vselraise)", "v(vsellower)", "v(voutraise)", "v(voutlower)"]
+    plot = waveforms("range_change", vectors, corner)
+    time = measure.scale(plot)
+
+    # Measure the changes as the bench's post does
+    folder = kit.BUILD / "plots" / f"range_change.{corner}"
+    figures = post.range_change(folder)
+    times = {name: value for name, value in figures if name != "vout_peak"}
+    raise_time, lower_time = times["t_raise_us"], times["t_lower_us"]
+    raise_peak, lower_peak = [value for name, value in figures if name == "vout_peak"]
+    print(f"range change at {corner}: 0.9 to 1.2 V in {raise_time:.3f} us, highest {raise_peak:.4f} V; "
+          f"1.2 to 0.9 V in {lower_time:.3f} us, highest {lower_peak:.4f} V", file=sys.stderr)
+
+    # Find each VSEL edge
+    half = measure.vector(plot, "vin")[0] / 2
+    raise_edge = measure.crossing(time, measure.vector(plot, "vselraise"), half, rising=False)
+    lower_edge = measure.crossing(time, measure.vector(plot, "vsellower"), half, rising=True)
+    for name, output, edge in (("raised", "voutraise", raise_edge), ("lowered", "voutlower", lower_edge)):
+        print(f"{name} regulator: VSEL edge at {edge * 1e6:.3f} us, VOUT "
+              f"{measure.value_at(time, measure.vector(plot, output), edge):.4f} V before it, "
+              f"{measure.vector(plot, output)[-1]:.4f} V at the end", file=sys.stderr)
+    lowest, _ = measure.extremes_between(time, measure.vector(plot, "voutlower"), lower_edge, time[-1])
+    print(f"lowered regulator: lowest VOUT {lowest:.4f} V after its edge", file=sys.stderr)
+
+    # Draw both outputs and both VSEL inputs
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True, height_ratios=(2.4, 1))
+    scale = time * 1e6
+    top.axhspan(*WINDOW, color="0.9")
+    top.axhspan(*WINDOW_0V9, color="0.9")
+    top.axhline(PEAK_LIMIT, color="C3", linestyle="--", linewidth=0.8, label=f"peak limit, {PEAK_LIMIT} V")
+    top.plot(scale, measure.vector(plot, "voutraise"), color="C0",
+             label=f"VOUT, 0.9 to 1.2 V, in its window {raise_time:.2f} us after VSEL")
+    top.plot(scale, measure.vector(plot, "voutlower"), color="C1",
+             label=f"VOUT, 1.2 to 0.9 V, in its window {lower_time:.2f} us after VSEL")
+    for edge, delay, color in ((raise_edge, raise_time, "C0"), (lower_edge, lower_time, "C1")):
+        top.axvline(edge * 1e6 + delay, color=color, linestyle=":", linewidth=0.8)
+    top.set(ylabel="VOUT (V)", ylim=(0.8, 1.33),
+            title=f"Range change at 0.1 mA, {corner_text(corner)}\n(schematic, range_change bench, {provenance})")
+    top.title.set_fontsize(10)
+    top.legend(loc="center right", fontsize=8)
+    bottom.plot(scale, measure.vector(plot, "vselraise"), color="C0", label="VSEL, falling")
+    bottom.plot(scale, measure.vector(plot, "vsellower"), color="C1", label="VSEL, rising")
+    bottom.set(xlabel="time (us)", ylabel="VSEL (V)", xlim=(RANGE_CHANGE_START, scale[-1]), ylim=(-0.1, 2.0))
+    bottom.legend(loc="center left", fontsize=8)
+    for axes in (top, bottom):
+        axes.grid(alpha=0.3)
+    figure.tight_layout()
+    path = DOC / "range_change.png"
+    figure.savefig(path)
+    return path
+
+
 def loadstep():
     plot = waveforms("loadstep", ["v(vout)", "v(pg)"])
     time = measure.scale(plot) * 1e6
@@ -329,6 +390,7 @@ def main(argv=None):
     drawers = {
         "wakeup": ("the wake-up at tt, slow and fast", lambda jobs: wakeup(jobs)),
         "wakeup_sink": ("the light-load wake-up and the output sink at the fast corner", lambda jobs: wakeup_sink()),
+        "range_change": ("the range change at typical", lambda jobs: range_change()),
         "loadstep": ("the load step at typical", lambda jobs: loadstep()),
         "loop": ("the loop gain at typical", lambda jobs: loop()),
         "dose": ("VOUT against the dose shift", lambda jobs: dose(jobs=jobs)),

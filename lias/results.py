@@ -1,13 +1,16 @@
-"""Results table of the schematic and the drawn core"""
+"""Results tables of the schematic and the drawn core"""
 
 import argparse
 import sys
 from pathlib import Path
 
-from . import kit
+from . import datasheet, kit
 
 CONFIGS = ["lias", "lias_reference", "lias_amplifier", "lias_divider"]
 COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+
+# Tables of a configuration, in the order that they are printed
+PARTS = {datasheet.HIGH: "1.2 V range", datasheet.LOW: "0.9 V range", datasheet.CHANGE: "range change"}
 
 
 def read_table(path):
@@ -57,6 +60,27 @@ def merge(schematic, extracted, absent=(), unsampled=False):
     return lines
 
 
+def match(found, extracted):
+    """Return the configuration's rows, checked against the signing run's table, which lists them in order."""
+    abouts = [row["about"] for row in found]
+    listed = [line["Row"] for line in extracted]
+    for index, (about, row) in enumerate(zip(abouts, listed)):
+        if about != row:
+            raise ValueError(f"row {index + 1} of the signing run is {row!r}, the configuration's is {about!r}")
+    if len(abouts) != len(listed):
+        raise ValueError(f"the signing run has {len(listed)} rows, the configuration {len(abouts)}")
+    return found
+
+
+def split(lines, found):
+    """Return the merged table's lines as one table for each part that has rows, in the order of PARTS."""
+    header, body = lines[:2], lines[2:]
+    parts = {part: [] for part in PARTS}
+    for line, row in zip(body, found, strict=True):
+        parts[datasheet.output_range(row)].append(line)
+    return {part: header + part_lines for part, part_lines in parts.items() if part_lines}
+
+
 def tables(name, folder=kit.BUILD / "signoff"):
     """Return the paths of a configuration's schematic and extracted tables."""
     return folder / f"{name}.schematic" / "spec" / "table.md", folder / name / "spec" / "table.md"
@@ -64,27 +88,33 @@ def tables(name, folder=kit.BUILD / "signoff"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lias.results",
-                                     description="Print the rows' worst figures on the schematic and on the drawn core.")
+                                     description="Print the rows' worst figures on the schematic and on the drawn "
+                                                 "core, one table for each output range and one for the range change.")
     parser.add_argument("configs", nargs="*", default=CONFIGS, help="configuration names, signoff/NAME.toml")
     parser.add_argument("--folder", type=Path, default=kit.BUILD / "signoff", help="where signoff wrote its runs")
+    parser.add_argument("--signoff", type=Path, default=datasheet.SIGNOFF, help="where the configurations are")
     parser.add_argument("--absent", action="append", default=[], metavar="ROW",
                         help="a row, as the table names it, whose bench the schematic run leaves out")
     parser.add_argument("--unsampled", action="store_true",
                         help="the schematic run took no mismatch samples, so its tables lack the mismatch rows")
     arguments = parser.parse_args(argv)
 
-    # Read both runs of each configuration and print one table each
+    # Read both runs of each configuration and print its tables
     status = 0
     for name in arguments.configs:
         schematic, extracted = tables(name, arguments.folder)
         try:
-            lines = merge(read_table(schematic), read_table(extracted), set(arguments.absent), arguments.unsampled)
+            signed = read_table(extracted)
+            lines = merge(read_table(schematic), signed, set(arguments.absent), arguments.unsampled)
+            parts = split(lines, match(datasheet.rows(name, arguments.signoff), signed))
         except (OSError, ValueError) as error:
             print(f"results: {error}", file=sys.stderr)
             status = 1
             continue
-        print(f"== results of {name}, schematic from {schematic}, extracted from {extracted}")
-        print("\n".join(lines))
+        for part, part_lines in parts.items():
+            label = name if len(parts) == 1 else f"{name}, {PARTS[part]}"
+            print(f"== results of {label}, schematic from {schematic}, extracted from {extracted}")
+            print("\n".join(part_lines))
     return status
 
 

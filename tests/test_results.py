@@ -7,6 +7,7 @@ import pytest
 from lias import results
 
 CASES = Path(__file__).resolve().parent / "cases"
+CONFIGS = CASES / "configs"
 
 
 def test_merges_both_figures_in_order():
@@ -39,12 +40,20 @@ def test_missing_table_fails(tmp_path):
     assert results.main(["case", "--folder", str(tmp_path)]) == 1
 
 
+def write_runs(folder, config, schematic, extracted):
+    """Copy a schematic and an extracted table into a configuration's run folders."""
+    for name, table in ((f"{config}.schematic", schematic), (config, extracted)):
+        (folder / name / "spec").mkdir(parents=True)
+        (folder / name / "spec" / "table.md").write_text((CASES / table).read_text())
+
+
 def test_prints_both_runs(tmp_path, capsys):
-    for folder, table in (("case.schematic", "table_schematic.md"), ("case", "table_extracted.md")):
-        (tmp_path / folder / "spec").mkdir(parents=True)
-        (tmp_path / folder / "spec" / "table.md").write_text((CASES / table).read_text())
-    assert results.main(["case", "--folder", str(tmp_path)]) == 0
-    assert "| 3.7808 | slow | 4.9513 | slow |" in capsys.readouterr().out
+    write_runs(tmp_path, "case", "table_schematic.md", "table_extracted.md")
+    assert results.main(["case", "--folder", str(tmp_path), "--signoff", str(CONFIGS)]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "| 3.7808 | slow | 4.9513 | slow |" in out
+    assert out.count("== results of case, schematic from") == 1
 
 
 def test_lost_schematic_figure_fails(tmp_path):
@@ -87,3 +96,37 @@ def test_mismatch_rows_read_not_run_without_samples(tmp_path):
     assert lines[-1] == "| Output under mismatch | at least 1.15 V | not run |  | 1.2133 | fast sample 3 | met |"
     with pytest.raises(ValueError, match="different rows"):
         results.merge(schematic, extracted)
+
+
+def test_ranges_print_as_tables_of_their_own(tmp_path, capsys):
+    """The 0.9 V rows and the range-change rows leave the 1.2 V table, each part in its own."""
+    write_runs(tmp_path, "ranges", "table_ranges_schematic.md", "table_ranges_extracted.md")
+    assert results.main(["ranges", "--folder", str(tmp_path), "--signoff", str(CONFIGS)]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    tables = {}
+    for block in out.split("== results of ")[1:]:
+        heading, *lines = block.strip().split("\n")
+        tables[heading.split(", schematic from")[0]] = [line.split(" | ")[0].lstrip("| ") for line in lines[2:]]
+    assert tables == {
+        "ranges, 1.2 V range": ["Output at 0.1 and 2 mA", "Enable to within 2% of final",
+                                "Enable to within 2% of final"],
+        "ranges, 0.9 V range": ["Output in the 0.9 V range at 0.1 and 2 mA",
+                                "Undershoot in the 0.9 V range for a 0.1 to 2 mA step",
+                                "Enable to within 2% of final in the 0.9 V range"],
+        "ranges, range change": ["VSEL changed from 0.9 to 1.2 V while enabled, until VOUT enters 1.15 to 1.25 V"]}
+    assert ("| Undershoot in the 0.9 V range for a 0.1 to 2 mA step | at most 150 mV "
+            "| 92.7 | fast | 96.21 | fast | met |") in out
+
+
+def test_table_of_another_configuration_fails(tmp_path, capsys):
+    """A signing run whose rows differ from the configuration's cannot be split into ranges."""
+    write_runs(tmp_path, "case", "table_ranges_schematic.md", "table_ranges_extracted.md")
+    assert results.main(["case", "--folder", str(tmp_path), "--signoff", str(CONFIGS)]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert "the signing run has 7 rows, the configuration 2" in error
+    shuffled = results.read_table(CASES / "table_ranges_extracted.md")
+    shuffled[3], shuffled[4] = shuffled[4], shuffled[3]
+    with pytest.raises(ValueError, match="row 4 of the signing run"):
+        results.match(results.datasheet.rows("ranges", CONFIGS), shuffled)

@@ -1,11 +1,12 @@
 # LIAS
 
 LIAS is a capless low-dropout regulator on SKY130. It makes the 1.2 V always-on supply of a
-radiation-tolerant microcontroller from its 1.7 to 1.95 V rail, drives 0.1 to 2 mA into 1 nF
-of downstream decoupling, and wakes from shutdown in a few microseconds. It must also start
-and regulate at the dose corner, where every pfet's threshold magnitude has risen by 175 mV
-and its mobility has fallen by a quarter. Enable and power good are its only pins besides
-the supplies, VREF and VOUT. It has no logic and no trim.
+radiation-tolerant microcontroller from its 1.7 to 1.95 V rail, or a 0.9 V supply when its range
+select VSEL is high, drives 0.1 to 2 mA into 1 nF of downstream decoupling, and wakes from
+shutdown in a few microseconds. It must also start and regulate at the dose corner, where every
+pfet's threshold magnitude has risen by 175 mV and its mobility has fallen by a quarter. Enable,
+range select and power good are its only pins besides the supplies, VREF and VOUT. It has no
+logic and no trim.
 
 Every block is a transistor-level SPICE subcircuit written as text. The reference, the amplifier
 and the divider are drawn by short gdstk scripts, and sign-off simulates their extracted
@@ -26,13 +27,15 @@ transistors, carries the records that are too long for CI. The datasheet is doc/
   VREF ──► lias_power_good ◄── PGS ◄── lias_divider ◄─── VOUT ──► 1 nF and load
                  │                          │
                  └──► PG                    └──► FB
+
+  VSEL ──► lias_amplifier tail, lias_divider taps, lias_power_good reference
 ```
 
 A single-stage folded-cascode amplifier with an nfet_01v8_lvt input pair drives a
 common-source pfet_01v8 pass device. A 9.9 pF MIM capacitor from VOUT to the pass gate splits
 the poles. A divider of twenty res_high_po units, 1.41 um wide, feeds 0.75 of VOUT back and 0.8
-of it to the power-good comparator. A beta-multiplier reference biases the amplifier with 1 uA
-and the comparator with 0.5 uA.
+of it to the power-good comparator in the 1.2 V range. A beta-multiplier reference biases the
+amplifier with 1 uA and the comparator with 0.5 uA.
 
 The amplifier's fixed tail is only 1 uA, for stability at light load. A pfet sense stack that
 shares the pass device's gate and source carries a small fraction of the pass current. Above
@@ -55,14 +58,50 @@ about 1/57 of the sink's current lifts the gate as well. The excess that the sin
 also turns the pass device down, and both fade as the pass current falls to the load. The sink
 and lift are proportional and are off in regulation, with EN low and until the bias is present.
 
+### Output range
+
+VSEL selects the output range. With VSEL low the divider feeds back the tap at 15 of its 20
+units from ground, 0.75 of VOUT, and VOUT regulates at 1.2 V. With VSEL high, FB is VOUT itself,
+and VOUT regulates at VREF, 0.9 V. Two inverters in the divider decode VSEL, and nfet_01v8_lvt
+switches connect FB to its tap or to VOUT, because a pfet switch loses its drive at the dose
+corner. PGS is switched alike, from the tap at 16 of 20 units to VOUT. The switches carry no dc
+current, since FB and PGS drive only gates.
+
+A feedback factor of 1 in place of 0.75 would raise the loop's crossover by a third. The
+amplifier's fixed tail is therefore four equal units, and in the 0.9 V range a switch takes one
+of them out, so the tail of 0.75 uA keeps crossover where it is in the 1.2 V range. The boost,
+the sink and the lift compare FB with VREF, so they act alike in both ranges, and the sink's
+onset moves to VOUT near 0.933 V.
+
+Power good compares PGS with VREF in the 1.2 V range, so PG rises as VOUT passes 1.125 V. In the
+0.9 V range PGS is VOUT, and no tap of VOUT can reach VREF below VOUT, so the comparator takes a
+reference of 0.9375 of VREF and PG rises as VOUT passes about 0.844 V, the same share of the
+nominal output. A resistor divider on VREF would load its 10 kOhm source, so a two-stage
+unity-gain follower, whose only contact with VREF is the gate of its input transistor, drives a
+string of sixteen equal res_high_po units of 37.5 kOhm, and the reference is taken one unit below
+the top. The follower and its string are on only while EN and VSEL are both high, and take about
+2 uA there. Two nfet_01v8_lvt switches give the comparator VREF or the string's tap.
+
+VSEL may change while LIAS is enabled. A change to the 1.2 V range drops FB to 0.75 of VOUT, well
+below VREF, so the boost pulls the gate down and VOUT ramps up. A change to the 0.9 V range
+raises FB to VOUT, 0.3 V above VREF, so the output sink draws VOUT down and the lift turns the
+pass device off until the loop takes over near 0.9 V. At typical and 0.1 mA, the raised output
+enters 1.15 to 1.25 V for good 0.52 us after VSEL and peaks at 1.239 V, and the lowered output
+dips to 0.831 V and enters 0.8625 to 0.9375 V for good 1.70 us after VSEL. `python3 -m lias.plots
+range_change` draws the curve below from the range_change bench on the schematic.
+
+![Range change at typical](doc/range_change.png)
+
+### Cells
+
 | Cell | File | Ports | View that sign-off simulates |
 |---|---|---|---|
 | lias_reference | cells/lias_reference.spice | VIN VSS EN IBAMP IBPG | extracted from layout/reference.py |
-| lias_amplifier | cells/lias_amplifier.spice | VIN VSS EN IB INP INN GATE VOUT | extracted from layout/amplifier.py |
+| lias_amplifier | cells/lias_amplifier.spice | VIN VSS EN VSEL IB INP INN GATE VOUT | extracted from layout/amplifier.py |
 | lias_pass | cells/lias_pass.spice | VIN GATE VOUT | schematic with wire estimates |
-| lias_divider | cells/lias_divider.spice | VOUT FB PGS VSS | extracted from layout/divider.py |
-| lias_power_good | cells/lias_power_good.spice | VIN VSS EN IB VREF PGS PG | schematic with wire estimates |
-| lias (top level) | cells/lias.spice | VIN VSS EN VREF VOUT PG | wires the cells above |
+| lias_divider | cells/lias_divider.spice | VIN VSS VSEL VOUT FB PGS | extracted from layout/divider.py |
+| lias_power_good | cells/lias_power_good.spice | VIN VSS EN VSEL IB VREF PGS PG | schematic with wire estimates |
+| lias (top level) | cells/lias.spice | VIN VSS EN VSEL VREF VOUT PG | wires the cells above |
 
 Every schematic writes each drawn finger and each ratioed unit as its own device. The kit's
 models are binned by width, and the kit gives an m copy a single mismatch draw, so a merged
@@ -78,10 +117,12 @@ has its wells and substrate taps inside it and labels every port on metal in its
 | Block | Matching | Area (um2) |
 |---|---|---|
 | lias_reference | 1:8 nfet pair as nine units with XN1 in the middle and a dummy at each end, pfet mirror units in one row with the core pair centred, seven resistor units in one row between dummies | 3193 |
-| lias_amplifier | input pair dummy ABBA dummy with the small comparator's pair beside it, load mirror as a cross-quad over two rows, large comparator's pair dummy A B, tap, B A dummy, sense mirror symmetric about its middle, fixed and adaptive folding sources with their diodes common-centroid about a tap, clamp and boost sinks split about their diodes, sense stack and clamp replica side by side as fingers of the pass device's size, level-shift string in one row between dummies, four MIM units as one 2 x 2 array, the sink's comparator pair dummy A B B A dummy between its alternating tails, the lift and sink chain in two rows of its own with local trunks, the sink split about its diode on 2.5 um straps | 22158 |
-| lias_divider | twenty units in string order in one row between dummies, FB and PGS taps wired alike | 2791 |
+| lias_amplifier | input pair dummy ABBA dummy with the small comparator's pair beside it, load mirror as a cross-quad over two rows, large comparator's pair dummy A B, tap, B A dummy, sense mirror symmetric about its middle, fixed and adaptive folding sources with their diodes common-centroid about a tap, clamp and boost sinks split about their diodes, sense stack and clamp replica side by side as fingers of the pass device's size, level-shift string in one row between dummies, four MIM units as one 2 x 2 array, the sink's comparator pair dummy A B B A dummy between its alternating tails, the lift and sink chain in two rows of its own with local trunks, the sink split about its diode on 2.5 um straps, the fixed tail as four units, two in the bias row and two at the end of the sense row beside their range switch | 22765 |
+| lias_divider | twenty units in string order in one row between dummies inside a tap ring, FB and PGS taps wired alike, the four tap switches and the two range inverters in one row under the ring, joined to the taps by a channel of met1 tracks | 3225 |
 
-The reference's and divider's areas are signoff's CELL.area_um2 from the CI run on commit 252527d, and the amplifier's is the bounding box that layout/amplifier.py prints for the present layout, 194.66 x 113.83 um.
+The reference's area is signoff's lias_reference.area_um2 from the CI run on commit 252527d. The
+amplifier's and the divider's are the bounding boxes that their layout scripts print for the
+present layouts, 194.66 x 116.95 um and 45.88 x 70.30 um.
 `$PYTHON_EXE layout/picture.py CELL` draws doc/layout_CELL.png from the GDS, with the Python that the
 environment names in PYTHON_EXE, which has the klayout module.
 
@@ -103,7 +144,7 @@ the corner (tt, slow is ss at 1.7 V and -40 C, fast is ff at 1.95 V and 85 C, do
 1.7 V and 27 C with the pfets degraded). signoff writes "on the schematic" in the status of the
 whole regulator's rows because two of its cells have no layout.
 
-Whole regulator, signoff/lias.toml:
+Whole regulator in the 1.2 V range, signoff/lias.toml:
 
 | Row | Limit | Schematic | Where | Extracted | Where | Status in the signing run |
 |---|---|---|---|---|---|---|
@@ -150,6 +191,42 @@ Whole regulator, signoff/lias.toml:
 | Undershoot for a 0.1 to 2 mA step with 2 us edges, 1 nF, fast process at 85 C and 1.7 V | at most 200 mV | 106.12 | fast vdd=1.7 | 118.06 | fast vdd=1.7 | met on the schematic |
 | Boost current available once settled, 0.1 and 2 mA, slow process at 85 C and 1.7 V | at most 1 uA | 0.0022703 | slow temp=85 | 0.0047168 | slow temp=85 | met on the schematic |
 
+The rows of the 0.9 V range and of the range change came after that run. `make check` prints
+them in tables of their own, which list their rows and limits below without figures.
+
+Whole regulator in the 0.9 V range, signoff/lias.toml:
+
+| Row | Limit | Schematic | Where | Extracted | Where | Status in the signing run |
+|---|---|---|---|---|---|---|
+| Output in the 0.9 V range at 0.1 and 2 mA, typical corner alone | at least 0.8625, at most 0.9375 V |  |  |  |  |  |
+| Output in the 0.9 V range at 0.1 and 2 mA, supply 1.7 and 1.95 V | at least 0.8625, at most 0.9375 V |  |  |  |  |  |
+| Output in the 0.9 V range under mismatch, untrimmed, 0.1 and 2 mA, supply 1.7 and 1.95 V | at least 0.8625, at most 0.9375 V |  |  |  |  |  |
+| Output sink current available once settled in the 0.9 V range, 0.1 and 2 mA, under mismatch | at most 1 uA |  |  |  |  |  |
+| Input current less load current in the 0.9 V range, enabled, 0.1 and 2 mA | at most 50 uA |  |  |  |  |  |
+| Model against transistors in the 0.9 V range, load-step undershoot | at most 20 mV |  |  |  |  |  |
+| Loop phase margin in the 0.9 V range at 0.1 and 2 mA, 1 nF | at least 45 deg |  |  |  |  |  |
+| Loop phase margin in the 0.9 V range at 0.5 and 1 mA, 1 nF | at least 45 deg |  |  |  |  |  |
+| Loop phase margin in the 0.9 V range at 0.1 and 2 mA, 1 nF, slow process at 85 C and 1.7 V | at least 45 deg |  |  |  |  |  |
+| Enable to within 2% of final in the 0.9 V range, 1 mA, 1 nF | at most 5 us |  |  |  |  |  |
+| Enable to within 2% of final in the 0.9 V range, 0.1 mA, 1 nF | at most 5 us |  |  |  |  |  |
+| Highest VOUT after enable in the 0.9 V range at 0.1 mA | at most 0.975 V |  |  |  |  |  |
+| Undershoot in the 0.9 V range for a 0.1 to 2 mA step with 2 us edges, 1 nF | at most 150 mV |  |  |  |  |  |
+| Start-up from enable in the 0.9 V range, then output at 2 mA, dose corner | at least 0.8625, at most 0.9375 V |  |  |  |  |  |
+| Input current in shutdown in the 0.9 V range, 85 C, 1.95 V | at most 1 uA |  |  |  |  |  |
+| VOUT at which the output sink takes 100 uA in the 0.9 V range, forced VOUT rising at 10 mV/us | at least 0.93, at most 0.955 V |  |  |  |  |  |
+| VOUT at which PG rises in the 0.9 V range, forced VOUT rising at 2 mV/us | at least 0.825, at most 0.8625 V |  |  |  |  |  |
+| VOUT at which PG falls in the 0.9 V range, forced VOUT falling at 2 mV/us | at least 0.7875, at most 0.825 V |  |  |  |  |  |
+| VOUT at which PG rises in the 0.9 V range, forced VOUT rising at 2 mV/us, under mismatch | at least 0.825, at most 0.8625 V |  |  |  |  |  |
+| VOUT at which PG falls in the 0.9 V range, forced VOUT falling at 2 mV/us, under mismatch | at least 0.7875, at most 0.825 V |  |  |  |  |  |
+
+Whole regulator through a range change, signoff/lias.toml:
+
+| Row | Limit | Schematic | Where | Extracted | Where | Status in the signing run |
+|---|---|---|---|---|---|---|
+| VSEL changed from 0.9 to 1.2 V while enabled, 0.1 mA, until VOUT enters 1.15 to 1.25 V for good | at most 10 us |  |  |  |  |  |
+| VSEL changed from 1.2 to 0.9 V while enabled, 0.1 mA, until VOUT enters 0.8625 to 0.9375 V for good | at most 10 us |  |  |  |  |  |
+| Highest VOUT after VSEL changes either way while enabled, 0.1 mA | at most 1.3 V |  |  |  |  |  |
+
 Reference alone, signoff/lias_reference.toml:
 
 | Row | Limit | Schematic | Where | Extracted | Where | Status in the signing run |
@@ -162,26 +239,32 @@ Amplifier alone, signoff/lias_amplifier.toml:
 |---|---|---|---|---|---|---|
 | Open-loop gain from INN to GATE at 1 Hz, gate held near 0.85 V, pass gate as load | at least 40 dB | 48.798 | fast | 48.799 | fast | met |
 
-Divider alone, signoff/lias_divider.toml:
+Divider alone in the 1.2 V range, signoff/lias_divider.toml:
 
 | Row | Limit | Schematic | Where | Extracted | Where | Status in the signing run |
 |---|---|---|---|---|---|---|
 | Output error that the FB tap's ratio error makes, VOUT at 1.2 V | at least -3, at most 3 mV | -0.23984 | fast sample 5 | 1.3049 | slow sample 10 | met |
 
+Divider alone in the 0.9 V range, signoff/lias_divider.toml, a row that came after that run:
+
+| Row | Limit | Schematic | Where | Extracted | Where | Status in the signing run |
+|---|---|---|---|---|---|---|
+| Offset from VOUT to FB through the closed switch, VOUT at 0.9 V, range select high | at least -1, at most 1 mV |  |  |  |  |  |
+
 The tables above are from the design before the output sink, and `make check` prints them anew
-for the present one. With the sink, runs of `signoff sim` on the present design with the
-reference, amplifier and divider extracted gave the following. Every locked row stays met, and
-two rows of the project's own stand in `signoff/pending`, which `make check` prints, with their
-reasons and best figures. The supply-ramp peak is 1.401 V at the fast corner, and the light-load
+for the present one. With the sink, runs of `signoff sim` on the design before the 0.9 V range,
+with the reference, amplifier and divider extracted, gave the following. Every locked row stays
+met, and two rows of the project's own stand in `signoff/pending`, which `make check` prints,
+with their reasons and best figures. The supply-ramp peak is 1.401 V at the fast corner, and the light-load
 wake-up peak at the fast process reaches 1.306 V at 85 C in one of 60 samples (1.232 to 1.306 V).
 The nominal light-load peak at the fast corner is 1.281 V, the 1 mA peak under mismatch at the
 fast corner at most 1.285 V, and the wake-up at the slow corner at most 3.94 us at 1 mA and
 4.94 us at 0.1 mA over 30 samples. The sink's 100 uA point is 1.245 V at tt, and it takes at
 least 0.742 mA at 1.28 V over 30 samples. The model agrees with the transistors on the load step
 within 7.8, 11.2 and 14.8 mV at slow, tt and fast. The design failure notes in doc/failures.rst
-give the causes and the attempts made. From the present design on, the schematic column runs the
-whole regulator's rows without mismatch samples and leaves out the model bench, to keep CI
-within its time, so those rows read "not run" there.
+give the causes and the attempts made. Since the sink, the schematic column runs the whole
+regulator's rows without mismatch samples and leaves out the model benches of both ranges, to
+keep CI within its time, so those rows read "not run" there.
 
 The planted faults are all caught. The reference's start-up kick wired to the wrong node, in
 its schematic and its layout alike, fails reference_startup. The Miller capacitor entered at
@@ -189,8 +272,8 @@ its schematic and its layout alike, fails reference_startup. The Miller capacito
 the amplifier's unity-gain frequency that the model bench's gain deck gives about sevenfold and
 fails amplifier_unity. The divider's layout with one strap missing between two units fails LVS.
 
-The crossings of the specification's ranges were run outside CI with `make crossings` on the
-present design, which writes doc/crossings.rst. The slow process at 85 C and 1.7 V left the
+The crossings of the specification's ranges were run outside CI with `make crossings` on commit
+252527d, which wrote doc/crossings.rst. The slow process at 85 C and 1.7 V left the
 light-load wake-up less margin than the CI corners, so that case is the row
 wakeup_light_slow_hot, beside the earlier crossing rows undershoot_slow_hot,
 undershoot_fast_low_supply, boost_settled_slow_hot and wakeup_slow_hot. The other cases that the
@@ -213,10 +296,10 @@ limits and corners are copied unchanged into `signoff/lias.limits.toml` and
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/lias.toml | models | every locked row and the project's own rows on the whole regulator, with the drawn blocks extracted, the model bench against the transistors, the start-up fault and the Miller-capacitor fault |
+| signoff/lias.toml | models | every locked row and the project's own rows on the whole regulator in both output ranges and through a range change, with the drawn blocks extracted, the model benches of both ranges against the transistors, the start-up fault and the Miller-capacitor fault |
 | signoff/lias_reference.toml | analog | DRC, LVS and the reference's bias current |
 | signoff/lias_amplifier.toml | analog | DRC, LVS and the amplifier's open-loop gain |
-| signoff/lias_divider.toml | analog | DRC, LVS, the divider's ratio error under mismatch, and the layout fault |
+| signoff/lias_divider.toml | analog | DRC, LVS, the divider's ratio error and the offset through the 0.9 V range's switch under mismatch, and the layout fault |
 
 signoff labels the rows of signoff/lias.toml "on the schematic" because the pass device and the
 power-good comparator have no layout. Their reference, amplifier and divider are still the
@@ -226,8 +309,8 @@ extracted netlists of the drawn blocks.
 
 | Command | What it does |
 |---|---|
-| `make` | Makes the Python environment, compiles the behavioural model, writes the gm/ID and delay tables, prints the error budget, draws the layout, and runs every bench at typical with a table of figures |
-| `make check` | Makes the Python environment and compiles the behavioural model where needed, runs the pytest tests, draws the layout, runs `signoff run` on every configuration in signoff/, runs every bench again on the schematic, prints both in one table a configuration, then prints signoff/pending |
+| `make` | Makes the Python environment, compiles the behavioural model, writes the gm/ID and delay tables, prints the error budget of both output ranges, draws the layout, and runs every bench at typical with a table of figures |
+| `make check` | Makes the Python environment and compiles the behavioural model where needed, runs the pytest tests, draws the layout, runs `signoff run` on every configuration in signoff/, runs every bench again on the schematic, prints both side by side in one table for each output range and one for the range change, then prints signoff/pending |
 | `make layout` | Writes build/gds/CELL.gds for the reference, amplifier and divider |
 | `make crossings` | Runs each block's shortest bench and the top-level benches at the crossings and writes doc/crossings.rst (outside CI) |
 | `python3 -m lias.hand tb/wakeup.sp --corner slow` | Runs one plain deck at one corner outside signoff (also `--vdd`, `--temp`, `--res`, `--seed`) |
@@ -236,10 +319,10 @@ extracted netlists of the drawn blocks.
 | `signoff sim signoff/lias.toml loop --corner tt` | Runs one bench at one corner through signoff, with the drawn blocks extracted |
 | `signoff extract signoff/lias_amplifier.toml lias_amplifier` | Matches one drawn block against its schematic in seconds |
 | `make model` | Compiles model/lias.va with OpenVAF into build/model/lias.osdi |
-| `python3 -m lias.model --corner tt` | Fits the model at one corner and compares its load step with the transistors' (`fit` stops after the fit, `gain` runs only the gain deck) |
+| `python3 -m lias.model --corner tt` | Fits the model at one corner and compares its load step with the transistors' (`fit` stops after the fit, `gain` runs only the gain deck, `--range 0.9` fits and steps with VSEL high) |
 | `make records` | Runs the long records on the model at tt, slow and fast, and the bias loop and output sink loop records on the transistors, and writes doc/records.rst, doc/psrr.png and doc/bias_loop.png (outside CI) |
-| `python3 -m lias.plots wakeup wakeup_sink --jobs 1` | Remakes the named plots in doc/, or with no name all of them (wakeup, wakeup_sink, loadstep, loop, dose), with at most `--jobs` ngspice runs at a time (3 by default) |
-| `python3 -m lias.datasheet --run "CI run of commit X"` | Writes the datasheet's characteristics and area tables from the sign-off output in build/signoff |
+| `python3 -m lias.plots wakeup wakeup_sink --jobs 1` | Remakes the named plots in doc/, or with no name all of them (wakeup, wakeup_sink, range_change, loadstep, loop, dose), with at most `--jobs` ngspice runs at a time (3 by default) |
+| `python3 -m lias.datasheet --run "CI run of commit X"` | Writes the datasheet's characteristics, range change and area tables from the sign-off output in build/signoff |
 
 `make` and `make check` do all the set-up. They make a Python environment in build/venv with
 the pinned versions of requirements.txt, and install into it again when that file changes. Every
