@@ -15,10 +15,11 @@ RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
 BLOCKS := reference amplifier divider
 # Benches of the schematic run
-# The model bench is left out, since its slow corner alone takes four minutes, so its row reads
-# "not run" in the schematic column of the results.
-BENCHES := regulation quiescent wakeup wakeup_heavy peak loadstep release loop dose refstart shutdown psrr amplifier power_good sink model_fit
-NOT_ON_SCHEMATIC := Model against transistors, load-step undershoot
+# The model benches are left out, since the slow corner alone takes four minutes, so their rows
+# read "not run" in the schematic column of the results.
+BENCHES := regulation quiescent wakeup wakeup_heavy peak loadstep release loop dose refstart shutdown psrr amplifier power_good sink wakeup_0v9 sink_0v9 range_change model_fit
+NOT_ON_SCHEMATIC := --absent "Model against transistors, load-step undershoot" \
+	--absent "Model against transistors in the 0.9 V range, load-step undershoot"
 
 .PHONY: all tables budget typical layout crossings model check test signoff schematic results records pending clean
 
@@ -81,7 +82,7 @@ schematic: $(INSTALLED) $(MODEL)
 	run lias_divider 5 signoff/lias_divider.toml divider_block
 
 results: $(INSTALLED)
-	$(PYTHON) -m lias.results --unsampled --absent "$(NOT_ON_SCHEMATIC)"
+	$(PYTHON) -m lias.results --unsampled $(NOT_ON_SCHEMATIC)
 
 records: $(INSTALLED)
 	$(PYTHON) -m lias.records

@@ -10,10 +10,74 @@ XDISABLEN DISABLE EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 XBIAS IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode fixed by the bias interface
 XBIASOFF IB DISABLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, only clamps a dead node
 
-* Compare PGS with VREF
+* Combine enable and range
+* FOLLOWON is high only while EN and VSEL are both high. Minimum devices, gate loads only.
+XFOLLOWNANDP1 FOLLOWOFF EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFOLLOWNANDP2 FOLLOWOFF VSEL VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFOLLOWNANDN1 FOLLOWOFF EN FOLLOWNAND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFOLLOWNANDN2 FOLLOWNAND VSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFOLLOWONP FOLLOWON FOLLOWOFF VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFOLLOWONN FOLLOWON FOLLOWOFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* Follow VREF in the 0.9 V range
+* A two-stage amplifier in unity gain drives the string, and its only contact with VREF is the
+* gate of XFOLLOWPLUS. The pair and loads repeat the comparator's, which keep their headroom at
+* the dose corner. The output pfets run near the loads' current density, so FOLLOWGATE rests
+* within about 50 mV of FOLLOWMIRROR and the first stage adds under 1 mV of systematic offset.
+XFOLLOWTAIL FOLLOWTAILDRAIN IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the diode, tail of IB
+XFOLLOWSWITCH FOLLOWTAIL FOLLOWON FOLLOWTAILDRAIN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short switch, a few mV at the tail current
+XFOLLOWPLUS FOLLOWGATE VREF FOLLOWTAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMINUS, 16 um2 for a 1.2 mV sigma
+XFOLLOWMINUS FOLLOWMIRROR FOLLOWOUT FOLLOWTAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XFOLLOWPLUS
+XFOLLOWLOAD FOLLOWMIRROR FOLLOWMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XLOAD
+XFOLLOWLOADOUT FOLLOWGATE FOLLOWMIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XFOLLOWLOAD
+XFOLLOWOUTPUT_1 FOLLOWOUT FOLLOWGATE FOLLOWSUPPLY VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four load units, the string's 1.5 uA near the loads' density
+XFOLLOWOUTPUT_2 FOLLOWOUT FOLLOWGATE FOLLOWSUPPLY VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFOLLOWOUTPUT_3 FOLLOWOUT FOLLOWGATE FOLLOWSUPPLY VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFOLLOWOUTPUT_4 FOLLOWOUT FOLLOWGATE FOLLOWSUPPLY VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFOLLOWCAP FOLLOWGATE FOLLOWOUT sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.6 pF, about 60 degrees of margin at 1.5 MHz
+
+* Switch the output stage
+* Switch the output pfets at their source and hold their gate at VSS while off. The Miller
+* capacitor then starts empty, and on enable the output pfets lift FOLLOWOUT and FOLLOWGATE
+* together near their final values, so the tap is ready before VOUT. A gate held at VIN instead
+* would leave 1.8 V on the capacitor for the 0.5 uA tail to remove, about 3 us. Until IB arrives
+* the tap may rise above its final value, which only holds PG low.
+XFOLLOWSUPPLYSWITCH FOLLOWSUPPLY FOLLOWOFF VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l=0.5 for low leakage off
+XFOLLOWGATEOFF FOLLOWGATE FOLLOWOFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum clamp
+
+* Divide the follower's output
+* Sixteen equal res_high_po units of 37.5 kOhm, 600 kOhm in all, take 1.5 uA at typical and
+* 1.35 uA at the slow corner, far above the picoamperes that the tap's junctions leak at 85 C.
+* TAP sits one unit below the top, at 0.9375 of VREF. Units are 0.69 um wide, a width the kit
+* characterises, and each is a separate instance because copies made with m share one draw.
+XSTRING1 STRING1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=78.4
+XSTRING2 STRING2 STRING1 VSS sky130_fd_pr__res_high_po w=0.69 l=78.4
+XSTRING3 STRING3 STRING2 VSS sky130_fd_pr__res_high_po w=0.69 l=78.4
+XSTRING4 STRING4 STRING3 VSS sky130_fd_pr__res_high_po w=0.69 l=78.4
+XSTRING5 STRING5 STRING4 VSS sky130_fd_pr__res_high_po w=0.69 l=78.4
+XSTRING6 STRING6 STRING5 VSS sky130_fd_pr__res_high_po w=0.69 l=78.4
+XSTRING7 STRING7 STRING6 VSS sky130_fd_pr__res_high_po w=0.69 l=78.4
+XSTRING8 STRING8 STRING7 VSS sky130_fd_pr__res_high_po w=0.69 l=78.4
+XSTRING9 STRING9 STRING8 VSS sky130_fd_pr__res_high_po w=0.69 l=78.4
+XSTRING10 STRING10 STRING9 VSS sky130_fd_pr__res_high_po w=0.69 l=78.4
+XSTRING11 STRING11 STRING10 VSS sky130_fd_pr__res_high_po w=0.69 l=78.4
+XSTRING12 STRING12 STRING11 VSS sky130_fd_pr__res_high_po w=0.69 l=78.4
+XSTRING13 STRING13 STRING12 VSS sky130_fd_pr__res_high_po w=0.69 l=78.4
+XSTRING14 STRING14 STRING13 VSS sky130_fd_pr__res_high_po w=0.69 l=78.4
+XSTRING15 TAP STRING14 VSS sky130_fd_pr__res_high_po w=0.69 l=78.4
+XSTRING16 FOLLOWOUT TAP VSS sky130_fd_pr__res_high_po w=0.69 l=78.4
+
+* Select the reference input
+* nfet_01v8_lvt switches, because pfets lose their drive at the dose corner. They carry no dc
+* current, since REFERENCE drives only the gate of XMINUS. VREF is taken whenever the follower
+* is off, in shutdown too.
+XREFERENCEVREF REFERENCE FOLLOWOFF VREF VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREFERENCETAP REFERENCE FOLLOWON TAP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Compare PGS with the reference input
 XTAIL TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the diode, tail of IB
 XPLUS FIRST PGS TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion for gain, 16 um2 for a 1.2 mV sigma
-XMINUS MIRROR VREF TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XPLUS
+XMINUS MIRROR REFERENCE TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XPLUS
 XLOAD MIRROR MIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 um2 halves the threshold spread, W/L keeps pair headroom at dose
 XLOADOUT FIRST MIRROR VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XLOAD
 
@@ -90,5 +154,16 @@ CCHARGE CHARGE VSS 1f $ wire estimate
 CTIMER TIMER VSS 3f $ wire estimate
 CEXPIRED EXPIRED VSS 2f $ wire estimate
 COUTPUTSTACK OUTPUTSTACK VSS 1f $ wire estimate
+CFOLLOWOFF FOLLOWOFF VSS 2f $ wire estimate
+CFOLLOWON FOLLOWON VSS 2f $ wire estimate
+CFOLLOWNAND FOLLOWNAND VSS 1f $ wire estimate
+CFOLLOWTAILDRAIN FOLLOWTAILDRAIN VSS 1f $ wire estimate
+CFOLLOWTAIL FOLLOWTAIL VSS 2f $ wire estimate
+CFOLLOWMIRROR FOLLOWMIRROR VSS 2f $ wire estimate
+CFOLLOWGATE FOLLOWGATE VSS 2f $ wire estimate
+CFOLLOWSUPPLY FOLLOWSUPPLY VSS 2f $ wire estimate
+CFOLLOWOUT FOLLOWOUT VSS 5f $ wire estimate
+CTAP TAP VSS 3f $ wire estimate
+CREFERENCE REFERENCE VSS 3f $ wire estimate
 
 .ends lias_power_good

@@ -8,7 +8,8 @@ from pathlib import Path
 from . import kit, post
 
 # Decks whose figures come from their raw files, by lias.post
-POSTS = {"wakeup": "wakeup", "wakeup_heavy": "wakeup_heavy", "loop": "loop"}
+POSTS = {"wakeup": "wakeup", "wakeup_heavy": "wakeup_heavy", "wakeup_0v9": "wakeup_0v9",
+         "range_change": "range_change", "loop": "loop"}
 
 
 def compose(deck, corner, seed=None, vdd=None, temp=None, parameters=(), res=None):

@@ -189,6 +189,40 @@ def settling_time(t, y, final, band, start=0.0):
     return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
 
 
+def window_entry(t, y, low, high, start=0.0):
+    """Return the time from start until y enters low to high for the last time.
+
+    y stays inside the window from that time to the end of the record. The
+    entry is interpolated linearly at the edge that y crosses. The answer is 0
+    when y is inside throughout. A record that ends outside the window, has no
+    samples after start, holds values that are not finite or whose t and y
+    differ in length, or a window with low not below high, raises ValueError.
+    """
+    t = np.asarray(t, float)
+    y = np.asarray(y, float)
+    if t.shape != y.shape or t.ndim != 1:
+        raise ValueError(f"t and y differ in shape, {t.shape} and {y.shape}")
+    if not low < high:
+        raise ValueError(f"window {low} to {high} is empty")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
+        raise ValueError("the record holds values that are not finite")
+    keep = t >= start
+    t, y = t[keep], y[keep]
+    if t.size == 0:
+        raise ValueError("no samples after start")
+    outside = (y < low) | (y > high)
+    if outside[-1]:
+        raise ValueError(f"record ends outside {low} to {high}")
+    if not outside.any():
+        return 0.0
+
+    # Interpolate the last entry at the edge crossed
+    last = np.flatnonzero(outside)[-1]
+    edge = high if y[last] > high else low
+    fraction = (edge - y[last]) / (y[last + 1] - y[last])
+    return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
+
+
 def lowest_after_rise(t, y, low, high, start=0.0):
     """Return the smallest y once it has entered low to high after start and stopped rising.
 

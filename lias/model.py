@@ -450,9 +450,11 @@ def in_range(text, output_range):
     text = "\n".join(kept)
     if output_range == "1.2":
         return text
-    text, count = re.subn(r"(?m)^VSELSOURCE SELSOURCE 0 0$", "VSELSOURCE SELSOURCE 0 {vdd}", text)
-    if count != 1:
-        raise RuntimeError("the deck has no VSELSOURCE line to set to the 0.9 V range")
+    # Raise VSEL by the block decks' source or by the environment's select parameter
+    text, sources = re.subn(r"(?m)^VSELSOURCE SELSOURCE 0 0$", "VSELSOURCE SELSOURCE 0 {vdd}", text)
+    text, parameters = re.subn(r"(?m)^(\.param .*\bselect=)0\b", r"\g<1>1", text)
+    if sources + parameters != 1:
+        raise RuntimeError("the deck has no single VSELSOURCE line or select parameter to set to the 0.9 V range")
     return re.sub(r"(?m)^VOUT VOUT 0 1\.2$", "VOUT VOUT 0 0.9", text)
 
 

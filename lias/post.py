@@ -12,8 +12,9 @@ from . import measure
 BAND = 0.02
 FINAL_START, FINAL_STOP = 11e-6, 12e-6
 
-# Output window after wake-up, the output row's limits
+# Output windows of the 1.2 and 0.9 V ranges, the output rows' limits
 WINDOW = (1.15, 1.25)
+WINDOW_0V9 = (0.8625, 0.9375)
 
 # Loop bench loads, the ends of the load range and two between
 LOADS = ("0.1m", "2m")
@@ -82,6 +83,70 @@ def wakeup_heavy(folder):
     return [("t_wake_heavy_us", _settling("t_wake_heavy_us", measure.scale(plot), output, final, enabled))]
 
 
+def wakeup_0v9(folder):
+    """Return the wake-up times and the light-load peak in the 0.9 V range, as [(name, value)].
+
+    The times are measured as wakeup's, VOUT0V9 at 1 mA and VOUTLIGHT0V9 at
+    0.1 mA. vout_peak_light is the highest VOUTLIGHT0V9 from EN crossing half
+    of VIN's first sample to the end of the record.
+    """
+    path = Path(folder) / "wakeup_0v9.raw"
+    print(f"post wakeup_0v9: reading {path}", file=sys.stderr)
+    plot = measure.read_raw(path)
+    time = measure.scale(plot)
+    output = measure.vector(plot, "vout0v9")
+    light = measure.vector(plot, "voutlight0v9")
+
+    # Find the enable edge and the final values
+    enabled, (final, final_light) = _enable_and_final(plot, (output, light))
+    print(f"post wakeup_0v9: EN at {enabled * 1e6:.4f} us, final VOUT0V9 {final:.5f} V, "
+          f"VOUTLIGHT0V9 {final_light:.5f} V", file=sys.stderr)
+
+    # Measure each last exit from the band and the light-load peak
+    _, peak = measure.extremes_between(time, light, enabled, time[-1])
+    return [("t_wake_us", _settling("t_wake_us", time, output, final, enabled)),
+            ("t_wake_light_us", _settling("t_wake_light_us", time, light, final_light, enabled)),
+            ("vout_peak_light", peak)]
+
+
+def range_change(folder):
+    """Return the range change's entry times and peaks from the range_change bench's raw file.
+
+    VSELRAISE falls and VSELLOWER rises through half of VIN's first sample.
+    t_raise_us runs from the first edge until VOUTRAISE enters 1.15 to 1.25 V
+    for the last time, t_lower_us from the second until VOUTLOWER enters
+    0.8625 to 0.9375 V for the last time. vout_peak is the highest VOUTRAISE
+    and then the highest VOUTLOWER after its edge.
+    """
+    path = Path(folder) / "range_change.raw"
+    print(f"post range_change: reading {path}", file=sys.stderr)
+    plot = measure.read_raw(path)
+    time = measure.scale(plot)
+    half = measure.vector(plot, "vin")[0] / 2
+
+    figures = []
+    peaks = []
+    for name, select, output, rising, window in (("t_raise_us", "vselraise", "voutraise", False, WINDOW),
+                                                 ("t_lower_us", "vsellower", "voutlower", True, WINDOW_0V9)):
+        # Find the VSEL edge
+        vout = measure.vector(plot, output)
+        try:
+            edge = measure.crossing(time, measure.vector(plot, select), half, rising=rising)
+        except ValueError as error:
+            raise ValueError(f"{select.upper()} at half of VIN: {error}") from None
+        before = measure.value_at(time, vout, edge)
+        print(f"post range_change: {select.upper()} edge at {edge * 1e6:.4f} us, {output.upper()} {before:.5f} V",
+              file=sys.stderr)
+
+        # Measure the last entry into the new window and the peak after the edge
+        try:
+            figures.append((name, measure.window_entry(time, vout, *window, start=edge) * 1e6))
+        except ValueError as error:
+            raise ValueError(f"{output.upper()}: {error}") from None
+        peaks.append(("vout_peak", measure.extremes_between(time, vout, edge, time[-1])[1]))
+    return figures + peaks
+
+
 def loop(folder):
     """Return the phase margin and unity-gain frequency at each load from the loop bench's raw files.
 
@@ -111,7 +176,8 @@ def loop(folder):
     return figures
 
 
-BENCHES = {"wakeup": wakeup, "wakeup_heavy": wakeup_heavy, "loop": loop}
+BENCHES = {"wakeup": wakeup, "wakeup_heavy": wakeup_heavy, "wakeup_0v9": wakeup_0v9, "range_change": range_change,
+           "loop": loop}
 
 
 def report(bench, folder):

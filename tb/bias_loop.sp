@@ -1,6 +1,6 @@
 * LIAS adaptive bias loop bench
 .include environment.spice
-.param vdd=1.8
+.param vdd=1.8 select=0
 
 * Load profile
 * Every level holds for 30 us after a 1 us edge. Small steps at 0.1, 0.5 and 2 mA, then the

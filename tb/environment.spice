@@ -12,8 +12,9 @@ VENSOURCE ENSOURCE 0 PWL(0 0 {ten} 0 {ten+10n} {vdd})
 REN ENSOURCE EN 1k
 
 * Range select
-* VSEL is low for the 1.2 V range. A bench that changes range drives SELSOURCE with 10 ns edges.
-VSELSOURCE SELSOURCE 0 0
+* VSEL follows VIN through 1 kOhm where the bench sets select=1, for the 0.9 V range, and sits at
+* VSS where it sets select=0. Every bench that includes this file sets select with vdd.
+ESELECT SELSOURCE 0 VIN 0 {select}
 RSEL SELSOURCE VSEL 1k
 
 * Regulator

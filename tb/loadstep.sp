@@ -1,6 +1,6 @@
 * LIAS load step bench
 .include environment.spice
-.param vdd=1.8
+.param vdd=1.8 select=0
 
 * Load profile
 * 0.1 mA, a step to 2 mA with 2 us edges at 14 us, and back at 30 us
@@ -24,5 +24,6 @@ print overshoot_mv
 
 * Power good through both steps
 meas tran pg_min min v(pg) from=14u to=46u
+
 .endc
 .end

@@ -1,6 +1,6 @@
 * LIAS light-load wake-up peak bench
 .include environment.spice
-.param vdd=1.8
+.param vdd=1.8 select=0
 
 * Load of 0.1 mA
 * The wakeup bench carries the same regulator beside two others. This deck has it alone, for the

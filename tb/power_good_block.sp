@@ -29,7 +29,22 @@ XDUT vin 0 en VSEL ib vref pgs pg lias_power_good
 CLOAD pg 0 50f
 RLOAD pg 0 1meg
 
+* Add a cell in the 0.9 V range
+* It has its own supply, bias and reference, so that each range's current is measured apart.
+* VREF0V9 rises to 0.9 V after the bias and steps by 10 mV at 12 us. The tap's overshoot on that
+* step shows the follower's phase margin, under 10% above 60 degrees.
+VSUPPLY0V9 vin0v9 0 {vdd}
+IBIAS0V9 vin0v9 ib0v9 PWL(0 0 3u 0 3.01u {ib})
+VREFERENCE0V9 reference_source0v9 0 PWL(0 0 4u 0 4.01u 0.9 12u 0.9 12.01u 0.91)
+RREFERENCE0V9 reference_source0v9 vref0v9 10k
+RSEL0V9 vin0v9 vsel0v9 1k
+VSENSE0V9 pgs0v9 0 0.9
+XDUT0V9 vin0v9 0 en vsel0v9 ib0v9 vref0v9 pgs0v9 pg0v9 lias_power_good
+CLOAD0V9 pg0v9 0 50f
+RLOAD0V9 pg0v9 0 1meg
+
 .save v(vin) v(pg) v(pgs) v(vref) v(en) i(vsupply)
+.save v(pg0v9) v(xdut0v9.tap) i(vsupply0v9)
 
 .control
 echo "power_good_block: running transient"
@@ -72,8 +87,29 @@ meas tran t_enable_fall when v(en)=$&half fall=1 td=214u
 meas tran t_pg_off when v(pg)=$&half fall=1 td=214u
 let t_off_ns = (t_pg_off - t_enable_fall) * 1e9
 
+* Measure the 0.9 V range's currents
+* The follower and its string are on while EN and VSEL are high, and take nothing in shutdown.
+let supply0v9 = -i(vsupply0v9) - v(pg0v9) / 1meg
+meas tran ishdn0v9 avg supply0v9 from=1u to=2u
+meas tran iq0v9 avg supply0v9 from=10u to=12u
+let ishdn_0v9_na = ishdn0v9 * 1e9
+let iq_0v9_ua = iq0v9 * 1e6
+
 echo "power_good_block: results"
 print vth_rise_mv vth_fall_mv t_deglitch_us pg_dip_min pg_early_max t_on_us t_rise_us t_off_ns iq_ua ishdn_na
+print iq_0v9_ua ishdn_0v9_na
+
+* Measure the follower's step response
+* Run again to 18 us with steps of 5 ns, because steps of 50 ns add a false overshoot of several
+* percent to a loop that settles in about 1 us.
+echo "power_good_block: running step response"
+tran 2n 18u 0 5n
+meas tran tap_before avg v(xdut0v9.tap) from=10u to=12u
+meas tran tap_peak max v(xdut0v9.tap) from=12u to=16u
+meas tran tap_after avg v(xdut0v9.tap) from=16.5u to=18u
+let tap_ratio = tap_after / 0.91
+let tap_overshoot_pct = (tap_peak - tap_after) / (tap_after - tap_before) * 100
+print tap_ratio tap_overshoot_pct
 .endc
 
 .end

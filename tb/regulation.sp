@@ -1,7 +1,6 @@
 * LIAS regulation bench
 .include environment.spice
-.include range.spice
-.param vdd=1.8
+.param vdd=1.8 select=0
 
 * Load profile
 * 0.1 mA until 14 us, then 2 mA after a 2 us edge
@@ -94,46 +93,8 @@ ELIFTSINK LIFTSINKGATE 0 VOL=v(xdut.xamplifier.liftsink)
 XLIFTSINK LIFTDRAIN LIFTSINKGATE LIFTSUPPLY LIFTSUPPLY sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VLIFT LIFTDRAIN 0 1
 
-* Sink replica of the 0.9 V regulator, with its drain at that VOUT
-ESINK0V9 SINKGATE0V9 0 VOL=v(x0v9.xamplifier.sinkgate)
-XSINK0V9_1 SINKDRAIN0V9 SINKGATE0V9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSINK0V9_2 SINKDRAIN0V9 SINKGATE0V9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSINK0V9_3 SINKDRAIN0V9 SINKGATE0V9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSINK0V9_4 SINKDRAIN0V9 SINKGATE0V9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSINK0V9_5 SINKDRAIN0V9 SINKGATE0V9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSINK0V9_6 SINKDRAIN0V9 SINKGATE0V9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSINK0V9_7 SINKDRAIN0V9 SINKGATE0V9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSINK0V9_8 SINKDRAIN0V9 SINKGATE0V9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSINK0V9_9 SINKDRAIN0V9 SINKGATE0V9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSINK0V9_10 SINKDRAIN0V9 SINKGATE0V9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSINK0V9_11 SINKDRAIN0V9 SINKGATE0V9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSINK0V9_12 SINKDRAIN0V9 SINKGATE0V9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSINK0V9_13 SINKDRAIN0V9 SINKGATE0V9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSINK0V9_14 SINKDRAIN0V9 SINKGATE0V9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSINK0V9_15 SINKDRAIN0V9 SINKGATE0V9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSINK0V9_16 SINKDRAIN0V9 SINKGATE0V9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSINK0V9_17 SINKDRAIN0V9 SINKGATE0V9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSINK0V9_18 SINKDRAIN0V9 SINKGATE0V9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSINK0V9_19 SINKDRAIN0V9 SINKGATE0V9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSINK0V9_20 SINKDRAIN0V9 SINKGATE0V9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSINK0V9_21 SINKDRAIN0V9 SINKGATE0V9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSINK0V9_22 SINKDRAIN0V9 SINKGATE0V9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSINK0V9_23 SINKDRAIN0V9 SINKGATE0V9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSINK0V9_24 SINKDRAIN0V9 SINKGATE0V9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSINK0V9_25 SINKDRAIN0V9 SINKGATE0V9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSINK0V9_26 SINKDRAIN0V9 SINKGATE0V9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSINK0V9_27 SINKDRAIN0V9 SINKGATE0V9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSINK0V9_28 SINKDRAIN0V9 SINKGATE0V9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSINK0V9_29 SINKDRAIN0V9 SINKGATE0V9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSINK0V9_30 SINKDRAIN0V9 SINKGATE0V9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSINK0V9_31 SINKDRAIN0V9 SINKGATE0V9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSINK0V9_32 SINKDRAIN0V9 SINKGATE0V9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSINK0V9_33 SINKDRAIN0V9 SINKGATE0V9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSINK0V9_34 SINKDRAIN0V9 SINKGATE0V9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-VSINK0V9 SINKDRAIN0V9 0 0.9
-
 .control
-save v(vout) i(vin) i(vload) i(vboost) i(vclamp) i(vsink) i(vlift) v(vout0v9) i(vin0v9) i(vload0v9) i(vsink0v9)
+save v(vout) i(vin) i(vload) i(vboost) i(vclamp) i(vsink) i(vlift)
 
 * Step at most 20 ns
 * Every figure is an average over a settled window, and the mismatch rows run this deck 180 times.
@@ -178,26 +139,5 @@ print lift_ua
 meas tran ilift avg i(vlift) from=28u to=30u
 let lift_ua = abs(ilift)*1e6
 print lift_ua
-* Measure the 0.9 V regulator in the same windows
-meas tran vout_light_0v9 avg v(vout0v9) from=12u to=14u
-meas tran vout_heavy_0v9 avg v(vout0v9) from=28u to=30u
-echo "vout_0v9 = $&vout_light_0v9"
-echo "vout_0v9 = $&vout_heavy_0v9"
-
-meas tran ivin avg i(vin0v9) from=12u to=14u
-meas tran iload avg i(vload0v9) from=12u to=14u
-let iq_0v9_ua = (-ivin - iload)*1e6
-print iq_0v9_ua
-meas tran ivin avg i(vin0v9) from=28u to=30u
-meas tran iload avg i(vload0v9) from=28u to=30u
-let iq_0v9_ua = (-ivin - iload)*1e6
-print iq_0v9_ua
-
-meas tran isink avg i(vsink0v9) from=12u to=14u
-let sink_0v9_ua = abs(isink)*1e6
-print sink_0v9_ua
-meas tran isink avg i(vsink0v9) from=28u to=30u
-let sink_0v9_ua = abs(isink)*1e6
-print sink_0v9_ua
 .endc
 .end

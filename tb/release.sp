@@ -1,6 +1,6 @@
 * LIAS load release bench
 .include environment.spice
-.param vdd=1.8
+.param vdd=1.8 select=0
 
 * Load profile
 * 2 mA until 14 us, then 0.1 mA after a 2 us edge, held for 50 us

@@ -1,6 +1,6 @@
 * LIAS wake-up bench
 .include environment.spice
-.param vdd=1.8
+.param vdd=1.8 select=0
 
 * Load of 1 mA on the first regulator
 VPROFILE ILOAD 0 1m
@@ -14,7 +14,7 @@ BLIGHT VOUTLIGHT 0 I=0.1m*min(1, max(v(VOUTLIGHT), 0)/0.2)
 CPGLIGHT PGLIGHT 0 50f
 
 .control
-save v(vout) v(voutlight) v(en) v(vin)
+save v(vout) v(voutlight) v(en) v(vin) v(pg) v(pglight)
 tran 5n 12u
 
 * Write the waveforms for the wake-up time
@@ -29,5 +29,12 @@ meas tran ten_half when v(en)=$&half rise=1
 * Highest VOUT after enable
 meas tran vout_peak max v(vout) from=ten_half to=12u
 meas tran vout_peak_light max v(voutlight) from=ten_half to=12u
+
+* Measure PG while VOUT is under 1.1 V
+* Both regulators print pg_early_max, at 1 mA and at 0.1 mA.
+meas tran tvout_good when v(vout)=1.1 rise=1
+meas tran pg_early_max max v(pg) from=ten_half to=tvout_good
+meas tran tvout_good_light when v(voutlight)=1.1 rise=1
+meas tran pg_early_max max v(pglight) from=ten_half to=tvout_good_light
 .endc
 .end

@@ -1,6 +1,6 @@
 * LIAS wake-up bench at 2 mA
 .include environment.spice
-.param vdd=1.8
+.param vdd=1.8 select=0
 
 * Load of 2 mA
 * The wakeup bench carries 1 and 0.1 mA. This deck has the heavy end apart, since the mismatch

@@ -185,6 +185,61 @@ def test_settling_bad_records_fail():
         measure.settling_time([0, 1], [1, 1], 1.0, 0.02, start=2)
 
 
+# Window entry
+
+def test_window_entry_rising_exponential():
+    # Rise from 0.9 to 1.2 V, which enters 1.15 to 1.25 V at tau ln 6 after the edge
+    t = np.linspace(0, 12 * TAU, 2401)
+    start = 2 * TAU
+    y = np.where(t < start, 0.9, 1.2 - 0.3 * np.exp(-(t - start) / TAU))
+    entry = measure.window_entry(t, y, 1.15, 1.25, start=start)
+    print(f"rising exponential enters in {entry / TAU:.4f} tau, expected {np.log(6):.4f}")
+    assert entry == pytest.approx(TAU * np.log(6), rel=0.01)
+
+
+def test_window_entry_falling_exponential():
+    # Fall from 1.2 to 0.9 V, which enters 0.8625 to 0.9375 V at tau ln 8 after the edge
+    t = np.linspace(0, 12 * TAU, 2401)
+    start = 2 * TAU
+    y = np.where(t < start, 1.2, 0.9 + 0.3 * np.exp(-(t - start) / TAU))
+    entry = measure.window_entry(t, y, 0.8625, 0.9375, start=start)
+    print(f"falling exponential enters in {entry / TAU:.4f} tau, expected {np.log(8):.4f}")
+    assert entry == pytest.approx(TAU * np.log(8), rel=0.01)
+
+
+def test_window_entry_swapped_edge_is_not_the_answer():
+    t = np.linspace(0, 12 * TAU, 2401)
+    rising = 1.2 - 0.3 * np.exp(-t / TAU)
+    with pytest.raises(ValueError):
+        measure.window_entry(t, rising[::-1], 1.15, 1.25)
+    with pytest.raises(ValueError):
+        measure.window_entry(t, 0.9 + 0.3 * np.exp(-t / TAU), 1.15, 1.25)
+
+
+def test_window_entry_takes_the_last_entry_from_above():
+    # Pass through the window to 1.28 V, and come back in through its top edge at 6
+    t = np.linspace(0, 10, 1001)
+    y = np.interp(t, [0, 2, 4, 7, 10], [0.9, 1.28, 1.28, 1.22, 1.22])
+    entry = measure.window_entry(t, y, 1.15, 1.25)
+    print(f"overshoot comes back in at {entry:.4f}, expected 5.5")
+    assert entry == pytest.approx(5.5, abs=1e-6)
+    assert measure.window_entry(t, np.full_like(t, 1.2), 1.15, 1.25) == 0.0
+
+
+def test_window_entry_bad_records_fail():
+    t = np.linspace(0, 1, 11)
+    with pytest.raises(ValueError):
+        measure.window_entry([], [], 1.15, 1.25)
+    with pytest.raises(ValueError):
+        measure.window_entry(t, np.full_like(t, 1.2), 1.15, 1.25, start=2)
+    with pytest.raises(ValueError):
+        measure.window_entry(t, np.full(10, 1.2), 1.15, 1.25)
+    with pytest.raises(ValueError):
+        measure.window_entry(t, np.where(t > 0.5, np.nan, 1.2), 1.15, 1.25)
+    with pytest.raises(ValueError):
+        measure.window_entry(t, np.full_like(t, 1.2), 1.25, 1.15)
+
+
 # Crossings
 
 def test_lowest_after_rise():
