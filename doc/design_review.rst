@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work, and a second review of the plan added three cases.
 The first cut was then reviewed again, netlist by netlist and with its benches rerun, which
-added findings 11 to 18. The plan of the second amplifier, which follows its load, was reviewed
-by reading and hand analysis before it was designed, which added findings 19 to 23. The plan of
+added findings 11 to 18. The plan of the second amplifier, which follows its load, and of the
+0.9 V range was reviewed by reading and hand analysis before it was designed, which added
+findings 19 to 23. The plan of
 the output sink was reviewed the same way, which added findings 25 to 27, and finding 28 came
 from a rerun of the signing run's worst light-load sample. Every case below was first an
 estimate or a single run. The table gives
@@ -109,7 +110,8 @@ Second review
      - Breaks power good
      - Rows now hold PG low before VOUT reaches 1.1 V, and place its rising and falling
        thresholds.
-     - Rows pg_low_at_wakeup, pg_rising_threshold and pg_falling_threshold (power_good bench)
+     - Rows pg_low_at_wakeup (wakeup bench), pg_rising_threshold and pg_falling_threshold
+       (power_good bench)
    * - 3
      - Wake-up at 0.1 mA overshoots to about 1.4 V, because only the small tail can raise the
        gate once the boost releases.
@@ -197,8 +199,6 @@ Review of the first cut
 Review of the second amplifier
 ------------------------------
 
-Finding 20 belongs to the 0.9 V range and is not built yet.
-
 .. list-table::
    :header-rows: 1
    :widths: 4 30 12 30 24
@@ -220,6 +220,18 @@ Finding 20 belongs to the 0.9 V range and is not built yet.
        at the fast corner), clamp_floor_dose (dose bench), clamp_settled (the mismatch runs of
        the regulation bench) and output_after_release (fast corner, 50 us after a 2 to 0.1 mA
        step)
+   * - 20
+     - A reference for power good in the 0.9 V range from a stack of long-channel devices would
+       carry femtoamperes, less than its own wells leak at 85 C, while simulation would show the
+       ideal ratio.
+     - Blocks the 0.9 V power-good rows in silicon
+     - A two-stage follower whose only input is a gate on VREF drives sixteen res_high_po units
+       of 37.5 kOhm, about 1.5 uA, tapped at 15 of 16. It is on only while EN and VSEL are high
+       and adds about 2 uA there. Its output pfets are cut at their source and their gate held at
+       VSS while it is off. nfet_01v8_lvt switches give the comparator VREF or the tap.
+     - Rows pg_rising_threshold_0v9 and pg_falling_threshold_0v9 at tt, slow and fast, with
+       VREF stepped from 0 to 0.9 V after the start of the run, and their 30-sample rows at tt;
+       the table of high-impedance nodes below
    * - 21
      - A boost that ramps VOUT at several volts a microsecond up to the hand-over leaves the
        pass device carrying milliamperes when the loop takes over, so the light-load output
@@ -230,7 +242,9 @@ Finding 20 belongs to the 0.9 V range and is not built yet.
        tenth carries the ramp on until about 25 mV below. Both stages take their size from the
        bias.
      - Rows vout_peak_wakeup_light, vout_peak_wakeup_light_fast_temperature (fast process at
-       -40 and 85 C, 30 samples) and vout_low_after_wakeup_light
+       -40 and 85 C, 30 samples) and vout_low_after_wakeup_light, and in the 0.9 V range
+       vout_peak_wakeup_light_0v9 and the range-change rows range_raise, range_lower and
+       range_change_peak (range_change bench at tt, slow and fast)
    * - 22
      - Wake-up at the slow corner with the bias-ready path and gate travel of the first
        amplifier would leave little margin at 0.1 mA under mismatch.
@@ -245,10 +259,13 @@ Finding 20 belongs to the 0.9 V range and is not built yet.
        pole at 85 C.
      - Costs margin on phase_margin
      - 0.5 uA is subtracted from the sense current before it is mirrored, so the tail stays at
-       its fixed 1 uA below about 0.15 mA. A quarter of the excess enters the tail.
+       its fixed 1 uA below about 0.15 mA. A quarter of the excess enters the tail. The fixed
+       tail is four units, and in the 0.9 V range a switch takes one out, so the crossover stays
+       where it is in the 1.2 V range. Without the switch the 0.9 V range had 49.9 degrees at
+       the fast corner and 0.1 mA, and with it 55.2 degrees (loop bench, schematic).
      - Rows phase_margin (0.1 and 2 mA), phase_margin_middle (0.5 and 1 mA) and
-       phase_margin_slow_hot (slow process at 85 C and 1.7 V), and the bias loop record in
-       doc/records.rst
+       phase_margin_slow_hot (slow process at 85 C and 1.7 V), the same three with _0v9 in the
+       0.9 V range, and the bias loop record in doc/records.rst
 
 Review of the output sink
 -------------------------

@@ -511,3 +511,26 @@ source-gate voltage, and the slow corner's whole model bench takes about 4 minut
 model's undershoot within 7.8 to 14.8 mV of the transistors' at the three corners. The row
 amplifier_unity needs only the gain deck, whose DC gain times its first pole is the unity-gain
 frequency, so its bench now runs that deck alone, in seconds, and so does the Miller fault.
+
+Output range of 0.9 V
+---------------------
+
+The entries below were met while the 0.9 V range was added.
+
+Loop margin with a feedback factor of 1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With FB taken from VOUT and the amplifier unchanged, the loop crossed over a third higher, and
+the phase margin at 0.1 mA fell to 49.9 degrees at the fast corner, against 56.3 degrees in the
+1.2 V range (loop bench with its break moved to VOUT, schematic). The fixed tail is now four units
+of a quarter each, and in the 0.9 V range an nfet switch takes one out. The margin there is 55.2
+degrees at the fast corner on the schematic and 55.8 degrees with the drawn blocks extracted
+(`signoff sim` of the loop bench), and the 1.2 V range is unchanged.
+
+Follower held off at its gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first follower for power good's 0.9 V reference was held off by pulling its output pfets'
+gate to VIN. After EN the Miller capacitor and the first stage had to bring that gate down
+across the whole supply, so the tap took about 3 us to come up and was first kicked to -0.25 V,
+and PG could have seen a low reference during wake-up (power-good block bench, schematic). The
+output pfets are now cut at their source by a pfet switch while the gate is held at VSS, and the
+tap settles about 0.5 us after EN at typical and 1 us at the slow corner.
