@@ -40,6 +40,29 @@ def _settling(name, time, output, final, enabled):
         raise ValueError(f"{name}: {error}") from None
 
 
+def _wake_pair(bench, folder, names):
+    """Read a wake-up bench's raw file with a regulator at 1 mA and one at 0.1 mA.
+
+    Return the time, both outputs, the enable time and both wake-up times, as
+    (time, output, light, enabled, figures).
+    """
+    path = Path(folder) / f"{bench}.raw"
+    print(f"post {bench}: reading {path}", file=sys.stderr)
+    plot = measure.read_raw(path)
+    time = measure.scale(plot)
+    output, light = (measure.vector(plot, name) for name in names)
+
+    # Find the enable edge and the final values
+    enabled, (final, final_light) = _enable_and_final(plot, (output, light))
+    print(f"post {bench}: EN at {enabled * 1e6:.4f} us, final {names[0].upper()} {final:.5f} V, "
+          f"{names[1].upper()} {final_light:.5f} V", file=sys.stderr)
+
+    # Measure each last exit from the band
+    figures = [("t_wake_us", _settling("t_wake_us", time, output, final, enabled)),
+               ("t_wake_light_us", _settling("t_wake_light_us", time, light, final_light, enabled))]
+    return time, output, light, enabled, figures
+
+
 def wakeup(folder):
     """Return the wake-up times and the light-load dip from the wakeup bench's raw file, as [(name, value)].
 
@@ -48,21 +71,7 @@ def wakeup(folder):
     12 us: VOUT at 1 mA and VOUTLIGHT at 0.1 mA. vout_min_light is the lowest
     VOUTLIGHT once it has entered the output window and stopped rising.
     """
-    path = Path(folder) / "wakeup.raw"
-    print(f"post wakeup: reading {path}", file=sys.stderr)
-    plot = measure.read_raw(path)
-    time = measure.scale(plot)
-    output = measure.vector(plot, "vout")
-    light = measure.vector(plot, "voutlight")
-
-    # Find the enable edge and the final values
-    enabled, (final, final_light) = _enable_and_final(plot, (output, light))
-    print(f"post wakeup: EN at {enabled * 1e6:.4f} us, final VOUT {final:.5f} V, VOUTLIGHT {final_light:.5f} V",
-          file=sys.stderr)
-
-    # Measure each last exit from the band
-    figures = [("t_wake_us", _settling("t_wake_us", time, output, final, enabled)),
-               ("t_wake_light_us", _settling("t_wake_light_us", time, light, final_light, enabled))]
+    time, _, light, enabled, figures = _wake_pair("wakeup", folder, ("vout", "voutlight"))
 
     # Find the light-load dip after the output has entered its window
     try:
@@ -90,23 +99,9 @@ def wakeup_0v9(folder):
     0.1 mA. vout_peak_light is the highest VOUTLIGHT0V9 from EN crossing half
     of VIN's first sample to the end of the record.
     """
-    path = Path(folder) / "wakeup_0v9.raw"
-    print(f"post wakeup_0v9: reading {path}", file=sys.stderr)
-    plot = measure.read_raw(path)
-    time = measure.scale(plot)
-    output = measure.vector(plot, "vout0v9")
-    light = measure.vector(plot, "voutlight0v9")
-
-    # Find the enable edge and the final values
-    enabled, (final, final_light) = _enable_and_final(plot, (output, light))
-    print(f"post wakeup_0v9: EN at {enabled * 1e6:.4f} us, final VOUT0V9 {final:.5f} V, "
-          f"VOUTLIGHT0V9 {final_light:.5f} V", file=sys.stderr)
-
-    # Measure each last exit from the band and the light-load peak
+    time, _, light, enabled, figures = _wake_pair("wakeup_0v9", folder, ("vout0v9", "voutlight0v9"))
     _, peak = measure.extremes_between(time, light, enabled, time[-1])
-    return [("t_wake_us", _settling("t_wake_us", time, output, final, enabled)),
-            ("t_wake_light_us", _settling("t_wake_light_us", time, light, final_light, enabled)),
-            ("vout_peak_light", peak)]
+    return figures + [("vout_peak_light", peak)]
 
 
 def range_change(folder):
