@@ -21,7 +21,7 @@ BENCHES := regulation regulation_0v9 quiescent wakeup wakeup_heavy peak loadstep
 NOT_ON_SCHEMATIC := --absent "Model against transistors, load-step undershoot" \
 	--absent "Model against transistors in the 0.9 V range, load-step undershoot"
 
-.PHONY: all tables budget typical layout crossings model check test signoff schematic results records pending clean
+.PHONY: all tables budget typical layout crossings model check test signoff schematic results records leakage pending clean
 
 all: tables budget layout typical $(MODEL)
 
@@ -86,6 +86,11 @@ results: $(INSTALLED)
 
 records: $(INSTALLED)
 	$(PYTHON) -m lias.records
+
+# Compare the high-impedance nets with their junction leakage at 85 C
+# It exits 1 while a net misses its limit, so it stays out of check.
+leakage: $(INSTALLED)
+	$(PYTHON) -m lias.leakage
 
 pending:
 	@echo "== signoff/pending"

@@ -267,6 +267,557 @@ Review of the second amplifier
        phase_margin_slow_hot (slow process at 85 C and 1.7 V), the same three with _0v9 in the
        0.9 V range, and the bias loop record in doc/records.rst
 
+ngspice simulates the drain and source junctions with the kit's own junction parameters, which
+leak 17 to 200 times more than the n-well figures on reverse-biased junctions at 85 C, so the
+currents below already include that leakage. It models no n-well diode, and every pfet's n-well in
+LIAS is tied to VIN, so that leakage reaches no signal net.
+
+.. begin leakage
+
+The table gives every net with a junction that carries less than 1 uA in either range, the worst
+first, with the largest channel current on it and its junction leakage at 85 C. The leakage comes
+from the ad, as, pd and ps of the devices on the net and the n-wells of pfets whose body it is,
+with the n-well diode figures of the Tool and kit notes (Leakage that simulation hides). The ratio
+must be at least 100. A net that falls short of it but is held through a closed switch or a
+resistor, such as FB, gives instead the resistance that holds it and the error that its leakage
+makes across it, which must stay under 0.3 mV. A net whose devices are meant to be off in a range,
+such as a boost diode in regulation, is marked off and is not held to the ratio, because its
+leakage only holds those devices further off. The table was written by ``python3 -m lias.leakage``
+from a schematic run at the fast corner (85 C, 1.95 V), enabled at 0.1 mA and settled for 4 ms in
+each range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 12 16 12 16 12
+
+   * - Cell
+     - Net
+     - Leakage at 85 C
+     - Current, 1.2 V range
+     - Ratio, 1.2 V range
+     - Current, 0.9 V range
+     - Ratio, 0.9 V range
+   * - lias_power_good
+     - FOLLOWSUPPLY
+     - 280 fA
+     - 3.0 pA
+     - 10, off
+     - 1.7 uA
+     - 6.0 M
+   * - lias_amplifier
+     - BOOSTLARGE
+     - 98 fA
+     - 1.4 pA
+     - 14, off
+     - 1.4 pA
+     - 14, off
+   * - lias_amplifier
+     - BOOSTSMALL
+     - 51 fA
+     - 2.4 pA
+     - 46, off
+     - 2.4 pA
+     - 46, off
+   * - lias_amplifier
+     - CLAMP
+     - 37 fA
+     - 3.4 pA
+     - 91, off
+     - 3.3 pA
+     - 91, off
+   * - lias_power_good
+     - FOLLOWOUT
+     - 250 fA
+     - 25 pA
+     - 100
+     - 1.7 uA
+     - 6.8 M
+   * - lias_power_good
+     - FOLLOWTAIL
+     - 260 fA
+     - 26 pA
+     - 101
+     - 340 nA
+     - 1.3 M
+   * - lias_amplifier
+     - ADAPT
+     - 130 fA
+     - 21 pA
+     - 163
+     - 14 pA
+     - 109
+   * - lias_reference
+     - SENSE
+     - 85 fA
+     - 13 pA
+     - 150
+     - 13 pA
+     - 150
+   * - lias_power_good
+     - FOLLOWGATE
+     - 190 fA
+     - 31 pA
+     - 160
+     - 340 nA
+     - 1.8 M
+   * - lias_power_good
+     - FOLLOWMIRROR
+     - 180 fA
+     - 30 pA
+     - 163
+     - 340 nA
+     - 1.9 M
+   * - lias_amplifier
+     - TAILSWITCHED
+     - 37 fA
+     - 360 nA
+     - 9.7 M
+     - 8.4 pA
+     - 225
+   * - lias_amplifier
+     - HOLDB
+     - 28 fA
+     - 8.8 pA
+     - 311
+     - 8.8 pA
+     - 311
+   * - lias_power_good
+     - FOLLOWOFF
+     - 30 fA
+     - 14 pA
+     - 463
+     - 3.6 nA
+     - 120 k
+   * - lias_amplifier
+     - RANGEHIGH
+     - 20 fA
+     - 13 pA
+     - 652
+     - 3.6 nA
+     - 180 k
+   * - lias_divider
+     - RANGEHIGH
+     - 20 fA
+     - 13 pA
+     - 652
+     - 3.6 nA
+     - 180 k
+   * - lias_divider
+     - RANGELOW
+     - 20 fA
+     - 3.6 nA
+     - 180 k
+     - 13 pA
+     - 652
+   * - lias_power_good
+     - FOLLOWON
+     - 20 fA
+     - 3.6 nA
+     - 180 k
+     - 13 pA
+     - 652
+   * - lias_reference
+     - HOLD1
+     - 20 fA
+     - 13 pA
+     - 652
+     - 13 pA
+     - 652
+   * - lias_reference
+     - ENA
+     - 20 fA
+     - 13 pA
+     - 652
+     - 13 pA
+     - 652
+   * - lias_power_good
+     - FOLLOWNAND
+     - 20 fA
+     - 14 pA
+     - 695
+     - held by 850 Ohm
+     - 17 pV error
+   * - lias_amplifier
+     - LIFTSINK
+     - 54 fA
+     - 44 pA
+     - 821
+     - 44 pA
+     - 821
+   * - lias_amplifier
+     - BOOSTSOURCE
+     - 290 fA
+     - 540 pA
+     - 1.8 k
+     - 550 pA
+     - 1.9 k
+   * - lias_power_good
+     - REFERENCE
+     - 37 fA
+     - 120 pA
+     - 3.4 k
+     - held by 32 kOhm
+     - 1.2 nV error
+   * - lias_power_good
+     - TAP
+     - 18 fA
+     - 150 pA
+     - 8.1 k
+     - 1.7 uA
+     - 92 M
+   * - lias_reference
+     - KICK
+     - 30 fA
+     - 2.7 nA
+     - 90 k
+     - 2.7 nA
+     - 90 k
+   * - lias_power_good
+     - CHARGE
+     - 130 fA
+     - 14 nA
+     - 110 k
+     - 14 nA
+     - 110 k
+   * - lias_reference
+     - KN
+     - 20 fA
+     - 2.7 nA
+     - 140 k
+     - 2.7 nA
+     - 140 k
+   * - lias_power_good
+     - DISABLE
+     - 20 fA
+     - 3.6 nA
+     - 180 k
+     - 3.6 nA
+     - 180 k
+   * - lias_reference
+     - ENB
+     - 20 fA
+     - 3.6 nA
+     - 180 k
+     - 3.6 nA
+     - 180 k
+   * - lias_power_good
+     - BAD
+     - 20 fA
+     - 3.8 nA
+     - 190 k
+     - 3.8 nA
+     - 190 k
+   * - lias_power_good
+     - TIMER
+     - 140 fA
+     - 81 nA
+     - 580 k
+     - 81 nA
+     - 580 k
+   * - lias_amplifier
+     - REPLICA
+     - 320 fA
+     - 280 nA
+     - 860 k
+     - 280 nA
+     - 860 k
+   * - lias_amplifier
+     - TAIL
+     - 360 fA
+     - 370 nA
+     - 1.0 M
+     - 360 nA
+     - 1.0 M
+   * - lias_reference
+     - PG
+     - 570 fA
+     - 690 nA
+     - 1.2 M
+     - 690 nA
+     - 1.2 M
+   * - lias_amplifier
+     - SENSE
+     - 230 fA
+     - 380 nA
+     - 1.7 M
+     - 320 nA
+     - 1.4 M
+   * - lias_reference
+     - HOLD2
+     - 20 fA
+     - held by 1.0 MOhm
+     - 21 nV error
+     - held by 1.0 MOhm
+     - 21 nV error
+   * - lias_amplifier
+     - LIFTMIRROR
+     - 260 fA
+     - 440 nA
+     - 1.7 M
+     - 450 nA
+     - 1.7 M
+   * - lias_reference
+     - HOLD3
+     - 20 fA
+     - held by 890 kOhm
+     - 18 nV error
+     - held by 890 kOhm
+     - 18 nV error
+   * - lias_amplifier
+     - SENSESTACK3
+     - 150 fA
+     - 380 nA
+     - 2.5 M
+     - 320 nA
+     - 2.1 M
+   * - lias_amplifier
+     - SENSESTACK2
+     - 150 fA
+     - 380 nA
+     - 2.5 M
+     - 320 nA
+     - 2.1 M
+   * - lias_amplifier
+     - SENSESTACK1
+     - 150 fA
+     - 380 nA
+     - 2.5 M
+     - 320 nA
+     - 2.1 M
+   * - lias_reference
+     - HOLD4
+     - 20 fA
+     - held by 750 kOhm
+     - 15 nV error
+     - held by 750 kOhm
+     - 15 nV error
+   * - lias_power_good
+     - FIRST
+     - 200 fA
+     - 450 nA
+     - 2.2 M
+     - 450 nA
+     - 2.2 M
+   * - lias_power_good
+     - MIRROR
+     - 180 fA
+     - 450 nA
+     - 2.5 M
+     - 450 nA
+     - 2.5 M
+   * - lias_power_good
+     - TAIL
+     - 260 fA
+     - 680 nA
+     - 2.6 M
+     - 680 nA
+     - 2.6 M
+   * - lias_reference
+     - HOLD5
+     - 20 fA
+     - held by 600 kOhm
+     - 12 nV error
+     - held by 600 kOhm
+     - 12 nV error
+   * - lias_amplifier
+     - SENSESOURCE
+     - 96 fA
+     - 380 nA
+     - 4.0 M
+     - 320 nA
+     - 3.3 M
+   * - lias_reference
+     - HOLD6
+     - 20 fA
+     - held by 450 kOhm
+     - 8.8 nV error
+     - held by 450 kOhm
+     - 8.8 nV error
+   * - lias_power_good
+     - SECOND
+     - 93 fA
+     - 400 nA
+     - 4.3 M
+     - 400 nA
+     - 4.3 M
+   * - lias_amplifier
+     - CLAMPSOURCE
+     - 51 fA
+     - held by 120 kOhm
+     - 6.2 nV error
+     - held by 120 kOhm
+     - 6.2 nV error
+   * - lias_reference
+     - HOLD7
+     - 20 fA
+     - held by 300 kOhm
+     - 5.9 nV error
+     - held by 300 kOhm
+     - 5.9 nV error
+   * - lias_amplifier
+     - FOLDSMALL
+     - 130 fA
+     - 700 nA
+     - 5.3 M
+     - 700 nA
+     - 5.3 M
+   * - lias_power_good
+     - FOLLOWTAILDRAIN
+     - 37 fA
+     - held by 140 kOhm
+     - 5.0 nV error
+     - 680 nA
+     - 19 M
+   * - lias_amplifier
+     - LIFTDIODE
+     - 61 fA
+     - 390 nA
+     - 6.4 M
+     - 410 nA
+     - 6.6 M
+   * - lias_power_good
+     - UNBIASED
+     - 28 fA
+     - 200 nA
+     - 7.0 M
+     - 200 nA
+     - 7.0 M
+   * - lias_amplifier
+     - FLOOR3
+     - 37 fA
+     - 280 nA
+     - 7.7 M
+     - 280 nA
+     - 7.7 M
+   * - lias_amplifier
+     - FLOOR2
+     - 37 fA
+     - 280 nA
+     - 7.7 M
+     - 280 nA
+     - 7.7 M
+   * - lias_amplifier
+     - FLOOR1
+     - 37 fA
+     - 280 nA
+     - 7.7 M
+     - 280 nA
+     - 7.7 M
+   * - lias_amplifier
+     - SINKGATE
+     - 520 fA
+     - held by 7.4 kOhm
+     - 3.9 nV error
+     - held by 7.4 kOhm
+     - 3.9 nV error
+   * - lias_amplifier
+     - SUBTRACT1
+     - 37 fA
+     - 380 nA
+     - 11 M
+     - 320 nA
+     - 8.7 M
+   * - lias_amplifier
+     - READY
+     - 43 fA
+     - 400 nA
+     - 9.4 M
+     - 400 nA
+     - 9.4 M
+   * - lias_power_good
+     - CHARGEBIAS
+     - 39 fA
+     - 390 nA
+     - 9.9 M
+     - 390 nA
+     - 9.9 M
+   * - lias_power_good
+     - STACK0
+     - 20 fA
+     - 200 nA
+     - 10 M
+     - 200 nA
+     - 10 M
+   * - lias_power_good
+     - STACK1
+     - 20 fA
+     - 200 nA
+     - 10 M
+     - 200 nA
+     - 10 M
+   * - lias_power_good
+     - STACK2
+     - 20 fA
+     - 200 nA
+     - 10 M
+     - 200 nA
+     - 10 M
+   * - lias_power_good
+     - STACK3
+     - 20 fA
+     - 200 nA
+     - 10 M
+     - 200 nA
+     - 10 M
+   * - lias_reference
+     - HOLD8
+     - 20 fA
+     - held by 150 kOhm
+     - 2.9 nV error
+     - held by 150 kOhm
+     - 2.9 nV error
+   * - lias
+     - IBPG
+     - 61 fA
+     - 690 nA
+     - 11 M
+     - 690 nA
+     - 11 M
+   * - lias_amplifier
+     - BOOSTDIODE
+     - 37 fA
+     - held by 74 kOhm
+     - 2.7 nV error
+     - held by 74 kOhm
+     - 2.7 nV error
+   * - lias_power_good
+     - HOLD
+     - 20 fA
+     - 230 nA
+     - 12 M
+     - 230 nA
+     - 11 M
+   * - lias
+     - FB
+     - 66 fA
+     - held by 40 kOhm
+     - 2.6 nV error
+     - held by 820 Ohm
+     - 54 pV error
+   * - lias
+     - PGS
+     - 66 fA
+     - held by 34 kOhm
+     - 2.2 nV error
+     - held by 820 Ohm
+     - 54 pV error
+   * - lias_amplifier
+     - WEAK
+     - 20 fA
+     - 400 nA
+     - 20 M
+     - 400 nA
+     - 20 M
+   * - lias_power_good
+     - EXPIRED
+     - 20 fA
+     - held by 10 kOhm
+     - 200 pV error
+     - held by 10 kOhm
+     - 200 pV error
+
+.. end leakage
+
 Review of the output sink
 -------------------------
 
