@@ -262,7 +262,7 @@ Review of the second amplifier
        its fixed 1 uA below about 0.15 mA. A quarter of the excess enters the tail. The fixed
        tail is four units, and in the 0.9 V range a switch takes one out, so the crossover stays
        where it is in the 1.2 V range. Without the switch the 0.9 V range had 49.9 degrees at
-       the fast corner and 0.1 mA, and with it 55.2 degrees (loop bench, schematic).
+       the fast corner and 0.1 mA, and with it 54.1 degrees (loop bench, schematic).
      - Rows phase_margin (0.1 and 2 mA), phase_margin_middle (0.5 and 1 mA) and
        phase_margin_slow_hot (slow process at 85 C and 1.7 V), the same three with _0v9 in the
        0.9 V range, and the bias loop record in doc/records.rst

@@ -522,9 +522,19 @@ Loop margin with a feedback factor of 1
 With FB taken from VOUT and the amplifier unchanged, the loop crossed over a third higher, and
 the phase margin at 0.1 mA fell to 49.9 degrees at the fast corner, against 56.3 degrees in the
 1.2 V range (loop bench with its break moved to VOUT, schematic). The fixed tail is now four units
-of a quarter each, and in the 0.9 V range an nfet switch takes one out. The margin there is 55.2
-degrees at the fast corner on the schematic and 55.8 degrees with the drawn blocks extracted
-(`signoff sim` of the loop bench), and the 1.2 V range is unchanged.
+of a quarter each, and in the 0.9 V range an nfet switch takes one out. The margin there is 54.1
+degrees at the fast corner on the schematic and 54.7 degrees with the drawn blocks extracted
+(`signoff sim` of the loop bench), against 55.2 and 55.7 degrees in the 1.2 V range.
+
+Tail units against the bias diode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The four tail units were first 1 um wide and 8 um long, a quarter of the bias diode's W/L of
+2/4. At the same gate voltage they gave 5.6% less than the diode at the slow corner and 3% less at
+typical, because the longer and narrower channel has a higher threshold. The slow corner's
+light-load wake-up, which decays on this tail, then took 4.47 us nominal and 4.96 us over 30
+samples with the drawn blocks extracted, against the 5 us row. Units 1.05 um wide give 1.1% more
+than the diode at the slow corner, 3.3% at typical and 5.8% at the fast corner, and the same
+runs read 4.26 us and 4.75 us (`signoff sim` of the wakeup bench at the slow corner).
 
 Follower held off at its gate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
