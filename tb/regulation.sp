@@ -96,9 +96,10 @@ VLIFT LIFTDRAIN 0 1
 .control
 save v(vout) i(vin) i(vload) i(vboost) i(vclamp) i(vsink) i(vlift)
 
-* Step at most 20 ns
+* Step at most 50 ns
 * Every figure is an average over a settled window, and the mismatch rows run this deck 180 times.
-tran 20n 30u
+* Steps of 20 ns gave the same figures to four digits at the slow corner, in twice the time.
+tran 50n 30u
 
 * Measure after settling at 0.1 mA and at 2 mA
 meas tran vout_light avg v(vout) from=12u to=14u
