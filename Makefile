@@ -17,7 +17,7 @@ BLOCKS := reference amplifier divider
 # Benches of the schematic run
 # The model benches are left out, since the slow corner alone takes four minutes, so their rows
 # read "not run" in the schematic column of the results.
-BENCHES := regulation regulation_0v9 quiescent wakeup wakeup_heavy peak loadstep loadstep_0v9 release loop dose refstart shutdown psrr amplifier power_good sink wakeup_0v9 sink_0v9 range_change model_fit
+BENCHES := regulation regulation_0v9 quiescent wakeup wakeup_heavy peak loadstep loadstep_0v9 release loop dose dose_0v9 refstart shutdown psrr amplifier power_good sink wakeup_0v9 sink_0v9 range_change model_fit
 NOT_ON_SCHEMATIC := --absent "Model against transistors, load-step undershoot" \
 	--absent "Model against transistors in the 0.9 V range, load-step undershoot"
 

@@ -14,8 +14,10 @@ XBIASOFF IB DISABLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 * FOLLOWON is high only while EN and VSEL are both high. Minimum devices, gate loads only.
 XFOLLOWNANDP1 FOLLOWOFF EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XFOLLOWNANDP2 FOLLOWOFF VSEL VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XFOLLOWNANDN1 FOLLOWOFF EN FOLLOWNAND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XFOLLOWNANDN2 FOLLOWNAND VSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* VSEL's nfet stands at the top of the stack, so that the inner node sits at VSS while enabled in the
+* 1.2 V range and does not rest on picoamperes.
+XFOLLOWNANDN1 FOLLOWOFF VSEL FOLLOWNAND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFOLLOWNANDN2 FOLLOWNAND EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XFOLLOWONP FOLLOWON FOLLOWOFF VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XFOLLOWONN FOLLOWON FOLLOWOFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -44,6 +46,13 @@ XFOLLOWCAP FOLLOWGATE FOLLOWOUT sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.6 pF, a
 * the tap may rise above its final value, which only holds PG low.
 XFOLLOWSUPPLYSWITCH FOLLOWSUPPLY FOLLOWOFF VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l=0.5 for low leakage off
 XFOLLOWGATEOFF FOLLOWGATE FOLLOWOFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum clamp
+
+* Hold the follower's inner nodes at a rail while off
+* Without these ties the tail, the mirror and the output pfets' sources rest on picoamperes in the
+* 1.2 V range, and every bench's transient took about 60% longer.
+XFOLLOWTAILOFF FOLLOWTAIL FOLLOWOFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum clamp
+XFOLLOWMIRROROFF FOLLOWMIRROR FOLLOWON VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum clamp
+XFOLLOWSUPPLYOFF FOLLOWSUPPLY FOLLOWOFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum clamp
 
 * Divide the follower's output
 * Sixteen equal res_high_po units of 37.5 kOhm, 600 kOhm in all, take 1.5 uA at typical and

@@ -228,7 +228,7 @@ Review of the second amplifier
      - A two-stage follower whose only input is a gate on VREF drives sixteen res_high_po units
        of 37.5 kOhm, about 1.5 uA, tapped at 15 of 16. It is on only while EN and VSEL are high
        and adds about 2 uA there. Its output pfets are cut at their source and their gate held at
-       VSS while it is off. nfet_01v8_lvt switches give the comparator VREF or the tap.
+       VSS while it is off, and its inner nodes are held at a rail. nfet_01v8_lvt switches give the comparator VREF or the tap.
      - Rows pg_rising_threshold_0v9 and pg_falling_threshold_0v9 at tt, slow and fast, with
        VREF stepped from 0 to 0.9 V after the start of the run, and their 30-sample rows at tt;
        the table of high-impedance nodes below
@@ -297,13 +297,6 @@ each range.
      - Ratio, 1.2 V range
      - Current, 0.9 V range
      - Ratio, 0.9 V range
-   * - lias_power_good
-     - FOLLOWSUPPLY
-     - 280 fA
-     - 3.0 pA
-     - 10, off
-     - 1.7 uA
-     - 6.0 M
    * - lias_amplifier
      - BOOSTLARGE
      - 98 fA
@@ -326,17 +319,10 @@ each range.
      - 3.3 pA
      - 91, off
    * - lias_power_good
-     - FOLLOWOUT
-     - 250 fA
-     - 25 pA
-     - 100
-     - 1.7 uA
-     - 6.8 M
-   * - lias_power_good
      - FOLLOWTAIL
-     - 260 fA
-     - 26 pA
-     - 101
+     - 270 fA
+     - 28 pA
+     - 104
      - 340 nA
      - 1.3 M
    * - lias_amplifier
@@ -346,6 +332,13 @@ each range.
      - 163
      - 14 pA
      - 109
+   * - lias_power_good
+     - FOLLOWMIRROR
+     - 190 fA
+     - 28 pA
+     - 145
+     - 340 nA
+     - 1.8 M
    * - lias_reference
      - SENSE
      - 85 fA
@@ -353,20 +346,6 @@ each range.
      - 150
      - 13 pA
      - 150
-   * - lias_power_good
-     - FOLLOWGATE
-     - 190 fA
-     - 31 pA
-     - 160
-     - 340 nA
-     - 1.8 M
-   * - lias_power_good
-     - FOLLOWMIRROR
-     - 180 fA
-     - 30 pA
-     - 163
-     - 340 nA
-     - 1.9 M
    * - lias_amplifier
      - TAILSWITCHED
      - 37 fA
@@ -384,10 +363,17 @@ each range.
    * - lias_power_good
      - FOLLOWOFF
      - 30 fA
-     - 14 pA
-     - 463
+     - 13 pA
+     - 434
      - 3.6 nA
      - 120 k
+   * - lias_power_good
+     - FOLLOWNAND
+     - 20 fA
+     - 13 pA
+     - 652
+     - held by 850 Ohm
+     - 17 pV error
    * - lias_amplifier
      - RANGEHIGH
      - 20 fA
@@ -430,13 +416,6 @@ each range.
      - 652
      - 13 pA
      - 652
-   * - lias_power_good
-     - FOLLOWNAND
-     - 20 fA
-     - 14 pA
-     - 695
-     - held by 850 Ohm
-     - 17 pV error
    * - lias_amplifier
      - LIFTSINK
      - 54 fA
@@ -461,8 +440,8 @@ each range.
    * - lias_power_good
      - TAP
      - 18 fA
-     - 150 pA
-     - 8.1 k
+     - 140 pA
+     - 7.5 k
      - 1.7 uA
      - 92 M
    * - lias_reference
@@ -507,6 +486,13 @@ each range.
      - 190 k
      - 3.8 nA
      - 190 k
+   * - lias_power_good
+     - FOLLOWOUT
+     - 250 fA
+     - held by 520 kOhm
+     - 130 nV error
+     - 1.7 uA
+     - 6.8 M
    * - lias_power_good
      - TIMER
      - 140 fA
@@ -563,6 +549,13 @@ each range.
      - 18 nV error
      - held by 890 kOhm
      - 18 nV error
+   * - lias_power_good
+     - FOLLOWGATE
+     - 190 fA
+     - held by 1.2 kOhm
+     - 240 pV error
+     - 340 nA
+     - 1.8 M
    * - lias_amplifier
      - SENSESTACK3
      - 150 fA
@@ -661,6 +654,13 @@ each range.
      - 5.3 M
      - 700 nA
      - 5.3 M
+   * - lias_power_good
+     - FOLLOWSUPPLY
+     - 290 fA
+     - held by 1.7 kOhm
+     - 490 pV error
+     - 1.7 uA
+     - 5.8 M
    * - lias_power_good
      - FOLLOWTAILDRAIN
      - 37 fA

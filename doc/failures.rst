@@ -544,3 +544,21 @@ across the whole supply, so the tap took about 3 us to come up and was first kic
 and PG could have seen a low reference during wake-up (power-good block bench, schematic). The
 output pfets are now cut at their source by a pfet switch while the gate is held at VSS, and the
 tap settles about 0.5 us after EN at typical and 1 us at the slow corner.
+
+Follower nodes resting on picoamperes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the follower off in the 1.2 V range, its tail, its mirror, its output pfets' sources and the
+inner node of its enable gate rested on picoamperes. Nothing in the function changed, but every
+bench that holds the comparator ran about 60% longer, the wakeup bench 50 s a run at typical
+against 32 s with the comparator of the 1.2 V range alone, and the clean-clone CI run of commit
+35bab11 took 40 minutes. Three minimum switches now hold those nodes at a rail while the follower
+is off, and VSEL's nfet stands at the top of the enable gate's stack, which brings the run to
+about 35 s.
+
+Gain deck's false operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the same CI run the model bench's gain deck found a false operating point at the slow corner,
+with the gate at VSS, 21 mA in the pass device and the servo on INN 30 V below VREF, so
+model_agreement and amplifier_unity had no value there and the Miller fault could not be judged.
+The tail's new units had moved Newton's starting point. A nodeset starts the servo at rest, and
+the row reads 127.8 kHz at the slow corner (`signoff sim` of the model_fit bench).

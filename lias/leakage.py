@@ -60,7 +60,6 @@ OFF = {
     ("lias_amplifier", "BOOSTLARGE", None): "large boost diode, off in regulation",
     ("lias_amplifier", "BOOSTSMALL", None): "small boost diode, off in regulation",
     ("lias_amplifier", "CLAMP", None): "clamp diode, off above the pass current's floor",
-    ("lias_power_good", "FOLLOWSUPPLY", "1.2 V"): "follower supply, cut in the 1.2 V range",
 }
 MARGIN = 100.0
 HOLD_DROP = 1e-3
@@ -499,7 +498,7 @@ def table_lines(assessed):
         lines += [f"   * - {first['cell']}", f"     - {first['name']}", f"     - {engineering(first['leakage'], 'A')}"]
         for output_range, rows in by_range.items():
             row = rows[net]
-            if is_off(row, output_range):
+            if is_off(row, output_range) and "error" not in row:
                 lines += [f"     - {engineering(row['current'], 'A')}", f"     - {ratio_text(row['ratio'])}, off"]
             elif "error" in row:
                 lines += [f"     - held by {engineering(row['resistance'], 'Ohm')}",

@@ -25,18 +25,6 @@ BLOAD SINK 0 I=v(ILOAD)*min(1, max(v(SINK), 0)/0.2)
 CPG PG 0 50f
 RPG PG 0 1meg
 
-* Regulator in the 0.9 V range, with the same load
-* It is written out here rather than included from range.spice, because the dose step finds the
-* pfets from the deck's own instances and would leave an included regulator unaltered.
-RSEL0V9 VIN VSEL0V9 1k
-RREF0V9 VREFSOURCE VREF0V9 10k
-X0v9 VIN 0 EN VSEL0V9 VREF0V9 VOUT0V9 PG0V9 lias
-CL0V9 VOUT0V9 0 1n
-VLOAD0V9 VOUT0V9 SINK0V9 0
-BLOAD0V9 SINK0V9 0 I=v(ILOAD)*min(1, max(v(SINK0V9), 0)/0.2)
-CPG0V9 PG0V9 0 50f
-RPG0V9 PG0V9 0 1meg
-
 * Clamp, FB 15 mV above VREF so that the amplifier lifts the gate and the lift stays off
 * The lift starts some 20 mV above VREF and gives more than the clamp sinks, so a higher FB
 * would read the lift's hold on the gate and not the clamp's floor.
@@ -51,7 +39,7 @@ VSINKCLAMP SINKCLAMP 0 1.2
 RPGCLAMP IBPGCLAMP 0 100k
 
 .control
-save v(vout) v(pg) i(voutclamp) v(vout0v9)
+save v(vout) v(pg) i(voutclamp)
 tran 5n 30u
 
 * Lowest and highest VOUT over the last 6 us at 2 mA
@@ -60,12 +48,6 @@ meas tran vout_max max v(vout) from=24u to=30u
 echo "vout = $&vout_min"
 echo "vout = $&vout_max"
 meas tran pg_end find v(pg) at=30u
-
-* Lowest and highest VOUT0V9 in the same window
-meas tran vout_min_0v9 min v(vout0v9) from=24u to=30u
-meas tran vout_max_0v9 max v(vout0v9) from=24u to=30u
-echo "vout_0v9 = $&vout_min_0v9"
-echo "vout_0v9 = $&vout_max_0v9"
 
 * Pass current at the clamp
 meas tran iclamp avg i(voutclamp) from=24u to=30u

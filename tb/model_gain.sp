@@ -23,6 +23,10 @@ ISERVO SERVO 0 0.1m
 CSERVO SERVO 0 1
 RSERVO SERVO 0 1T
 BINN INN 0 V=0.9+v(SERVO)+v(TEST)
+* Start the servo at rest
+* At the slow corner the operating point otherwise found a false solution with the gate at VSS,
+* 21 mA in the pass device and the servo 30 V below VREF.
+.nodeset v(SERVO)=0
 VTEST TEST 0 dc 0 ac 1
 RPG IBPG 0 100k
 

@@ -81,8 +81,9 @@ def test_ratio_is_shown_rounded_down():
     assert leakage.engineering(2.44e-12, "A") == "2.4 pA"
 
 
-def test_off_nets_are_listed_but_not_failed():
+def test_off_nets_are_listed_but_not_failed(monkeypatch):
     """A net named off in one range fails in the other, and one named off in both never fails."""
+    monkeypatch.setitem(leakage.OFF, ("lias_power_good", "FOLLOWSUPPLY", "1.2 V"), "cut in the 1.2 V range")
     low = {"net": "x.followsupply", "cell": "lias_power_good", "name": "FOLLOWSUPPLY", "current": 3e-12,
            "leakage": 2.8e-13, "ratio": 10.7, "margin": 0.107}
     boost = dict(low, net="x.boostlarge", cell="lias_amplifier", name="BOOSTLARGE")
