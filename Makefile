@@ -15,11 +15,12 @@ RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
 BLOCKS := reference amplifier divider
 # Benches of the schematic run
-# The model benches are left out, since the slow corner alone takes four minutes, so their rows
-# read "not run" in the schematic column of the results.
-BENCHES := regulation regulation_0v9 quiescent wakeup wakeup_heavy peak loadstep loadstep_0v9 release loop dose dose_0v9 refstart shutdown psrr amplifier power_good sink wakeup_0v9 sink_0v9 range_change model_fit
-NOT_ON_SCHEMATIC := --absent "Model against transistors, load-step undershoot" \
-	--absent "Model against transistors in the 0.9 V range, load-step undershoot"
+# The schematic run takes the shorter benches of the whole regulator. The model benches, the
+# transient benches that run two regulators or many samples, and the two dose-step benches of
+# the 1.2 V range are left out to keep CI within its time, and their rows read "not run" in the
+# schematic column of the results.
+BENCHES := regulation regulation_0v9 quiescent wakeup_heavy release loop dose_0v9 shutdown psrr amplifier power_good sink sink_0v9 model_fit
+LEFT_OUT := model model_0v9 wakeup peak loadstep loadstep_0v9 dose refstart wakeup_0v9 range_change
 
 .PHONY: all tables budget typical layout crossings model check test signoff schematic results records leakage pending clean
 
@@ -82,7 +83,7 @@ schematic: $(INSTALLED) $(MODEL)
 	run lias_divider 5 signoff/lias_divider.toml divider_block
 
 results: $(INSTALLED)
-	$(PYTHON) -m lias.results --unsampled $(NOT_ON_SCHEMATIC)
+	$(PYTHON) -m lias.results --unsampled $(foreach bench,$(LEFT_OUT),--left-out $(bench))
 
 records: $(INSTALLED)
 	$(PYTHON) -m lias.records

@@ -72,6 +72,11 @@ def match(found, extracted):
     return found
 
 
+def left_out(found, benches):
+    """Return the rows, as the table names them, whose figures come from the benches named."""
+    return {row["about"] for row in found if row["figure"].split(".")[0] in benches}
+
+
 def split(lines, found):
     """Return the merged table's lines as one table for each part that has rows, in the order of PARTS."""
     header, body = lines[:2], lines[2:]
@@ -95,6 +100,8 @@ def main(argv=None):
     parser.add_argument("--signoff", type=Path, default=datasheet.SIGNOFF, help="where the configurations are")
     parser.add_argument("--absent", action="append", default=[], metavar="ROW",
                         help="a row, as the table names it, whose bench the schematic run leaves out")
+    parser.add_argument("--left-out", action="append", default=[], metavar="BENCH",
+                        help="a bench that the schematic run leaves out, whose rows read \"not run\" there")
     parser.add_argument("--unsampled", action="store_true",
                         help="the schematic run took no mismatch samples, so its tables lack the mismatch rows")
     arguments = parser.parse_args(argv)
@@ -105,8 +112,10 @@ def main(argv=None):
         schematic, extracted = tables(name, arguments.folder)
         try:
             signed = read_table(extracted)
-            lines = merge(read_table(schematic), signed, set(arguments.absent), arguments.unsampled)
-            parts = split(lines, match(datasheet.rows(name, arguments.signoff), signed))
+            found = match(datasheet.rows(name, arguments.signoff), signed)
+            absent = set(arguments.absent) | left_out(found, arguments.left_out)
+            lines = merge(read_table(schematic), signed, absent, arguments.unsampled)
+            parts = split(lines, found)
         except (OSError, ValueError) as error:
             print(f"results: {error}", file=sys.stderr)
             status = 1

@@ -130,3 +130,20 @@ def test_table_of_another_configuration_fails(tmp_path, capsys):
     shuffled[3], shuffled[4] = shuffled[4], shuffled[3]
     with pytest.raises(ValueError, match="row 4 of the signing run"):
         results.match(results.datasheet.rows("ranges", CONFIGS), shuffled)
+
+
+def test_left_out_bench_reads_not_run(tmp_path, capsys):
+    """Every row of a bench left out of the schematic run reads "not run", and the run fails without it."""
+    write_runs(tmp_path, "ranges", "table_ranges_schematic.md", "table_ranges_extracted.md")
+    table = tmp_path / "ranges.schematic" / "spec" / "table.md"
+    table.write_text("\n".join(line for line in table.read_text().split("\n")
+                               if not line.startswith("| Enable to within 2% of final |")) + "\n")
+    arguments = ["ranges", "--folder", str(tmp_path), "--signoff", str(CONFIGS)]
+    assert results.main(arguments) == 1
+    capsys.readouterr()
+    assert results.main(arguments + ["--left-out", "wakeup"]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert out.count("| Enable to within 2% of final | at most 5 us | not run |  |") == 1
+    assert "| Enable to within 2% of final | at most 1 us | not run |  |" in out
+    assert "| Enable to within 2% of final in the 0.9 V range | at most 5 us | 3.102 |" in out
