@@ -120,9 +120,8 @@ has its wells and substrate taps inside it and labels every port on metal in its
 | lias_amplifier | input pair dummy ABBA dummy with the small comparator's pair beside it, load mirror as a cross-quad over two rows, large comparator's pair dummy A B, tap, B A dummy, sense mirror symmetric about its middle, fixed and adaptive folding sources with their diodes common-centroid about a tap, clamp and boost sinks split about their diodes, sense stack and clamp replica side by side as fingers of the pass device's size, level-shift string in one row between dummies, four MIM units as one 2 x 2 array, the sink's comparator pair dummy A B B A dummy between its alternating tails, the lift and sink chain in two rows of its own with local trunks, the sink split about its diode on 2.5 um straps, the fixed tail as four units, two in the bias row and two at the end of the sense row beside their range switch | 22765 |
 | lias_divider | twenty units in string order in one row between dummies inside a tap ring, FB and PGS taps wired alike, the four tap switches and the two range inverters in one row under the ring, joined to the taps by a channel of met1 tracks | 3225 |
 
-The reference's area is signoff's lias_reference.area_um2 from the CI run on commit 252527d. The
-amplifier's and the divider's are the bounding boxes that their layout scripts print for the
-present layouts, 194.66 x 116.95 um and 45.88 x 70.30 um.
+The areas are signoff's CELL.area_um2 from the CI run of commit 9435d58. The amplifier is
+194.66 x 116.95 um and the divider 45.88 x 70.30 um.
 `$PYTHON_EXE layout/picture.py CELL` draws doc/layout_CELL.png from the GDS, with the Python that the
 environment names in PYTHON_EXE, which has the klayout module.
 
@@ -135,97 +134,107 @@ environment names in PYTHON_EXE, which has the klayout module.
 ## Results
 
 Every figure below was printed by `make check` in the clean-clone run of `.ci/run` on commit
-252527d, with an empty HOME, which took 28 minutes on 8 cores. The Extracted column is the
-signing run, `signoff run`, with the reference, amplifier and divider simulated from their
+9435d58, with an empty HOME, which took 33 minutes on 8 cores. The Extracted column is
+the signing run, `signoff run`, with the reference, amplifier and divider simulated from their
 extracted layouts and the pass device and comparator from their schematics. The Schematic column
-is `signoff sim --schematic` on every bench in the same run, with 5 mismatch samples where the
-signing run has 30. Each figure is the worst over the row's corners and samples, and Where names
-the corner (tt, slow is ss at 1.7 V and -40 C, fast is ff at 1.95 V and 85 C, dose is ss at
-1.7 V and 27 C with the pfets degraded). signoff writes "on the schematic" in the status of the
-whole regulator's rows because two of its cells have no layout.
+is `signoff sim --schematic` in the same run. It takes the shorter benches of the whole regulator
+without mismatch samples and the drawn blocks' own benches with 5 samples, so the rows of the
+model benches, of the transient benches that run two regulators or many samples, of the 1.2 V
+range's dose-step benches and of the whole regulator's mismatch samples read "not run" there.
+Each figure is the worst over the row's corners and samples, and Where names the corner (tt, slow
+is ss at 1.7 V and -40 C, fast is ff at 1.95 V and 85 C, dose is ss at 1.7 V and 27 C with the
+pfets degraded). signoff writes "on the schematic" in the status of the whole regulator's rows
+because two of its cells have no layout.
 
 Whole regulator in the 1.2 V range, signoff/lias.toml:
 
 | Row | Limit | Schematic | Where | Extracted | Where | Status in the signing run |
 |---|---|---|---|---|---|---|
-| Output at 0.1 and 2 mA, typical corner alone | at least 1.15, at most 1.25 V | 1.2019 | tt | 1.2022 | tt | met on the schematic |
-| Output at 0.1 and 2 mA, supply 1.7 and 1.95 V | at least 1.15, at most 1.25 V | 1.2034 | fast vdd=1.95 | 1.2042 | fast vdd=1.95 | met on the schematic |
-| Output under mismatch, untrimmed, 0.1 and 2 mA, supply 1.7 and 1.95 V | at least 1.15, at most 1.25 V | 1.2105 | fast vdd=1.95 sample 2 | 1.2133 | fast vdd=1.95 sample 3 | met on the schematic |
-| Start-up from enable, then output at 2 mA, dose corner | at least 1.15, at most 1.25 V | 1.1991 | dose | 1.1991 | dose | met on the schematic |
-| Enable to within 2% of final, 1 mA, 1 nF | at most 5 us | 4.0691 | slow | 4.2235 | slow | met on the schematic |
-| Enable to within 2% of final, 1 mA, 1 nF | at most 1 us | 4.0691 | slow | 4.2235 | slow | missed on the schematic (stretch) |
-| Undershoot for a 0.1 to 2 mA step with 2 us edges, 1 nF | at most 200 mV | 104.3 | fast | 118.63 | fast | met on the schematic |
-| Loop phase margin at 0.1 and 2 mA, 1 nF | at least 45 deg | 56.318 | fast | 56.938 | fast | met on the schematic |
-| Current reference start-up, from enable and from a supply ramp | at most 5 us | 0.38878 | slow | 0.47334 | slow | met on the schematic |
-| Input current less load current, enabled, 0.1 and 2 mA | at most 50 uA | 27.642 | tt | 27.637 | tt | met on the schematic |
-| Input current in shutdown, 85 C, 1.95 V | at most 1 uA | 0.035066 | fast temp=85 vdd=1.95 | 0.035043 | fast temp=85 vdd=1.95 | met on the schematic |
-| Supply rejection at 10 kHz, 1 mA | at least 40 dB | 22.429 | slow | 22.063 | slow | missed on the schematic (stretch) |
-| Model against transistors, load-step undershoot | at most 20 mV | 3.3857 | tt | 3.4832 | fast | met on the schematic |
-| Lowest PG through the 0.1 to 2 mA load step and its release | at least 0.975 V | 1.6851 | slow | 1.6851 | slow | met on the schematic |
-| Highest VOUT on a 2 us supply ramp with EN tied high, 0.1 mA | at most 1.3 V | 1.4081 | fast | 1.4444 | fast | missed on the schematic |
-| Highest VOUT after enable at 0.1 mA | at most 1.3 V | 1.2869 | fast | 1.3005 | fast | missed on the schematic |
-| Input pair tail-node voltage, slow corner | at least 0.15 V | 0.34902 | slow | 0.34902 | slow | met on the schematic |
-| Boost current available once settled, 0.1 and 2 mA, under mismatch | at most 1 uA | 0.0046331 | fast vdd=1.7 sample 4 | 0.023434 | slow vdd=1.7 sample 3 | met on the schematic |
-| Highest PG after enable until VOUT reaches 1.1 V | at most 0.2 V | 0.00214 | tt | 0.0016749 | fast | met on the schematic |
-| VOUT at which PG rises, forced VOUT rising at 2 mV/us | at least 1.1, at most 1.15 V | 1.1274 | slow | 1.1275 | slow | met on the schematic |
+| Output at 0.1 and 2 mA, typical corner alone | at least 1.15, at most 1.25 V | 1.2024 | tt | 1.203 | tt | met on the schematic |
+| Output at 0.1 and 2 mA, supply 1.7 and 1.95 V | at least 1.15, at most 1.25 V | 1.2039 | fast vdd=1.95 | 1.205 | fast vdd=1.95 | met on the schematic |
+| Output under mismatch, untrimmed, 0.1 and 2 mA, supply 1.7 and 1.95 V | at least 1.15, at most 1.25 V | not run |  | 1.2136 | fast vdd=1.95 sample 7 | met on the schematic |
+| Start-up from enable, then output at 2 mA, dose corner | at least 1.15, at most 1.25 V | not run |  | 1.1993 | dose | met on the schematic |
+| Enable to within 2% of final, 1 mA, 1 nF | at most 5 us | not run |  | 3.085 | slow | met on the schematic |
+| Enable to within 2% of final, 1 mA, 1 nF | at most 1 us | not run |  | 3.085 | slow | missed on the schematic (stretch) |
+| Undershoot for a 0.1 to 2 mA step with 2 us edges, 1 nF | at most 200 mV | not run |  | 119.6 | fast | met on the schematic |
+| Loop phase margin at 0.1 and 2 mA, 1 nF | at least 45 deg | 55.17 | fast | 55.666 | fast | met on the schematic |
+| Current reference start-up, from enable and from a supply ramp | at most 5 us | not run |  | 0.47333 | slow | met on the schematic |
+| Input current less load current, enabled, 0.1 and 2 mA | at most 50 uA | 34.011 | tt | 34.013 | tt | met on the schematic |
+| Input current in shutdown, 85 C, 1.95 V | at most 1 uA | 0.042787 | fast temp=85 vdd=1.95 | 0.042631 | fast temp=85 vdd=1.95 | met on the schematic |
+| Supply rejection at 10 kHz, 1 mA | at least 40 dB | 22.704 | slow | 22.318 | slow | missed on the schematic (stretch) |
+| Model against transistors, load-step undershoot | at most 20 mV | not run |  | 15.042 | fast | met on the schematic |
+| Lowest PG through the 0.1 to 2 mA load step and its release | at least 0.975 V | not run |  | 1.6851 | slow | met on the schematic |
+| Highest VOUT on a 2 us supply ramp with EN tied high, 0.1 mA | at most 1.3 V | not run |  | 1.3992 | fast | missed on the schematic |
+| Highest VOUT after enable at 0.1 mA | at most 1.3 V | not run |  | 1.2833 | fast | met on the schematic |
+| Input pair tail-node voltage, slow corner | at least 0.15 V | 0.34721 | slow | 0.34721 | slow | met on the schematic |
+| Boost current available once settled, 0.1 and 2 mA, under mismatch | at most 1 uA | not run |  | 0.055149 | slow vdd=1.95 sample 26 | met on the schematic |
+| Highest PG after enable until VOUT reaches 1.1 V | at most 0.2 V | not run |  | 0.0021808 | fast | met on the schematic |
+| VOUT at which PG rises, forced VOUT rising at 2 mV/us | at least 1.1, at most 1.15 V | 1.1274 | slow | 1.1274 | slow | met on the schematic |
 | VOUT at which PG falls, forced VOUT falling at 2 mV/us | at least 1.05, at most 1.1 V | 1.0837 | slow | 1.0837 | slow | met on the schematic |
-| Gate clamp current available once settled, 0.1 and 2 mA, under mismatch | at most 0.05 uA | 0.0013325 | fast vdd=1.7 sample 1 | 0.0021428 | fast vdd=1.95 sample 22 | met on the schematic |
-| Enable to within 2% of final, 0.1 mA, 1 nF | at most 5 us | 3.5239 | fast | 3.7678 | fast | met on the schematic |
-| Enable to within 2% of final, 2 mA, 1 nF | at most 5 us | 4.0588 | slow | 4.2298 | slow | met on the schematic |
-| Enable to within 2% of final, 0.1 mA, 1 nF, under mismatch | at most 5 us | 5.027 | slow sample 5 | 5.1667 | slow sample 18 | missed on the schematic |
-| Lowest VOUT at 0.1 mA once it has entered 1.15 to 1.25 V after enable and stopped rising | at least 1.15 V | 1.193 | fast | 1.1934 | fast | met on the schematic |
-| Highest VOUT after enable at 0.1 mA, fast process at -40 and 85 C, 1.95 V, under mismatch | at most 1.3 V | 1.3069 | fast temp=85 sample 3 | 1.5073 | fast temp=85 sample 3 | missed on the schematic |
-| Loop phase margin at 0.5 and 1 mA, 1 nF | at least 45 deg | 77.226 | fast | 77.394 | fast | met on the schematic |
-| Loop phase margin at 0.1 and 2 mA, 1 nF, slow process at 85 C and 1.7 V | at least 45 deg | 66.149 | slow temp=85 | 66.568 | slow temp=85 | met on the schematic |
-| Pass current with the gate held by the clamp, VOUT at 1.2 V | at most 10 uA | 4.2236 | fast | 4.2236 | fast | met on the schematic |
-| Pass current with the gate held by the clamp, VOUT at 1.2 V, fast corner under mismatch | at most 10 uA | 4.5434 | fast sample 1 | 4.8192 | fast sample 14 | met on the schematic |
-| Pass current with the gate held by the clamp, VOUT at 1.2 V, dose corner | at most 10 uA | 1.4093 | dose | 1.4039 | dose | met on the schematic |
-| Output at 0.1 mA, 50 us after a 2 to 0.1 mA step with a 2 us edge | at least 1.15, at most 1.25 V | 1.2028 | fast | 1.203 | fast | met on the schematic |
-| Enable to within 2% of final, 1 mA, 1 nF, under mismatch | at most 5 us | 4.8306 | slow sample 2 | 6.0321 | slow sample 14 | missed on the schematic |
-| VOUT at which PG rises, forced VOUT rising at 2 mV/us, under mismatch | at least 1.1, at most 1.15 V | 1.1308 | tt sample 4 | 1.1321 | tt sample 5 | met on the schematic |
-| VOUT at which PG falls, forced VOUT falling at 2 mV/us, under mismatch | at least 1.05, at most 1.1 V | 1.083 | tt sample 4 | 1.0852 | tt sample 5 | met on the schematic |
-| Amplifier unity-gain frequency into its Miller capacitor and the pass gate, from the model fit | at most 300 kHz | 213.22 | fast | 203.06 | fast | met on the schematic |
-| Undershoot for a 0.1 to 2 mA step with 2 us edges, 1 nF, slow process at 85 C and 1.7 V | at most 200 mV | 122.39 | slow temp=85 | 132.85 | slow temp=85 | met on the schematic |
-| Enable to within 2% of final, 1 mA, 1 nF, slow process at 85 C and 1.7 V | at most 5 us | 2.9779 | slow temp=85 | 3.029 | slow temp=85 | met on the schematic |
-| Enable to within 2% of final, 0.1 mA, 1 nF, slow process at 85 C and 1.7 V | at most 5 us | 3.6172 | slow temp=85 | 4.2366 | slow temp=85 | met on the schematic |
-| Undershoot for a 0.1 to 2 mA step with 2 us edges, 1 nF, fast process at 85 C and 1.7 V | at most 200 mV | 106.12 | fast vdd=1.7 | 118.06 | fast vdd=1.7 | met on the schematic |
-| Boost current available once settled, 0.1 and 2 mA, slow process at 85 C and 1.7 V | at most 1 uA | 0.0022703 | slow temp=85 | 0.0047168 | slow temp=85 | met on the schematic |
-
-The rows of the 0.9 V range and of the range change came after that run. `make check` prints
-them in tables of their own, which list their rows and limits below without figures.
+| Gate clamp current available once settled, 0.1 and 2 mA, under mismatch | at most 0.05 uA | not run |  | 0.0042375 | fast vdd=1.7 sample 11 | met on the schematic |
+| Output sink current available once settled, 0.1 and 2 mA, under mismatch | at most 1 uA | not run |  | 0.0022384 | fast vdd=1.95 sample 9 | met on the schematic |
+| Gate lift current available once settled, 0.1 and 2 mA, under mismatch | at most 0.05 uA | not run |  | 0.00012839 | fast vdd=1.95 sample 1 | met on the schematic |
+| VOUT at which the output sink takes 100 uA, forced VOUT rising at 10 mV/us | at least 1.24, at most 1.27 V | 1.2445 | fast | 1.2447 | fast | met on the schematic |
+| Output sink current with VOUT forced at 1.28 V | at least 0.5 mA | 0.88298 | slow | 0.88299 | slow | met on the schematic |
+| Output sink current with VOUT forced at 1.28 V, under mismatch | at least 0.5 mA | not run |  | 0.58063 | tt sample 14 | met on the schematic |
+| Enable to within 2% of final, 0.1 mA, 1 nF | at most 5 us | not run |  | 4.2593 | slow | met on the schematic |
+| Enable to within 2% of final, 2 mA, 1 nF | at most 5 us | 3.1706 | slow | 3.263 | slow | met on the schematic |
+| Enable to within 2% of final, 0.1 mA, 1 nF, under mismatch | at most 5 us | not run |  | 4.6717 | slow sample 16 | met on the schematic |
+| Lowest VOUT at 0.1 mA once it has entered 1.15 to 1.25 V after enable and stopped rising | at least 1.15 V | not run |  | 1.2011 | slow | met on the schematic |
+| Highest VOUT after enable at 0.1 mA, fast process at -40 and 85 C, 1.95 V, under mismatch | at most 1.3 V | not run |  | 1.301 | fast temp=85 sample 25 | missed on the schematic |
+| Loop phase margin at 0.5 and 1 mA, 1 nF | at least 45 deg | 76.599 | fast | 76.698 | fast | met on the schematic |
+| Loop phase margin at 0.1 and 2 mA, 1 nF, slow process at 85 C and 1.7 V | at least 45 deg | 66.591 | slow temp=85 | 66.909 | slow temp=85 | met on the schematic |
+| Pass current with the gate held by the clamp, VOUT at 1.2 V | at most 10 uA | 4.848 | fast | 4.848 | fast | met on the schematic |
+| Pass current with the gate held by the clamp, VOUT at 1.2 V, fast corner under mismatch | at most 10 uA | not run |  | 6.1249 | fast sample 21 | met on the schematic |
+| Pass current with the gate held by the clamp, VOUT at 1.2 V, dose corner | at most 10 uA | not run |  | 1.6089 | dose | met on the schematic |
+| Output at 0.1 mA, 50 us after a 2 to 0.1 mA step with a 2 us edge | at least 1.15, at most 1.25 V | 1.2027 | fast | 1.203 | fast | met on the schematic |
+| Enable to within 2% of final, 1 mA, 1 nF, under mismatch | at most 5 us | not run |  | 4.2861 | slow sample 13 | met on the schematic |
+| VOUT at which PG rises, forced VOUT rising at 2 mV/us, under mismatch | at least 1.1, at most 1.15 V | not run |  | 1.1331 | tt sample 14 | met on the schematic |
+| VOUT at which PG falls, forced VOUT falling at 2 mV/us, under mismatch | at least 1.05, at most 1.1 V | not run |  | 1.087 | tt sample 14 | met on the schematic |
+| Amplifier unity-gain frequency into its Miller capacitor and the pass gate, from the model bench's gain deck | at most 300 kHz | 225.21 | fast | 209.23 | fast | met on the schematic |
+| Highest VOUT after enable at 1 mA, fast corner under mismatch | at most 1.3 V | not run |  | 1.2785 | fast sample 25 | met on the schematic |
+| Undershoot for a 0.1 to 2 mA step with 2 us edges, 1 nF, slow process at 85 C and 1.7 V | at most 200 mV | not run |  | 135.65 | slow temp=85 | met on the schematic |
+| Enable to within 2% of final, 1 mA, 1 nF, slow process at 85 C and 1.7 V | at most 5 us | not run |  | 2.2144 | slow temp=85 | met on the schematic |
+| Enable to within 2% of final, 0.1 mA, 1 nF, slow process at 85 C and 1.7 V | at most 5 us | not run |  | 2.985 | slow temp=85 | met on the schematic |
+| Undershoot for a 0.1 to 2 mA step with 2 us edges, 1 nF, fast process at 85 C and 1.7 V | at most 200 mV | not run |  | 119.2 | fast vdd=1.7 | met on the schematic |
+| Boost current available once settled, 0.1 and 2 mA, slow process at 85 C and 1.7 V | at most 1 uA | 0.0013541 | slow temp=85 | 0.0045747 | slow temp=85 | met on the schematic |
 
 Whole regulator in the 0.9 V range, signoff/lias.toml:
 
 | Row | Limit | Schematic | Where | Extracted | Where | Status in the signing run |
 |---|---|---|---|---|---|---|
-| Output in the 0.9 V range at 0.1 and 2 mA, typical corner alone | at least 0.8625, at most 0.9375 V |  |  |  |  |  |
-| Output in the 0.9 V range at 0.1 and 2 mA, supply 1.7 and 1.95 V | at least 0.8625, at most 0.9375 V |  |  |  |  |  |
-| Output in the 0.9 V range under mismatch, untrimmed, 0.1 and 2 mA, supply 1.7 and 1.95 V | at least 0.8625, at most 0.9375 V |  |  |  |  |  |
-| Output sink current available once settled in the 0.9 V range, 0.1 and 2 mA, under mismatch | at most 1 uA |  |  |  |  |  |
-| Input current less load current in the 0.9 V range, enabled, 0.1 and 2 mA | at most 50 uA |  |  |  |  |  |
-| Model against transistors in the 0.9 V range, load-step undershoot | at most 20 mV |  |  |  |  |  |
-| Loop phase margin in the 0.9 V range at 0.1 and 2 mA, 1 nF | at least 45 deg |  |  |  |  |  |
-| Loop phase margin in the 0.9 V range at 0.5 and 1 mA, 1 nF | at least 45 deg |  |  |  |  |  |
-| Loop phase margin in the 0.9 V range at 0.1 and 2 mA, 1 nF, slow process at 85 C and 1.7 V | at least 45 deg |  |  |  |  |  |
-| Enable to within 2% of final in the 0.9 V range, 1 mA, 1 nF | at most 5 us |  |  |  |  |  |
-| Enable to within 2% of final in the 0.9 V range, 0.1 mA, 1 nF | at most 5 us |  |  |  |  |  |
-| Highest VOUT after enable in the 0.9 V range at 0.1 mA | at most 0.975 V |  |  |  |  |  |
-| Undershoot in the 0.9 V range for a 0.1 to 2 mA step with 2 us edges, 1 nF | at most 150 mV |  |  |  |  |  |
-| Start-up from enable in the 0.9 V range, then output at 2 mA, dose corner | at least 0.8625, at most 0.9375 V |  |  |  |  |  |
-| Input current in shutdown in the 0.9 V range, 85 C, 1.95 V | at most 1 uA |  |  |  |  |  |
-| VOUT at which the output sink takes 100 uA in the 0.9 V range, forced VOUT rising at 10 mV/us | at least 0.93, at most 0.955 V |  |  |  |  |  |
-| VOUT at which PG rises in the 0.9 V range, forced VOUT rising at 2 mV/us | at least 0.825, at most 0.8625 V |  |  |  |  |  |
-| VOUT at which PG falls in the 0.9 V range, forced VOUT falling at 2 mV/us | at least 0.7875, at most 0.825 V |  |  |  |  |  |
-| VOUT at which PG rises in the 0.9 V range, forced VOUT rising at 2 mV/us, under mismatch | at least 0.825, at most 0.8625 V |  |  |  |  |  |
-| VOUT at which PG falls in the 0.9 V range, forced VOUT falling at 2 mV/us, under mismatch | at least 0.7875, at most 0.825 V |  |  |  |  |  |
+| Model against transistors in the 0.9 V range, load-step undershoot | at most 20 mV | not run |  | 9.8148 | tt | met on the schematic |
+| Output in the 0.9 V range at 0.1 and 2 mA, typical corner alone | at least 0.8625, at most 0.9375 V | 0.90239 | tt | 0.90303 | tt | met on the schematic |
+| Output in the 0.9 V range at 0.1 and 2 mA, supply 1.7 and 1.95 V | at least 0.8625, at most 0.9375 V | 0.90394 | fast vdd=1.95 | 0.90509 | fast vdd=1.95 | met on the schematic |
+| Output in the 0.9 V range under mismatch, untrimmed, 0.1 and 2 mA, supply 1.7 and 1.95 V | at least 0.8625, at most 0.9375 V | not run |  | 0.91333 | fast vdd=1.95 sample 7 | met on the schematic |
+| Output sink current available once settled in the 0.9 V range, 0.1 and 2 mA, under mismatch | at most 1 uA | not run |  | 0.0016531 | fast vdd=1.95 sample 9 | met on the schematic |
+| Boost current available once settled in the 0.9 V range, 0.1 and 2 mA, under mismatch | at most 1 uA | not run |  | 0.046742 | slow vdd=1.95 sample 26 | met on the schematic |
+| Gate clamp current available once settled in the 0.9 V range, 0.1 and 2 mA, under mismatch | at most 0.05 uA | not run |  | 0.0043484 | fast vdd=1.7 sample 11 | met on the schematic |
+| Gate lift current available once settled in the 0.9 V range, 0.1 and 2 mA, under mismatch | at most 0.05 uA | not run |  | 0.00014857 | fast vdd=1.95 sample 1 | met on the schematic |
+| Input current less load current in the 0.9 V range, enabled, 0.1 and 2 mA | at most 50 uA | 34.287 | tt | 34.293 | tt | met on the schematic |
+| Loop phase margin in the 0.9 V range at 0.1 and 2 mA, 1 nF | at least 45 deg | 54.146 | fast | 54.685 | fast | met on the schematic |
+| Loop phase margin in the 0.9 V range at 0.5 and 1 mA, 1 nF | at least 45 deg | 76.374 | fast | 76.505 | fast | met on the schematic |
+| Loop phase margin in the 0.9 V range at 0.1 and 2 mA, 1 nF, slow process at 85 C and 1.7 V | at least 45 deg | 65.94 | slow temp=85 | 66.299 | slow temp=85 | met on the schematic |
+| Enable to within 2% of final in the 0.9 V range, 1 mA, 1 nF | at most 5 us | not run |  | 2.7314 | slow | met on the schematic |
+| Enable to within 2% of final in the 0.9 V range, 0.1 mA, 1 nF | at most 5 us | not run |  | 3.419 | slow | met on the schematic |
+| Highest VOUT after enable in the 0.9 V range at 0.1 mA | at most 0.975 V | not run |  | 0.96195 | fast | met on the schematic |
+| Undershoot in the 0.9 V range for a 0.1 to 2 mA step with 2 us edges, 1 nF | at most 150 mV | not run |  | 106.82 | fast | met on the schematic |
+| Lowest PG in the 0.9 V range through the 0.1 to 2 mA load step and its release | at least 0.975 V | not run |  | 1.6851 | slow | met on the schematic |
+| Start-up from enable in the 0.9 V range, then output at 2 mA, dose corner | at least 0.8625, at most 0.9375 V | 0.89932 | dose | 0.89941 | dose | met on the schematic |
+| Input current in shutdown in the 0.9 V range, 85 C, 1.95 V | at most 1 uA | 0.046367 | fast temp=85 vdd=1.95 | 0.04621 | fast temp=85 vdd=1.95 | met on the schematic |
+| VOUT at which the output sink takes 100 uA in the 0.9 V range, forced VOUT rising at 10 mV/us | at least 0.93, at most 0.955 V | 0.9339 | fast | 0.9337 | fast | met on the schematic |
+| VOUT at which PG rises in the 0.9 V range, forced VOUT rising at 2 mV/us | at least 0.825, at most 0.8625 V | 0.84578 | slow | 0.84582 | slow | met on the schematic |
+| VOUT at which PG falls in the 0.9 V range, forced VOUT falling at 2 mV/us | at least 0.7875, at most 0.825 V | 0.79927 | fast | 0.79923 | fast | met on the schematic |
+| VOUT at which PG rises in the 0.9 V range, forced VOUT rising at 2 mV/us, under mismatch | at least 0.825, at most 0.8625 V | not run |  | 0.85307 | tt sample 14 | met on the schematic |
+| VOUT at which PG falls in the 0.9 V range, forced VOUT falling at 2 mV/us, under mismatch | at least 0.7875, at most 0.825 V | not run |  | 0.79323 | tt sample 25 | met on the schematic |
 
 Whole regulator through a range change, signoff/lias.toml:
 
 | Row | Limit | Schematic | Where | Extracted | Where | Status in the signing run |
 |---|---|---|---|---|---|---|
-| VSEL changed from 0.9 to 1.2 V while enabled, 0.1 mA, until VOUT enters 1.15 to 1.25 V for good | at most 10 us |  |  |  |  |  |
-| VSEL changed from 1.2 to 0.9 V while enabled, 0.1 mA, until VOUT enters 0.8625 to 0.9375 V for good | at most 10 us |  |  |  |  |  |
-| Highest VOUT after VSEL changes either way while enabled, 0.1 mA | at most 1.3 V |  |  |  |  |  |
+| VSEL changed from 0.9 to 1.2 V while enabled, 0.1 mA, until VOUT enters 1.15 to 1.25 V for good | at most 10 us | not run |  | 0.76548 | slow | met on the schematic |
+| VSEL changed from 1.2 to 0.9 V while enabled, 0.1 mA, until VOUT enters 0.8625 to 0.9375 V for good | at most 10 us | not run |  | 1.7809 | tt | met on the schematic |
+| Highest VOUT after VSEL changes either way while enabled, 0.1 mA | at most 1.3 V | not run |  | 1.2617 | fast | met on the schematic |
 
 Reference alone, signoff/lias_reference.toml:
 
@@ -237,34 +246,34 @@ Amplifier alone, signoff/lias_amplifier.toml:
 
 | Row | Limit | Schematic | Where | Extracted | Where | Status in the signing run |
 |---|---|---|---|---|---|---|
-| Open-loop gain from INN to GATE at 1 Hz, gate held near 0.85 V, pass gate as load | at least 40 dB | 48.798 | fast | 48.799 | fast | met |
+| Open-loop gain from INN to GATE at 1 Hz, gate held near 0.85 V, pass gate as load | at least 40 dB | 49.209 | fast | 49.209 | fast | met |
 
 Divider alone in the 1.2 V range, signoff/lias_divider.toml:
 
 | Row | Limit | Schematic | Where | Extracted | Where | Status in the signing run |
 |---|---|---|---|---|---|---|
-| Output error that the FB tap's ratio error makes, VOUT at 1.2 V | at least -3, at most 3 mV | -0.23984 | fast sample 5 | 1.3049 | slow sample 10 | met |
+| Output error that the FB tap's ratio error makes, VOUT at 1.2 V | at least -3, at most 3 mV | -0.24039 | fast sample 5 | -0.9484 | slow sample 22 | met |
 
-Divider alone in the 0.9 V range, signoff/lias_divider.toml, a row that came after that run:
+Divider alone in the 0.9 V range, signoff/lias_divider.toml:
 
 | Row | Limit | Schematic | Where | Extracted | Where | Status in the signing run |
 |---|---|---|---|---|---|---|
-| Offset from VOUT to FB through the closed switch, VOUT at 0.9 V, range select high | at least -1, at most 1 mV |  |  |  |  |  |
+| Offset from VOUT to FB through the closed switch, VOUT at 0.9 V, range select high | at least -1, at most 1 mV | -0.0005149 | fast sample 1 | -0.00065398 | fast sample 5 | met |
+Every locked row is met, apart from the two stretch rows, which gate nothing. Two rows of
+the project's own stand in `signoff/pending`, which `make check` prints with their reasons and
+best figures. The supply-ramp peak is 1.399 V at the fast corner, and the light-load wake-up
+peak at the fast process reaches 1.301 V at 85 C in one of 60 samples (1.239 to 1.301 V). The
+design failure notes in doc/failures.rst give their causes and the attempts made.
 
-The tables above are from the design before the output sink, and `make check` prints them anew
-for the present one. With the sink, runs of `signoff sim` on the design before the 0.9 V range,
-with the reference, amplifier and divider extracted, gave the following. Every locked row stays
-met, and two rows of the project's own stand in `signoff/pending`, which `make check` prints,
-with their reasons and best figures. The supply-ramp peak is 1.401 V at the fast corner, and the light-load
-wake-up peak at the fast process reaches 1.306 V at 85 C in one of 60 samples (1.232 to 1.306 V).
-The nominal light-load peak at the fast corner is 1.281 V, the 1 mA peak under mismatch at the
-fast corner at most 1.285 V, and the wake-up at the slow corner at most 3.94 us at 1 mA and
-4.94 us at 0.1 mA over 30 samples. The sink's 100 uA point is 1.245 V at tt, and it takes at
-least 0.742 mA at 1.28 V over 30 samples. The model agrees with the transistors on the load step
-within 7.8, 11.2 and 14.8 mV at slow, tt and fast. The design failure notes in doc/failures.rst
-give the causes and the attempts made. Since the sink, the schematic column runs the whole
-regulator's rows without mismatch samples and leaves out the model benches of both ranges, to
-keep CI within its time, so those rows read "not run" there.
+Every row of the 0.9 V range and of the range change is met. The thinnest margins are the sink's
+100 uA point, 3.7 mV above its lower limit at the fast corner, the power-good falling threshold
+under mismatch at tt, 5.7 mV above its lower limit, and the light-load peak after enable, 13 mV
+under 0.975 V at the fast corner. In the 1.2 V range the sink's current at 1.28 V under mismatch
+reads 0.581 mA at worst against 0.5 mA, since the tail's new units moved every later device's
+mismatch draw. When VSEL lowers the range at 0.1 mA, the output sink draws VOUT below the 0.9 V
+window for about a microsecond before it enters it for good, to about 0.83 V at tt on the
+schematic (range-change curve above). No row limits that dip, and no bench reads PG through a
+range change.
 
 The planted faults are all caught. The reference's start-up kick wired to the wrong node, in
 its schematic and its layout alike, fails reference_startup. The Miller capacitor entered at
@@ -273,18 +282,25 @@ the amplifier's unity-gain frequency that the model bench's gain deck gives abou
 fails amplifier_unity. The divider's layout with one strap missing between two units fails LVS.
 
 The crossings of the specification's ranges were run outside CI with `make crossings` on commit
-252527d, which wrote doc/crossings.rst. The slow process at 85 C and 1.7 V left the
-light-load wake-up less margin than the CI corners, so that case is the row
-wakeup_light_slow_hot, beside the earlier crossing rows undershoot_slow_hot,
+252527d, before the output sink and the 0.9 V range, which wrote doc/crossings.rst. The slow
+process at 85 C and 1.7 V left the light-load wake-up less margin than the CI corners, so that
+case is the row wakeup_light_slow_hot, beside the earlier crossing rows undershoot_slow_hot,
 undershoot_fast_low_supply, boost_settled_slow_hot and wakeup_slow_hot. The other cases that the
 record marks worse differ from the CI corners by under 2% of their margin, or are passives
-crossings, which the locked corners cannot express.
+crossings, which the locked corners cannot express. The crossings were not run again for the
+0.9 V range. Its phase-margin row at the slow process, 85 C and 1.7 V is the one crossing row
+that it has.
+
+`make leakage` compares the current of every high-impedance net with its junction leakage at
+85 C in both ranges, on the schematic at the fast corner, and writes the table into
+doc/design_review.rst. It was run outside CI on the present cells.
 
 The datasheet, doc/datasheet.rst, gives every row's worst figure with its corner and source,
 the area of each block, the typical curves and the model's long records. The records themselves
 are in doc/records.rst, made by `make records` on the model fitted at each corner, with records
 on the transistors that the adaptive bias loop rings down after load steps at 0.1, 0.5 and 2 mA,
-and that the output sink's own loop keeps 47 degrees or more at 0.2 to 1.3 mA of sink.
+and that the output sink's own loop keeps 47 degrees or more at 0.2 to 1.3 mA of sink. The
+records were not run again for the 0.9 V range or on the present cells.
 
 ## Sign-off
 
