@@ -326,9 +326,10 @@ extracted netlists of the drawn blocks.
 | Command | What it does |
 |---|---|
 | `make` | Makes the Python environment, compiles the behavioural model, writes the gm/ID and delay tables, prints the error budget of both output ranges, draws the layout, and runs every bench at typical with a table of figures |
-| `make check` | Makes the Python environment and compiles the behavioural model where needed, runs the pytest tests, draws the layout, runs `signoff run` on every configuration in signoff/, runs every bench again on the schematic, prints both side by side in one table for each output range and one for the range change, then prints signoff/pending |
+| `make check` | Makes the Python environment and compiles the behavioural model where needed, runs the pytest tests, draws the layout, runs `signoff run` on every configuration in signoff/, runs the shorter benches again on the schematic, prints both side by side in one table for each output range and one for the range change, then prints signoff/pending |
 | `make layout` | Writes build/gds/CELL.gds for the reference, amplifier and divider |
 | `make crossings` | Runs each block's shortest bench and the top-level benches at the crossings and writes doc/crossings.rst (outside CI) |
+| `make leakage` | Runs the whole regulator at the fast corner in both ranges and writes the table of high-impedance nets, their currents and their junction leakage at 85 C into doc/design_review.rst (outside CI) |
 | `python3 -m lias.hand tb/wakeup.sp --corner slow` | Runs one plain deck at one corner outside signoff (also `--vdd`, `--temp`, `--res`, `--seed`) |
 | `LIAS_CORNER=dose python3 -m lias.benches refstart` | Runs a deck from tb/ through the dose step at one corner, as the dose and refstart benches do |
 | `python3 -m lias.hand tb/reference_block.sp` | Runs a block bench (reference_block, amplifier_block, divider_block, power_good_block, amplifier) on its own |
