@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import hand, kit, measure
+from . import dose, hand, kit, measure
 
 CELL_FILES = [kit.ROOT / "cells" / f"{name}.spice" for name in (*kit.CELLS, "lias")]
 TOP = "lias"
@@ -156,28 +156,20 @@ def _kind(model):
 
 
 def read_subcircuits(paths):
-    """Return the subcircuits of netlist files as {name: (ports, cards)}, each card a word list."""
+    """Return the subcircuits of netlist files as {name: (ports, cards)}, each card a word list.
+
+    The logical lines come from the dose step's reader, lower-cased, so net names are
+    upper-cased again for the table, as the cells write them.
+    """
     subcircuits = {}
     for path in paths:
-        lines = []
-        for line in Path(path).read_text().split("\n"):
-            line = line.split("$")[0].rstrip()
-            if not line.strip() or line.lstrip().startswith("*"):
-                continue
-            if line.startswith("+"):
-                if not lines:
-                    raise ValueError(f"{path}: continuation before any card")
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
         current = None
-        for line in lines:
-            words = re.sub(r"\s*=\s*", "=", line).split()
-            keyword = words[0].lower()
-            if keyword == ".subckt":
-                current = (words[2:], [])
-                subcircuits[words[1].lower()] = current
-            elif keyword == ".ends":
+        for card in dose.cards(path):
+            words = re.sub(r"\s*=\s*", "=", card).split()
+            if words[0] == ".subckt":
+                current = ([port.upper() for port in words[2:]], [])
+                subcircuits[words[1]] = current
+            elif words[0] == ".ends":
                 current = None
             elif current is not None:
                 current[1].append(words)
@@ -199,7 +191,7 @@ def flatten(subcircuits, top=TOP):
             if local.lower() in mapping:
                 return mapping[local.lower()]
             full = prefix + local.lower()
-            nets.setdefault(full, (name, local))
+            nets.setdefault(full, (name, local.upper()))
             return full
 
         for words in cards:
