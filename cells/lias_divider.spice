@@ -37,7 +37,7 @@ XSELECTHIGHN RANGELOW RANGEHIGH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad
 * Select the taps
 * nfet_01v8_lvt switches, because pfets lose their drive at the dose corner. They carry no dc
 * current, since FB and PGS drive only gates. An off switch has its gate at VSS and its
-* source on the lower tap, so it is held at 0.7 V or more below threshold.
+* source on the lower tap, so its gate sits 0.67 V or more below its source.
 XFBHIGH FB RANGEHIGH TAPFB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XFBLOW FB RANGELOW VOUT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPGSHIGH PGS RANGEHIGH TAPPGS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
