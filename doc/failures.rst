@@ -366,6 +366,17 @@ which keeps the chain warm while FB is below VREF. The extracted peak fell from 
 A fix needs the gate to follow VIN while the supply ramps, or the sink's chain to stay warm while
 FB is still well below VREF. The row stays pending.
 
+Slower supply ramps fail the row as well, through the divider's FB switch and not the sink. The
+nfet_01v8_lvt switch from the FB tap to FB has its gate at VIN and must pass about 0.9 V. Its source
+sits near 0.9 V, so the body effect raises its threshold, most of all at -40 C, and it stays off
+while VIN is low, at the slow corner until VIN nears the bottom of its range. FB then lags 0.75 of
+VOUT, the amplifier sees FB below VREF, the boost holds the gate at VSS, and VOUT follows VIN. The
+0.9 V range's switch from VOUT to FB behaves alike, and PGS lags through its own switch. VOUT is
+back in its window before VIN reaches 1.7 V, so the rows over 1.7 to 1.95 V hold. The refstart bench
+ramps VIN in 2 us, where the bias arrives late and the late sink above dominates, so it does not
+show this, and no bench ramps VIN more slowly. The datasheet tells you to raise EN only once VIN is
+within its range, and the row stays pending with its 2 us figure.
+
 Latch-up distance in the second amplifier's layout
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The first draw of the second amplifier failed Magic's LU.3 rule in three places. The folding row
@@ -484,9 +495,18 @@ Sink loop margin
 A sink of 40 units, about 48 mS from FB, crossed over at 6.3 MHz with 38 degrees at tt when it
 carried 0.2 mA (sink loop bench, schematic). 30 units gave 52 to 76 degrees, but the signing run's
 30 samples at tt then took only 0.409 mA at 1.28 V in one sample, whose onset lay high. The
-design has 34 units with an onset some 3 mV lower, which give 47 to 70 degrees in the output
+design has 34 units with an onset some 3 mV lower, which read 47 to 70 degrees in the output
 sink loop record, the least at 0.2 mA of sink at the fast corner, and 0.742 mA or more at 1.28 V
 over the 30 samples, extracted.
+
+These margins come from the record's voltage ratio, which drives INN from an ideal source. The
+gates on INN then no longer load the divider's tap, which removes a pole near the crossover, and
+the record runs on the schematic, while the extracted amplifier costs more phase. Measured at the
+same break with the loading kept, by double injection, the margin is well below the record's, and
+with current pushed into VOUT at the fast corner the output breaks into a small steady
+oscillation. No requirement is missed, since the sink is off in regulation over 0.1 to 2 mA and
+no ringing is left after any wake-up, load step, release or range change. The datasheet says that
+nothing may push current into VOUT.
 
 Light-load wake-up at the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -562,3 +582,15 @@ with the gate at VSS, 21 mA in the pass device and the servo on INN 30 V below V
 model_agreement and amplifier_unity had no value there and the Miller fault could not be judged.
 The tail's new units had moved Newton's starting point. A nodeset starts the servo at rest, and
 the row reads 127.8 kHz at the slow corner (`signoff sim` of the model_fit bench).
+
+Power good during a supply ramp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the 0.9 V range, with EN and VSEL tied to VIN, PG goes high during a supply ramp while VOUT is
+still well below its rising threshold. The comparator's reference there is the tap of the VREF
+follower, whose output cannot rise above VIN less its own drop. While VIN is low the reference
+lies far below 0.844 V, and PG goes high with VOUT under its window. In the 1.2 V range the
+reference is VREF itself, and on the ramps tried PG rose only with VOUT near its window. At a
+steady VIN within 1.7 to 1.95 V the 0.9 V range's threshold is right. The power-good benches force
+VOUT at a steady VIN and never ramp VIN with VSEL high, so no row reads this failure. The datasheet
+says that PG is valid only while VIN is within its range, and that a reset released by PG must
+also wait for VIN.

@@ -1028,7 +1028,8 @@ def sink_document(results, bench, run):
         of the sink's current lifts the gate as well. The sink, the divider and the 1 nF on VOUT
         therefore close a local loop from VOUT through FB, the pair and SINKGATE back to VOUT. This
         record gives that loop's gain, crossover and phase margin while the sink carries current.
-        The cell's notes expect a crossover of 2 to 6 MHz with 50 degrees or more."""),
+        Its voltage ratio overstates the margin, as the bench below explains. The loop rings when
+        current is pushed into VOUT, so nothing may push current into VOUT."""),
         paragraph(f"""
         Like the bias loop record, this one runs the transistors of the schematic cells, not the
         model, and none of its figures comes from an extracted layout. ``{SINK_COMMAND}`` runs it
@@ -1052,7 +1053,11 @@ def sink_document(results, bench, run):
         while the phase of T there lies within {FLAT_PHASE:g} degrees of zero. The crossover is the
         highest frequency where abs(T) falls through 1, and the phase margin is 180 degrees plus the
         phase of T there. lias/measure.py interpolates both in log frequency. INN also feeds the
-        main pair, so T includes the main loop's path through the gate as well.""")]
+        main pair, so T includes the main loop's path through the gate as well."""), paragraph("""
+        The ideal source on INN leaves out FB's loading by INN. The gates on INN, those of the main
+        pair and of the boost and sink comparators, no longer load the divider's tap, which removes
+        a pole near the loop's crossover. The extracted amplifier, which this record does not run,
+        costs more phase still. The margins below therefore overstate the loop's margin.""")]
 
     # Tabulate every pushed current at each corner
     rows = []
