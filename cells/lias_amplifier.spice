@@ -333,8 +333,7 @@ XSI_9 SINKGATE SINKBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 
 * Sink the output
 * 34 units of the diode's size, about 40 mS from FB in all, so the sink takes over 0.5 mA at
 * 1.28 V in a sample whose onset is 3 sigma high. The local loop through FB and the 1 nF rings
-* when current is pushed into VOUT, so nothing may push current into VOUT. The output sink loop
-* record overstates its margin, because its ideal source on INN hides the gates that load FB.
+* when current is pushed into VOUT, which the output sink loop record's ideal source on INN hides.
 * More units move the crossover up toward FB's own pole.
 XSD SINKGATE SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSK_1 VOUT SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -61,7 +61,7 @@ First review
      - Costs margin
      - The gate is held at VIN until the amplifier's own bias is present. This does not close
        the case, and slower ramps fail too, through the divider's FB switch.
-     - Row vout_peak_supply_ramp (refstart bench), pending
+     - Row vout_peak_supply_ramp (refstart bench), pending. No bench ramps VIN more slowly.
    * - 7
      - A planned 120 mV undershoot crosses the 1.09 V falling threshold of PG.
      - Breaks power good
@@ -842,7 +842,7 @@ Review of the output sink
        into VOUT, which the output sink loop record's voltage ratio hides. The supply-ramp peak
        stays over 1.3 V for another reason, see the design failure notes.
      - Rows sink_capacity, sink_capacity_mismatch (30 samples at tt) and vout_peak_supply_ramp,
-       pending
+       pending. No bench pushes current into VOUT in a transient.
    * - 26
      - Wake-up at the slow corner under mismatch. The boost's size was the diode's threshold
        mismatch times its gm over current, so larger diodes only halved the spread.

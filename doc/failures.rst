@@ -499,14 +499,12 @@ design has 34 units with an onset some 3 mV lower, which read 47 to 70 degrees i
 sink loop record, the least at 0.2 mA of sink at the fast corner, and 0.742 mA or more at 1.28 V
 over the 30 samples, extracted.
 
-These margins come from the record's voltage ratio, which drives INN from an ideal source. The
-gates on INN then no longer load the divider's tap, which removes a pole near the crossover, and
-the record runs on the schematic, while the extracted amplifier costs more phase. Measured at the
-same break with the loading kept, by double injection, the margin is well below the record's, and
-with current pushed into VOUT at the fast corner the output breaks into a small steady
-oscillation. No requirement is missed, since the sink is off in regulation over 0.1 to 2 mA and
-no ringing is left after any wake-up, load step, release or range change. The datasheet says that
-nothing may push current into VOUT.
+These margins come from the record's voltage ratio, which overstates them, as the record's bench
+explains. Measured at the same break with the loading kept, by double injection, the margin is well
+below the record's, and with current pushed into VOUT at the fast corner the output breaks into a
+small steady oscillation. No requirement is missed, since the sink is off in regulation over 0.1 to
+2 mA and no ringing is left after any wake-up, load step, release or range change. The datasheet
+says that nothing may push current into VOUT.
 
 Light-load wake-up at the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

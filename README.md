@@ -299,10 +299,8 @@ The datasheet, doc/datasheet.rst, gives every row's worst figure with its corner
 the area of each block, the typical curves and the model's long records. The records themselves
 are in doc/records.rst, made by `make records` on the model fitted at each corner, with records
 on the transistors that the adaptive bias loop rings down after load steps at 0.1, 0.5 and 2 mA,
-and a record of the output sink's own loop. That record drives INN from an ideal source, so its
-voltage ratio leaves out FB's loading by INN and overstates the sink loop's margin. The sink's
-loop rings when current is pushed into VOUT, so nothing may push current into VOUT. The
-records were not run again for the 0.9 V range or on the present cells.
+and a record of the output sink's own loop, whose voltage ratio leaves out FB's loading by INN
+and overstates that loop's margin. The records were not run again for the 0.9 V range or on the present cells.
 
 ## Sign-off
 
